@@ -1,0 +1,164 @@
+import re
+from pathlib import Path
+
+from benches import measure, stimulus
+from benches.stimulus import ROOT
+
+HOLD_STEP = 100e-9
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+TRIM_HOLD = 25e-6
+PRIMING_READS = 8
+RUN_LIMIT_S = 1500
+POWER_RAMP = 2e-9
+
+
+def supply(vdd):
+    return f"pwl(0 0 {POWER_RAMP:.3g} {vdd})"
+
+
+def strip_includes(path):
+    """A project netlist without its .include lines, which the cells from signoff replace."""
+    return "\n".join(
+        line for line in Path(path).read_text().splitlines() if not line.strip().lower().startswith(".include")
+    )
+
+
+def q_load(net, name):
+    # next stage of an output pin: a small inverter and its wire
+    return [
+        f"XQP_{name} {net}_next {net} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+        f"XQN_{name} {net}_next {net} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+        f"C_{name} {net} 0 10f",
+    ]
+
+
+SUPPLIES = {"XTIM": "VDD_TIMING", "XROW": "VDD_ROW", "XREF": "VDD_REF", "XCOL": "VDD_COLUMNS"}
+
+
+def split_supplies(text):
+    """The top with one supply net for each block, so each block's energy is its own source's."""
+    lines = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt" and tokens[1] == "bogbean_latch":
+            line = line + " " + " ".join(SUPPLIES.values())
+        for prefix, net in SUPPLIES.items():
+            if tokens and tokens[0].startswith(prefix):
+                line = " ".join(net if token == "VDD" else token for token in tokens)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def macro_top(waves, split=False):
+    d = " ".join(f"d{bit}" for bit in range(15, -1, -1))
+    q = " ".join(f"q{bit}" for bit in range(15, -1, -1))
+    top = strip_includes(ROOT / "spice" / "bogbean_latch.spice")
+    supplies = ""
+    if split:
+        top = split_supplies(top)
+        supplies = " " + " ".join(net.lower() for net in SUPPLIES.values())
+    lines = [top]
+    lines += stimulus.sources(waves)
+    lines.append(f"XDUT vdd 0 clk we rf a3 a2 a1 a0 {d} trim3 trim2 trim1 trim0 {q}{supplies} bogbean_latch")
+    for bit in range(16):
+        lines += q_load(f"q{bit}", f"q{bit}")
+    return lines
+
+
+def column_top(waves):
+    lines = [strip_includes(ROOT / "benches" / "column_top.spice")]
+    lines += stimulus.sources(waves)
+    lines.append("XDUT vdd 0 clk we rf a3 a2 a1 a0 d0 trim3 trim2 trim1 trim0 q0 column_top")
+    lines += q_load("q0", "q0")
+    return lines
+
+
+def cell_node(top, row, bit):
+    if top == "macro":
+        return f"xdut.xcol{bit}.xc{row}.sn"
+    return f"xdut.xcol.xc{row}.sn"
+
+
+def deck(title, top_lines, program, vdd, temp, extra=(), nominal=False, save=(), tmax=HOLD_STEP):
+    end = program.place()
+    head = stimulus.header(vdd=vdd, temp=temp)
+    lines = [title, head]
+    if nominal:
+        lines.append(".param MC_MM_SWITCH=0")
+    lines += [".option gmin=1e-15 klu trtol=10", stimulus.netlist()]
+    lines.append(f"VDD vdd 0 {supply(vdd)}")
+    lines += top_lines
+    lines += list(extra)
+    vectors = sorted(set(re.findall(r"(?:\b[vi]\([^()]+\)|@[\w.]+\[\w+\])", "\n".join(list(extra) + list(save)))))
+    if vectors:
+        lines.append(".save " + " ".join(vectors))
+    # start from power-up, so VBREF and every latch begin empty as on silicon
+    lines.append(f".tran 0.1n {end:.6g} 0 {tmax:.3g} uic")
+    lines += [".control", "set num_threads=1", "run"]
+    lines += list(save)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, name, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stimulus.spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text)
+    output = measure.run_ngspice(path.name, folder, RUN_LIMIT_S)
+    (folder / f"{name}.log").write_text(output)
+    return output
+
+
+def saved(vectors, file):
+    """Control lines that write the vectors to a file; ngspice's .meas is far too slow for hundreds of samples."""
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {file} " + " ".join(vectors)]
+
+
+def bits_after(data, program, nets, vdd, delay=15e-9):
+    """Bits on the nets after each read or refresh; an undecided level is None, which callers count as wrong."""
+    time = data["time"]
+    bits = {}
+    for index, cycle in enumerate(program.cycles):
+        if cycle.kind not in ("read", "refresh"):
+            continue
+        for net in nets:
+            level = measure.level_at(time, data[f"v({net})"], cycle.start + delay)
+            try:
+                bits[(index, net)] = measure.logic_bit(level, vdd)
+            except measure.MeasureError:
+                bits[(index, net)] = None
+    return bits
+
+
+def trim_search(folder):
+    """Trim window of one column at 1.8 V and 27 C, mismatch off, and its midpoint code.
+
+    A '1' in row 0 and a '0' in row 1 are held 25 us with the write bitline at 0 V,
+    then both are read at every code from 0 to 15 in one run. A read leaves the cells intact.
+    """
+    program = stimulus.Program(code=0)
+    program.write(0, 1)
+    program.write(1, 0)
+    for _ in range(PRIMING_READS):
+        program.read(2)
+    program.hold(TRIM_HOLD)
+    for code in range(16):
+        program.read(0, code=code)
+        program.read(1, code=code)
+    program.place()
+    waves = stimulus.pins(program, TRIM_VDD, data_bits=1)
+    text = deck("trim search", column_top(waves), program, TRIM_VDD, TRIM_TEMP, nominal=True,
+                save=saved(["v(q0)"], "search.txt"))
+    run(text, "trim_search", folder)
+    bits = bits_after(measure.read_wrdata(Path(folder) / "search.txt"), program, ["q0"], TRIM_VDD)
+    reads = [(index, cycle) for index, cycle in enumerate(program.cycles) if cycle.kind == "read" and cycle.code is not None]
+    passes = []
+    for code in range(16):
+        one = [bits[(index, "q0")] for index, cycle in reads if cycle.code == code and cycle.row == 0]
+        zero = [bits[(index, "q0")] for index, cycle in reads if cycle.code == code and cycle.row == 1]
+        passes.append(one == [1] and zero == [0])
+    low, high, middle = measure.trim_window(passes)
+    return {"low": low, "high": high, "code": middle, "passes": passes}

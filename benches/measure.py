@@ -1,0 +1,363 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class TrimFailed(MeasureError):
+    pass
+
+
+_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+_ASSIGNMENT = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
+_MEASURE_ERROR = re.compile(r"^\s*Error:\s*measure\s+(\S+)", re.IGNORECASE)
+_MEASURE_FAILED = re.compile(r"^\s*\.?meas\w*\s+\S+\s+(\S+)\s.*failed!", re.IGNORECASE)
+
+
+# input checks
+
+def _finite(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what} is not finite: {value!r}")
+    return number
+
+
+def _vector(values, what):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not numeric") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{what} must be one-dimensional, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what} contains a non-finite value")
+    return array
+
+
+def _series(t, v, minimum=2):
+    t = _vector(t, "time")
+    v = _vector(v, "signal")
+    if len(t) != len(v):
+        raise MeasureError(f"time has {len(t)} points but signal has {len(v)}")
+    if len(t) < minimum:
+        raise MeasureError(f"need at least {minimum} points, got {len(t)}")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return t, v
+
+
+def _is_bit(value):
+    return isinstance(value, (bool, int, np.bool_, np.integer)) and value in (0, 1)
+
+
+def _is_bool(value):
+    return isinstance(value, (bool, np.bool_))
+
+
+# simulator output
+
+def read_wrdata(path, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first column is the scale, time for a transient and v-sweep for a dc sweep.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    lines = [line for line in lines if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    names = lines[0].split()
+    if names[0] != scale:
+        raise MeasureError(f"{path}: header must start with {scale!r}, got {lines[0].strip()!r}")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated vector names in header (wr_singlescale not set?)")
+    if len(lines) < 2:
+        raise MeasureError(f"{path} has a header but no data")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
+        if not all(_NUMBER.fullmatch(field) for field in fields):
+            raise MeasureError(f"{path}:{number}: non-numeric field in {line.strip()!r}")
+        rows.append([float(field) for field in fields])
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        row = int(np.flatnonzero(np.diff(data[:, 0]) <= 0)[0]) + 3
+        raise MeasureError(f"{path}:{row}: {scale} is not increasing")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def read_values(text, names):
+    """Return the named values from `name = number` lines of ngspice output.
+
+    Names are matched without regard to case, because ngspice folds measure
+    names to lower case. When a name appears more than once, the last value wins.
+    """
+    if not isinstance(text, str) or not text.strip():
+        raise MeasureError("no simulator output to read")
+    if isinstance(names, str):
+        names = [names]
+    wanted = {name.lower(): name for name in names}
+    if not wanted:
+        raise MeasureError("no value names requested")
+
+    found = {}
+    failed = set()
+    for line in text.splitlines():
+        for pattern in (_MEASURE_ERROR, _MEASURE_FAILED):
+            match = pattern.match(line)
+            if match and match.group(1).lower() in wanted:
+                failed.add(match.group(1).lower())
+        match = _ASSIGNMENT.match(line)
+        if match and match.group(1).lower() in wanted:
+            found[match.group(1).lower()] = match.group(2)
+
+    if failed:
+        raise MeasureError(f"measure failed: {', '.join(wanted[key] for key in sorted(failed))}")
+    missing = [wanted[key] for key in wanted if key not in found]
+    if missing:
+        raise MeasureError(f"missing from output: {', '.join(missing)}")
+
+    values = {}
+    for key, name in wanted.items():
+        if not _NUMBER.fullmatch(found[key]):
+            raise MeasureError(f"{name} is not a number: {found[key]!r}")
+        values[name] = _finite(found[key], name)
+    return values
+
+
+# waveform figures
+
+def crossing(t, v, level, edge, after=None, nth=1):
+    """Time of the nth crossing of level on a 'rise' or 'fall' edge at or after `after`."""
+    t, v = _series(t, v)
+    level = _finite(level, "level")
+    if isinstance(nth, bool) or not isinstance(nth, int) or nth < 1:
+        raise MeasureError(f"nth must be a positive integer, got {nth!r}")
+
+    if edge == "rise":
+        hits = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    elif edge == "fall":
+        hits = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', got {edge!r}")
+
+    times = t[hits] + (level - v[hits]) * (t[hits + 1] - t[hits]) / (v[hits + 1] - v[hits])
+    if after is not None:
+        times = times[times >= _finite(after, "after")]
+    if len(times) < nth:
+        start = "" if after is None else f" after {after:g}"
+        raise MeasureError(
+            f"{edge} crossing {nth} of {level:g}{start} not found ({len(times)} found)")
+    return float(times[nth - 1])
+
+
+def level_at(t, v, when):
+    t, v = _series(t, v)
+    when = _finite(when, "time")
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"time {when:g} is outside the data ({t[0]:g} to {t[-1]:g})")
+    return float(np.interp(when, t, v))
+
+
+def logic_bit(value, vdd, low=0.3, high=0.7):
+    """Read a voltage as 0 or 1. A level between the thresholds raises."""
+    value = _finite(value, "value")
+    vdd = _finite(vdd, "vdd")
+    low = _finite(low, "low")
+    high = _finite(high, "high")
+    if vdd <= 0 or not 0 <= low <= high <= 1:
+        raise MeasureError(f"bad thresholds: vdd={vdd:g}, low={low:g}, high={high:g}")
+    if value < low * vdd:
+        return 0
+    if value > high * vdd:
+        return 1
+    raise MeasureError(
+        f"undecided level {value:g} V, between {low * vdd:g} V and {high * vdd:g} V")
+
+
+def bit_errors(expected, read):
+    expected = list(expected)
+    read = list(read)
+    if len(expected) != len(read):
+        raise MeasureError(f"expected {len(expected)} bits but read {len(read)}")
+    if not expected:
+        raise MeasureError("no bits to compare")
+    for label, bits in (("expected", expected), ("read", read)):
+        bad = [index for index, bit in enumerate(bits) if not _is_bit(bit)]
+        if bad:
+            raise MeasureError(f"{label} has non-bit entries at {bad}: {[bits[i] for i in bad]}")
+    return sum(int(a) != int(b) for a, b in zip(expected, read))
+
+
+# searches
+
+def first_true(predicate, low, high):
+    """Smallest integer n in [low, high] where a monotone predicate is True.
+
+    The predicate is called at high first and None is returned if it is False
+    there. Otherwise a bisection follows, with at most ceil(log2(high-low+1))+1
+    calls in all. Every later call lies inside the bracket set by the earlier
+    ones, so the points evaluated are always consistent and a predicate that is
+    not monotone between them cannot be detected.
+    """
+    if any(isinstance(x, bool) or not isinstance(x, int) for x in (low, high)) or low > high:
+        raise MeasureError(f"need integers low <= high, got {low!r}, {high!r}")
+
+    def probe(n):
+        result = predicate(n)
+        if not _is_bool(result):
+            raise MeasureError(f"predicate({n}) returned {result!r}, not a bool")
+        return bool(result)
+
+    if not probe(high):
+        return None
+    lo, hi = low, high
+    while lo < hi:
+        mid = (lo + hi) // 2
+        if probe(mid):
+            hi = mid
+        else:
+            lo = mid + 1
+    return hi
+
+
+def bisect_level(predicate, low, high, steps):
+    """Boundary between predicate False at low and True at high.
+
+    The bracket is halved exactly `steps` times and its final midpoint is
+    returned. Low may lie above high. Raises when the ends do not bracket a
+    boundary.
+    """
+    low = _finite(low, "low")
+    high = _finite(high, "high")
+    if low == high:
+        raise MeasureError(f"empty interval at {low:g}")
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 0:
+        raise MeasureError(f"steps must be a non-negative integer, got {steps!r}")
+
+    def probe(x):
+        result = predicate(x)
+        if not _is_bool(result):
+            raise MeasureError(f"predicate({x:g}) returned {result!r}, not a bool")
+        return bool(result)
+
+    if probe(low):
+        raise MeasureError(f"predicate is already True at low end {low:g}, no boundary inside")
+    if not probe(high):
+        raise MeasureError(f"predicate is still False at high end {high:g}, no boundary inside")
+    for _ in range(steps):
+        mid = (low + high) / 2
+        if probe(mid):
+            high = mid
+        else:
+            low = mid
+    return (low + high) / 2
+
+
+def trim_window(passes):
+    """Lowest, highest and middle passing code (rounded down) of a 16-code sweep."""
+    passes = list(passes)
+    if len(passes) != 16:
+        raise MeasureError(f"need 16 trim results, got {len(passes)}")
+    if not all(_is_bool(result) for result in passes):
+        raise MeasureError(f"trim results must be booleans, got {passes}")
+
+    codes = [code for code, result in enumerate(passes) if result]
+    if not codes:
+        raise TrimFailed("no trim code passes")
+    lowest, highest = codes[0], codes[-1]
+    if codes != list(range(lowest, highest + 1)):
+        raise MeasureError(f"passing trim codes are not contiguous: {codes}")
+    return lowest, highest, (lowest + highest) // 2
+
+
+# derived figures
+
+def trip_sixths(i_trip, i_zero, i_one):
+    """Trip current placed in the read window, 0 at the '0' current and 6 at the '1' current."""
+    i_trip = _finite(i_trip, "i_trip")
+    i_zero = _finite(i_zero, "i_zero")
+    i_one = _finite(i_one, "i_one")
+    if i_one <= i_zero:
+        raise MeasureError(f"no read window: i_one {i_one:g} is not above i_zero {i_zero:g}")
+    return 6 * (i_trip - i_zero) / (i_one - i_zero)
+
+
+def supply_energy(t, i, v):
+    """Energy from a supply, the trapezoid integral of v*i over t.
+
+    The current i is positive when the supply delivers power. v may be a
+    scalar or an array matching t.
+    """
+    t, i = _series(t, i)
+    if np.ndim(v) == 0:
+        v = np.full_like(t, _finite(v, "supply voltage"))
+    else:
+        v = _vector(v, "supply voltage")
+        if len(v) != len(t):
+            raise MeasureError(f"time has {len(t)} points but voltage has {len(v)}")
+    power = v * i
+    return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(t)))
+
+
+def worst(values, key):
+    """Index and value of the largest ('max') or smallest ('min') entry, the first on a tie."""
+    if key not in ("max", "min"):
+        raise MeasureError(f"key must be 'max' or 'min', got {key!r}")
+    values = _vector(values, "values")
+    if len(values) == 0:
+        raise MeasureError("no values to rank")
+    index = int(np.argmax(values) if key == "max" else np.argmin(values))
+    return index, float(values[index])
+
+
+# simulator run
+
+def run_ngspice(deck, cwd, timeout_s):
+    """Run `ngspice -b deck` in cwd and return its merged stdout and stderr."""
+    cwd = Path(cwd)
+    if not cwd.is_dir():
+        raise MeasureError(f"working directory {cwd} does not exist")
+    if not (cwd / deck).is_file():
+        raise MeasureError(f"deck {deck} not found in {cwd}")
+
+    try:
+        run = subprocess.run(
+            ["ngspice", "-b", str(deck)], cwd=cwd, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s,
+            text=True, errors="replace")
+    except FileNotFoundError:
+        raise MeasureError("ngspice not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice {deck} timed out after {timeout_s} s") from None
+
+    output = run.stdout
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice {deck} exited with {run.returncode}:\n{_tail(output)}")
+    for line in output.splitlines():
+        if (line.lstrip().startswith("Error") or "simulation(s) aborted" in line
+                or "Timestep too small" in line):
+            raise MeasureError(f"ngspice {deck} reported: {line.strip()}")
+    return output
+
+
+def _tail(text, lines=20):
+    return "\n".join(text.splitlines()[-lines:])

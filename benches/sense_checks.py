@@ -1,0 +1,103 @@
+"""Latch bias, equalizer hold and VBREF hold of one column at the trimmed code."""
+import sys
+
+import numpy as np
+
+from benches import decks, measure, stimulus
+
+INJECT = 1e-6
+GAPS = (1.56e-6, 25e-6)
+SETTLE_READS = 4
+BEFORE_EQ = 50e-12
+
+LATCH = {
+    "mn1": "m.xdut.xcol.xsa.xmn1.msky130_fd_pr__nfet_01v8_lvt",
+    "mn2": "m.xdut.xcol.xsa.xmn2.msky130_fd_pr__nfet_01v8_lvt",
+    "mp1": "m.xdut.xcol.xsa.xmp1.msky130_fd_pr__pfet_01v8",
+    "mp2": "m.xdut.xcol.xsa.xmp2.msky130_fd_pr__pfet_01v8",
+    "tail": "m.xdut.xcol.xsa.xmt.msky130_fd_pr__nfet_01v8_lvt",
+}
+LEG = "m.xdut.xcol.xdac.xmcb.msky130_fd_pr__nfet_01v8"
+
+
+def main():
+    corner = stimulus.corner()
+    vdd = corner["vdd"]
+    search = decks.trim_search(corner["dir"] / "search")
+
+    program = stimulus.Program(code=search["code"])
+    for _ in range(decks.PRIMING_READS):
+        program.read(2)
+    program.write(0, 1)
+    program.write(1, 0)
+    one = len(program.cycles)
+    program.read(0)
+    zero = len(program.cycles)
+    program.read(1)
+    injected = len(program.cycles)
+    program.read(1)
+    train = []
+    for _ in range(SETTLE_READS):
+        train.append(len(program.cycles))
+        program.read(1)
+    gapped = []
+    for gap in GAPS:
+        program.hold(gap - stimulus.PERIOD)
+        gapped.append(len(program.cycles))
+        program.read(1)
+    program.place()
+
+    # 1 uA out of the data-side latch node while the latch is biased, EQ still high
+    start = program.cycles[injected].start
+    inject = [
+        f"I_inject xdut.xcol.xsa.x 0 pwl(0 0 {start + 1.2e-9:.6g} 0 {start + 1.3e-9:.6g} {INJECT:g} "
+        f"{start + 6e-9:.6g} {INJECT:g} {start + 6.1e-9:.6g} 0)"
+    ]
+    vectors = ["v(xdut.eq)", "v(xdut.xcol.xsa.x)", "v(xdut.xcol.xsa.xb)"]
+    vectors += [f"@{device}[id]" for device in LATCH.values()] + [f"@{LEG}[id]"]
+    save = ["set wr_singlescale", "set wr_vecnames", "wrdata checks.txt " + " ".join(vectors)]
+    waves = stimulus.pins(program, vdd, data_bits=1)
+    text = decks.deck(
+        "sense checks", decks.column_top(waves), program, vdd, corner["temp"],
+        extra=inject + [".save " + " ".join(vectors)], save=save,
+    )
+    decks.run(text, "sense_checks", corner["dir"])
+    data = measure.read_wrdata(corner["dir"] / "checks.txt")
+    time = data["time"]
+
+    def at_decision(index, vector):
+        cycle = program.cycles[index]
+        fall = measure.crossing(time, data["v(xdut.eq)"], vdd / 2, "fall", after=cycle.start)
+        if fall > cycle.start + stimulus.PERIOD:
+            raise measure.MeasureError(f"EQ did not fall in cycle {index}")
+        return measure.level_at(time, data[vector], fall - BEFORE_EQ)
+
+    latch = []
+    pmos = []
+    for index in (one, zero):
+        currents = {name: abs(at_decision(index, f"@{device}[id]")) for name, device in LATCH.items()}
+        latch.append(min(currents.values()))
+        pmos.append(max(currents["mp1"], currents["mp2"]))
+
+    split = at_decision(zero, "v(xdut.xcol.xsa.x)") - at_decision(zero, "v(xdut.xcol.xsa.xb)")
+    pushed = at_decision(injected, "v(xdut.xcol.xsa.x)") - at_decision(injected, "v(xdut.xcol.xsa.xb)")
+
+    settled = at_decision(train[-2], f"@{LEG}[id]")
+    errors = [at_decision(train[-1], f"@{LEG}[id]")] + [at_decision(index, f"@{LEG}[id]") for index in gapped]
+    errors = [abs(value / settled - 1) * 100 for value in errors]
+
+    print(f"trim_code = {search['code']}")
+    print(f"latch_min_ua = {min(latch) * 1e6:.4f}")
+    print(f"pmos_decision_ua = {max(pmos) * 1e6:.4f}")
+    print(f"eq_hold_mv = {abs(pushed - split) * 1e3:.3f}")
+    for label, error in zip(("20ns", "1u56", "25us"), errors):
+        print(f"vbref_gap_{label}_pct = {error:.4f}")
+    print(f"vbref_gap_pct = {max(errors):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"sense_checks failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who worked concrete
+cases through it and recomputed its budgets. A second reading of the plan against the
+specification added the cases R-1 to R-4. The table keeps each failing case, its
+severity, what the design does about it and the test or run that covers it. Row names
+are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
+*pending* is on ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR-1
+     - A DAC leg gated by REN at full VDD must be about 1/100 long, so the REN load of
+       16 columns reaches 30 pF and a read costs about 80 pJ.
+     - serious
+     - Each leg is a short current device on the held VBREF under a minimal REN switch
+       and a TRIM switch. REN sees 17 minimum gates a column.
+     - read_energy (``e_columns_pj`` and ``e_ref_pj`` shares)
+   * - DR-2
+     - An ss die trimmed at 1.8 V and 27 C loses more of its '1' current at 1.62 V and
+       0 C than a static reference does.
+     - serious
+     - The reference mirrors a replica cell written '1' in every read. Every bench that
+       needs the code searches at the corner's process, 1.8 V and 27 C, mismatch off,
+       and then runs at the corner's own supply and temperature.
+     - pattern_corners, retention, sense_margin
+   * - DR-3
+     - At ss and fs at 0 C the latch thresholds nearly fill 1.62 V, so with EQ high the
+       latch devices may not conduct and g_m is near zero.
+     - serious
+     - The latch nfets and the tail are nfet_01v8_lvt. PD pulls the bitlines and latch
+       nodes to an lvt diode level below the trip point, and the pfet pair pulls them
+       up to it.
+     - latch_conducting (project row, fs_cold and ss_cold), sense_margin
+   * - DR-4
+     - Unregistered A, WE and D move during a refresh and write another row.
+     - serious
+     - A, WE, RF and D are registered at the rising CLK edge.
+     - macro_pattern changes every input 0.5 ns after the edge
+   * - DR-5
+     - No bench reads a row twice, so a write-back of the inverse passes.
+     - serious
+     - Separate read and refresh cycles, and macro_pattern reads every row again after
+       its refresh pass, for both patterns.
+     - pattern_typical, pattern_corners
+   * - DR-6
+     - A retention bench whose reads write back never sees a misread.
+     - serious
+     - Reads leave the cell untouched. Retention uses read cycles and confirms its figure
+       at 0.9 and 1.1 times it in separate runs.
+     - retention
+   * - DR-7
+     - A full trim procedure in every run costs hours of CPU.
+     - serious
+     - Benches sweep the 16 codes on one column in one run, with aged levels from one
+       25 us hold, and set TMAX. The full procedure belongs to the model.
+     - recorded bench times in the design notes
+   * - DR-8
+     - ngspice's GMIN adds more leakage than the write transistor has, so retention is
+       set by GMIN.
+     - serious
+     - Every project deck sets ``gmin=1e-15``.
+     - retention at ff_hot, both supplies
+   * - DR-9
+     - The written '1' at the slow corners is about 0.70 V, so an MS sized for 0.3 V of
+       overdrive gives half the current.
+     - serious
+     - MW is 0.42/0.5 (0.72 V written at fs 0 C against 0.66 V for l 1.0) and MS is
+       0.5/0.6 lvt.
+     - sense_margin at fs_cold and ss_cold, read_energy
+   * - DR-10
+     - At ff and 70 C with 1.62 V the '1' is written lower, so 1.98 V alone can pass.
+     - serious
+     - None needed in the circuit. The row is measured at both supplies.
+     - retention (locked at 1.62 and 1.98 V)
+   * - DR-11
+     - The skewed corners of the first plan paired each skew with its mildest
+       temperature.
+     - serious
+     - The corners are sf_hot and fs_cold at 1.62 V, as locked.
+     - every row at every corner
+   * - DR-12
+     - The trim window can touch code 0 or 15, and a counter that steps past 15 wraps.
+     - minor
+     - The bench sweep takes 0 and 15 as ends. The trim-search logic is not built yet.
+     - pytest ``test_trim_window``; logic_bench (*pending*)
+   * - DR-13
+     - A minimum equalizer can be weaker than the biased latch, which then regenerates
+       before EQ falls.
+     - minor
+     - The equalizer is one minimum nfet. Its hold against an injected 1 uA is measured.
+     - eq_holds (project row, every corner)
+   * - DR-14
+     - The energy budget left out the tail crowbar and the cell and DAC currents.
+     - minor
+     - read_energy integrates every supply over the whole cycle.
+     - read_energy
+   * - DR-15
+     - A read that repeats the last value gives no Q edge.
+     - minor
+     - Each measured read follows a read of the opposite data.
+     - read_access, read_energy
+   * - DR-16
+     - The run-time table left out the column configuration and the planted faults.
+     - minor
+     - Both are budgeted. Measured times are in the design notes.
+     - recorded bench times in the design notes
+   * - DR-17
+     - With REN low nothing drives VBREF, so it droops between spaced reads.
+     - serious
+     - A sample switch, closed while REN is high and RWW is low, and a MIM capacitor
+       hold VBREF between reads.
+     - vbref_gaps (project row, every corner)
+   * - DR-18
+     - With the bitlines attached, each latch pfet carries half the tail, cell and
+       reference currents, so g_mp and the offset double.
+     - serious
+     - The pfet pair is 4/0.5 (2 um2 each) and its current at the decision is measured
+       with the cell attached.
+     - pmos_decision (project row, fs_cold and ss_cold), sense_margin
+   * - DR-19
+     - A bitline pulled to the trip level swings 0.9 V in 32 bitlines.
+     - serious
+     - None yet. The bitlines follow the latch nodes to the trip level through a
+       transmission-gate column path. ISO cuts them off once the differential is set, so
+       they do not swing to the rail.
+     - read_energy with its breakdown
+   * - DR-20
+     - A refresh that writes nothing back leaves 25.6 us old data, which still reads.
+     - serious
+     - macro_pattern takes 0.2 V from every stored '1' before each refresh pass and
+       reports the lowest restored level.
+     - refresh_restore (project row, fs_cold and ss_cold)
+   * - DR-21
+     - Counting the shared reference column's mismatch as column offset overstates the
+       sigma, though the shared trim removes it.
+     - serious
+     - sense_margin holds ref_column at its nominal devices.
+     - sense_margin
+   * - DR-22
+     - A replica written by PRE_N or REN misses the WWL turn-off step.
+     - minor
+     - timing drives RWW, and the replica write device is the cell's MW.
+     - retention, sense_margin
+   * - R-1
+     - A replica that is never erased climbs with every read, so the reference rises
+       towards a full '1' after some hundred reads.
+     - serious
+     - ref_column drives its own replica bitline from RWW through a slow inverter pair,
+       so the replica node is discharged to 0 V for the first 0.3 ns of every RWW and
+       then written. The comparison of the reference after 1 and after 1000 reads is not
+       built yet.
+     - replica_erase (*pending*)
+   * - R-2
+     - A trim search that tests rows 0 to 7 only as '1' and rows 8 to 15 only as '0'
+       reports a code at which a weak cell fails.
+     - serious
+     - The trim-search logic is not built yet. Its description requires a second sweep
+       with the halves swapped and a code to pass both.
+     - logic_bench (*pending*)
+   * - R-3
+     - The mismatch row bounds only the spread of the trip current, so an off-centre
+       reference passes.
+     - serious
+     - Not built yet. sense_margin fails a sample whose trip lies outside the window.
+     - trip_centred (*pending*)
+   * - R-4
+     - One read after power-up cannot charge VBREF at the slowest corner.
+     - serious
+     - The reference mirror is 1:4 and the hold capacitor small, so a few reads charge
+       VBREF. Every bench starts from power-up with VBREF at 0 V and the stated number
+       of priming reads. The bound on VBREF after exactly that number is not built yet.
+     - priming (*pending*)
