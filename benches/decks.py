@@ -80,6 +80,23 @@ def cell_node(top, row, bit):
     return f"xdut.xcol.xc{row}.sn"
 
 
+def step_guard(program, spacing=0.5e-9):
+    """A source with a corner every half nanosecond through each clock cycle.
+
+    ngspice must land on every corner, so a step taken at the end of a long hold can not
+    carry over a clock edge and the self-timed sequence behind it. Without it, holds
+    stepped at TMAX = 12.5 us lost some of the reads that followed.
+    """
+    points = []
+    for cycle in program.clocked():
+        time = cycle.start - 2e-9
+        while time < cycle.start + stimulus.PERIOD:
+            points.append(time)
+            time += spacing
+    text = " ".join(f"{time:.6g} {index % 2}" for index, time in enumerate(points))
+    return [f"V_STEP_GUARD step_guard 0 pwl(0 0 {text})", "R_STEP_GUARD step_guard 0 1meg"]
+
+
 def deck(title, top_lines, program, vdd, temp, extra=(), nominal=False, save=(), tmax=HOLD_STEP):
     end = program.place()
     head = stimulus.header(vdd=vdd, temp=temp)
@@ -90,6 +107,7 @@ def deck(title, top_lines, program, vdd, temp, extra=(), nominal=False, save=(),
     lines.append(f"VDD vdd 0 {supply(vdd)}")
     lines += top_lines
     lines += list(extra)
+    lines += step_guard(program)
     vectors = sorted(set(re.findall(r"(?:\b[vi]\([^()]+\)|@[\w.]+\[\w+\])", "\n".join(list(extra) + list(save)))))
     if vectors:
         lines.append(".save " + " ".join(vectors))
