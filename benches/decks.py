@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 from benches import measure, stimulus
@@ -11,6 +12,28 @@ TRIM_HOLD = 25e-6
 PRIMING_READS = 8
 RUN_LIMIT_S = 1500
 POWER_RAMP = 2e-9
+
+
+def bench_main(function, name):
+    """Run a bench; a failed measurement exits non-zero with its reason and prints no figure."""
+    try:
+        function()
+    except measure.MeasureError as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def opposite_reads(code):
+    """Priming, an all-1 row 1 and an all-0 row 2, then reads of 2, 1 and 2, each after the other data."""
+    program = stimulus.Program(code=code)
+    for _ in range(PRIMING_READS):
+        program.read(0)
+    program.write(1, 0xFFFF)
+    program.write(2, 0)
+    program.read(2)
+    program.read(1)
+    program.read(2)
+    return program
 
 
 def supply(vdd):

@@ -1,6 +1,4 @@
 """Checkerboard and inverse patterns on the whole macro, with refresh and read passes."""
-import sys
-
 from benches import decks, measure, stimulus
 
 WAIT = 25e-6
@@ -123,8 +121,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"macro_pattern failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "macro_pattern")

@@ -1,10 +1,7 @@
 """Read access of the column farthest from the row driver, RWL 50% at the cell to Q 50%."""
-import sys
-
 from benches import decks, measure, stimulus
 
 BIT = 15
-ONES = 0xFFFF
 
 
 def main():
@@ -12,14 +9,7 @@ def main():
     vdd = corner["vdd"]
     search = decks.trim_search(corner["dir"] / "search")
 
-    program = stimulus.Program(code=search["code"])
-    for _ in range(decks.PRIMING_READS):
-        program.read(0)
-    program.write(1, ONES)
-    program.write(2, 0)
-    program.read(2)
-    program.read(1)
-    program.read(2)
+    program = decks.opposite_reads(search["code"])
     program.place()
     one_read, zero_read = program.cycles[-2], program.cycles[-1]
 
@@ -50,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"read_access failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "read_access")

@@ -1,11 +1,6 @@
 """Supply energy of a 16-bit read, each block from its own supply, and of a refresh."""
-import sys
-
-import numpy as np
 
 from benches import decks, measure, stimulus
-
-ONES = 0xFFFF
 
 
 def cycle_energy(data, names, start, vdd):
@@ -25,14 +20,7 @@ def main():
     vdd = corner["vdd"]
     search = decks.trim_search(corner["dir"] / "search")
 
-    program = stimulus.Program(code=search["code"])
-    for _ in range(decks.PRIMING_READS):
-        program.read(0)
-    program.write(1, ONES)
-    program.write(2, 0)
-    program.read(2)
-    program.read(1)
-    program.read(2)
+    program = decks.opposite_reads(search["code"])
     program.refresh(1)
     program.read(2)
     program.place()
@@ -64,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"read_energy failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "read_energy")

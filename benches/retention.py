@@ -90,8 +90,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"retention failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "retention")

@@ -1,7 +1,4 @@
 """Latch bias, equalizer hold and VBREF hold of one column at the trimmed code."""
-import sys
-
-import numpy as np
 
 from benches import decks, measure, stimulus
 
@@ -96,8 +93,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"sense_checks failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "sense_checks")

@@ -7,8 +7,6 @@ nominal, reads the selected column at storage levels spread evenly in cell curre
 the window. The trip current lies between the highest current that reads '0' and the lowest
 that reads '1'. Each current is the cell's read current when EQ falls, the sensing bias.
 """
-import sys
-
 import numpy as np
 
 from benches import decks, light, measure, stimulus
@@ -133,8 +131,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"sense_margin failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    decks.bench_main(main, "sense_margin")

@@ -85,6 +85,27 @@ and which costs the simulation a third of the devices. The trim switch sits on t
 RBLR. With the REN switch on top the leg nodes, emptied between reads, took enough charge
 from RBLR to drop it by 0.7 V in 0.25 ns when REN rose (column probe).
 
+Timing, row driver and write path
+---------------------------------
+
+The timing block registers A, WE and RF with the shared static flip-flop and starts each
+cycle from the rising CLK edge with two start latches that read the WE pin in a window of
+about 0.2 ns after the edge. The registered WE reached PRE_N only at 0.37 to 0.41 ns, so
+the cycle type is taken from the pin, and WE must be held for 0.2 ns after the edge at
+ss and 0 C. The registered WE and RF still gate WBEN, WWLEN and WBSEL. Chains of
+long-channel inverters set each edge, and one weak pfet (0.5/0.5) sets the SAE slope,
+0.31 V/ns at tt, 0.17 at ss and 1.62 V and 0.49 at ff and 1.98 V. The last output is idle
+12.97 ns after the edge of a refresh at tt and 18.39 ns at ss and 1.62 V and 0 C, inside
+the 20 ns cycle (block testbench ``benches/blocks/timing_tb.sp``).
+
+The row driver decodes A3 A2 with NOR gates and folds RWLEN and WWLEN into the A1 A0
+predecode, so one predecode line switches in an access. Enable to wordline is 0.26 ns at
+tt and 0.39 ns at ss and 1.62 V and 0 C into 60 fF, and unselected lines stay under 1.1 mV
+at every corner (block testbench ``benches/blocks/row_driver_tb.sp``). The write driver
+is one complex gate and an inverter behind the D register, so WBL rests at 0 V whenever
+WBEN is low, with 1.4 to 2.3 mV of coupling when its inputs switch
+(``benches/blocks/write_driver_tb.sp``).
+
 Simulation
 ----------
 
