@@ -1,8 +1,8 @@
 """Trip current of one column in a mismatch sample, in sixths of the aged '1' to '0' window.
 
-The nominal run finds the shared trim code at the corner's process, 1.8 V and 27 C, the
-aged '1' and the '0' storage levels, and the cell current against its storage level. The
-sampled run, at the corner's own supply and temperature with the reference column held
+The nominal runs find the shared trim code at the corner's process, 1.8 V and 27 C, and
+the aged '1' and '0' storage levels and the cell current against storage level at the
+corner's own supply and temperature. The sampled run, with the reference column held
 nominal, reads the selected column at storage levels spread evenly in cell current across
 the window. The trip current lies between the highest current that reads '0' and the lowest
 that reads '1'. Each current is the cell's read current when EQ falls, the sensing bias.
@@ -21,7 +21,8 @@ READ_DEVICE = "@m.xcol.xc{row}.xmr.msky130_fd_pr__nfet_01v8[id]"
 EQ_FALL = 3.5e-9 + light.EDGE / 2
 
 
-def nominal(folder):
+def search(folder):
+    """The shared trim code, from the nominal column at 1.8 V and 27 C."""
     program = stimulus.Program(code=0)
     program.write(ONE_ROW, 1)
     program.write(ZERO_ROW, 0)
@@ -32,6 +33,29 @@ def nominal(folder):
         program.read(ONE_ROW, code=code)
         program.read(ZERO_ROW, code=code)
     program.place()
+    text = decks.deck(
+        "sense margin, trim search", light.top(program, decks.TRIM_VDD), program, decks.TRIM_VDD, decks.TRIM_TEMP,
+        nominal=True, save=decks.saved(["v(q0)"], "search.txt"),
+    )
+    decks.run(text, "search", folder)
+    bits = decks.bits_after(measure.read_wrdata(folder / "search.txt"), program, ["q0"], decks.TRIM_VDD)
+    reads = [(index, cycle) for index, cycle in enumerate(program.cycles) if cycle.kind == "read" and cycle.code is not None]
+    passes = []
+    for code in range(16):
+        one = [bits[(index, "q0")] for index, cycle in reads if cycle.code == code and cycle.row == ONE_ROW]
+        zero = [bits[(index, "q0")] for index, cycle in reads if cycle.code == code and cycle.row == ZERO_ROW]
+        passes.append(one == [1] and zero == [0])
+    return measure.trim_window(passes)[2]
+
+
+def aged(folder, vdd, temp):
+    """Nominal aged '1' and '0' levels after 25 us at the corner, and cell current against level."""
+    program = stimulus.Program(code=0)
+    program.write(ONE_ROW, 1)
+    program.write(ZERO_ROW, 0)
+    program.hold(decks.TRIM_HOLD)
+    program.read(EMPTY_ROW)
+    program.place()
     hold = next(cycle for cycle in program.cycles if cycle.kind == "hold")
     aged_at = hold.start + hold.hold - 5e-9
 
@@ -39,33 +63,20 @@ def nominal(folder):
     curve = [
         "XIV wwl_iv 0 rwl_iv rbl_iv 0 gc3t",
         "V_IV_WWL wwl_iv 0 0",
-        f"V_IV_RWL rwl_iv 0 {decks.TRIM_VDD}",
+        f"V_IV_RWL rwl_iv 0 {vdd}",
         "V_IV_RBL rbl_iv 0 0.8",
         "V_IV_SN xiv.sn 0 0",
     ]
     levels = [f"v(xcol.xc{ONE_ROW}.sn)", f"v(xcol.xc{ZERO_ROW}.sn)"]
-    save = decks.saved(["v(q0)"] + levels, "nominal.txt")
-    save += ["dc V_IV_SN 0 1.4 0.005", "wrdata curve.txt i(v_iv_rbl)"]
-    text = decks.deck(
-        "sense margin, nominal", light.top(program, decks.TRIM_VDD), program, decks.TRIM_VDD, decks.TRIM_TEMP,
-        extra=curve, nominal=True, save=save,
-    )
-    decks.run(text, "nominal", folder)
-    waves = measure.read_wrdata(folder / "nominal.txt")
-    bits = decks.bits_after(waves, program, ["q0"], decks.TRIM_VDD)
-    reads = [(index, cycle) for index, cycle in enumerate(program.cycles) if cycle.kind == "read" and cycle.code is not None]
-    passes = []
-    for code in range(16):
-        one = [bits[(index, "q0")] for index, cycle in reads if cycle.code == code and cycle.row == ONE_ROW]
-        zero = [bits[(index, "q0")] for index, cycle in reads if cycle.code == code and cycle.row == ZERO_ROW]
-        passes.append(one == [1] and zero == [0])
-    low, high, code = measure.trim_window(passes)
+    save = decks.saved(levels, "aged.txt") + ["dc V_IV_SN 0 1.4 0.005", "wrdata curve.txt i(v_iv_rbl)"]
+    text = decks.deck("sense margin, aged levels", light.top(program, vdd), program, vdd, temp,
+                      extra=curve, nominal=True, save=save)
+    decks.run(text, "aged", folder)
+    waves = measure.read_wrdata(folder / "aged.txt")
     level_one = measure.level_at(waves["time"], waves[levels[0]], aged_at)
     level_zero = measure.level_at(waves["time"], waves[levels[1]], aged_at)
     data = measure.read_wrdata(folder / "curve.txt", scale="v-sweep")
-    sweep = data["v-sweep"]
-    current = -data["i(v_iv_rbl)"]
-    return code, level_one, level_zero, sweep, current
+    return level_one, level_zero, data["v-sweep"], -data["i(v_iv_rbl)"]
 
 
 def levels_for(sweep, current, level_zero, level_one):
@@ -83,7 +94,8 @@ def main():
     corner = stimulus.corner()
     vdd = corner["vdd"]
     folder = corner["dir"]
-    code, level_one, level_zero, sweep, current = nominal(folder / "nominal")
+    code = search(folder / "nominal")
+    level_one, level_zero, sweep, current = aged(folder / "nominal", vdd, corner["temp"])
     levels = levels_for(sweep, current, level_zero, level_one)
 
     program = stimulus.Program(code=code)

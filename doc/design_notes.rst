@@ -106,6 +106,36 @@ is one complex gate and an inverter behind the D register, so WBL rests at 0 V w
 WBEN is low, with 1.4 to 2.3 mV of coupling when its inputs switch
 (``benches/blocks/write_driver_tb.sp``).
 
+Benches
+-------
+
+Every bench that needs the trimmed code runs the trim search first: one column_top run at
+the corner's process, 1.8 V and 27 C, mismatch off, writes a '1' and a '0', holds them
+25 us with WBL at 0 V and then reads both at every code from 0 to 15. The window is the
+run of codes at which both read back, and the code is its midpoint rounded down. One run
+over all sixteen codes costs less than bisecting each edge in separate runs, each of which
+would repeat the power-up, the priming reads and the hold.
+
+macro_pattern takes from every stored '1' the charge of 0.2 V on 2.6 fF, by a 2 ns current
+pulse on each storage node, just before each refresh pass, and prints the drop it made
+(``droop_v``) beside the lowest level after the pass. retention reads an empty row twice
+before each read of the '1', as the refresh of the other rows would, so that VBREF is
+sampled again after a long hold.
+
+sense_margin runs on the light column deck, not on column_top. A column_top run costs
+about 2.5 s a clock cycle, so a trim search and a level sweep in each of the 150 samples
+would cost about 6 CPU hours. The light deck gives the column and the reference column
+the edges that the timing block makes at tt, 1.8 V and 27 C, at every corner, so the
+corner's own timing does not enter the spread. In each sample the nominal run repeats the
+trim search, takes the aged '1' and the '0' levels from it and the cell current against
+the storage level from a dc sweep. The sampled run presets twelve rows to levels whose
+nominal currents split the window evenly, reads them, and takes the trip current between
+the highest current read as '0' and the lowest read as '1', with each current taken from
+the read device when EQ falls. The resolution is a twelfth of the window, or 0.5 of a sixth.
+The reference column is held at its nominal devices through a wrapper that sets
+``mismatch_factor=0``, which a two-instance probe showed to hold its devices nominal while
+the others are sampled.
+
 Simulation
 ----------
 
@@ -117,7 +147,77 @@ the same reads. ``gmin=1e-15`` is set in every deck, so that junction leakage an
 sets retention. TMAX is 20 ns except in the retention runs, where it is a four-hundredth
 of the longest hold.
 
-The trim search on column_top took 124 s, of which about 14 s is netlist and model
-set-up and 2.5 s each clock cycle. The whole macro costs about 9.5 s a cycle and 90 s of
-set-up, so macro_pattern, with 104 cycles and four 25 us waits, needs about 18 minutes at
-one corner against a budget of 10. The first macro run did not finish within 20 minutes.
+ngspice's ``.meas`` took about a second for each measurement after the run, so the first
+macro_pattern deck, with about 1400 of them, spent most of its 28 minutes measuring. The
+benches now write the sampled vectors with ``wrdata`` and sample them in Python.
+
+A hold stepped at a TMAX of 12.5 us lost some of the clock cycles that followed it: the
+step at the end of the hold carried over the edge and the self-timed sequence, and the
+retention scan read no cycle at 100 us. Every deck now has a source with a corner every
+0.5 ns through each clock cycle, which ngspice must land on.
+
+Run times
+---------
+
+Times of the whole ``signoff run`` on 8 cores, with eight simulations running at once,
+one thread each. It took 32 minutes and 225 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time
+     - Budget
+   * - macro_pattern
+     - 21 to 23 minutes a corner
+     - 10 minutes
+   * - read_access
+     - 4.1 minutes
+     - 2 minutes
+   * - read_energy
+     - 4.8 minutes
+     - 2 minutes
+   * - retention
+     - 4.8 minutes a supply
+     - 3 minutes
+   * - sense_checks
+     - about 2 minutes a corner
+     - none
+   * - sense_margin
+     - 32 to 34 s a sample, before the aged-level run was added
+     - 20 s
+   * - fault ``equalizer_pfet_gate``
+     - 140 s for its five corners
+     - 15 minutes
+
+Every bench misses its budget. A column_top cycle costs about 2.5 s and a macro cycle
+about 6 s when the machine is otherwise idle, and about twice that with eight runs at
+once.
+
+Corners
+-------
+
+macro_pattern reads without error at tt, sf_hot and ff_hot, and fails at fs_cold (384 bit
+errors) and ss_cold (480). The bench takes 0.2 V from every stored '1' before each refresh
+pass (0.21 to 0.23 V measured). At 1.62 V and 0 C the '1' is written at about 0.72 V, so
+the droop leaves about 0.52 V, under the threshold of the lvt storage device, and the
+refresh reads it as '0' and writes that back. The lowest restored '1' is then -0.37 V.
+Without boost the written level can only rise with a lower write threshold, which costs
+retention at ff_hot, so this is left open with its figures.
+
+read_energy is 12.3 pJ a word at tt against 6: the timing block 3.7 pJ, the 16 columns
+7.3 pJ, the reference column 0.95 pJ and the row driver 0.21 pJ. The columns' share is
+mostly the bitlines and latch nodes, which swing close to the rail because RWL and REN
+stay on for 1.5 ns after ISO opens, and the timing block drives about 0.5 pF of column
+gates. No attempt has been made on it yet.
+
+vbref_gaps reads 1.0 to 28 %. At fs_cold VBREF is still rising after the eight priming
+reads, and everywhere the value left on VBREF when the sample switch opens depends on the
+data of the read. A sample switch of length 0.5 um, tried against the leakage, made it
+worse (7.9 % at tt, 42 % at fs_cold), because the switch no longer settles VBREF within the
+3 ns sample, and was taken back.
+
+sense_checks shows that at fs_cold and ss_cold neither latch pair conducts when EQ falls
+in a '0' read (0.0001 uA). The pfet pair carries at most 5.1 uA a side at the decision,
+against the 10 uA it is sized for, and 1 uA drawn from one node moves the latch by at
+most 55 mV while EQ is high.

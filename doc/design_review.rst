@@ -96,8 +96,10 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - A minimum equalizer can be weaker than the biased latch, which then regenerates
        before EQ falls.
      - minor
-     - The equalizer is one minimum nfet. Its hold against an injected 1 uA is measured.
-     - eq_holds (project row, every corner)
+     - The equalizer is one minimum lvt nfet beside one minimum pfet, since a lone nfet
+       was cut off by body effect at the 1.0 V common mode of fs_cold. Its hold against an
+       injected 1 uA is measured, and a planted fault removes the pfet.
+     - eq_holds (project row, every corner); fault ``equalizer_pfet_gate``
    * - DR-14
      - The energy budget left out the tail crowbar and the cell and DAC currents.
      - minor

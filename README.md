@@ -63,7 +63,34 @@ first valid read or refresh.
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no layout is drawn yet, and the model is not built),
+simulated by the bench named beside it under `signoff run signoff/bogbean.toml`. A row
+that the specification holds on the extracted column or on the model is marked so.
+
+| Row | Limit | Figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| pattern_typical | 0 bit errors | 0 | tt | macro_pattern, schematic | met |
+| pattern_corners | 0 bit errors | 0 at tt, sf_hot, ff_hot; 384 at fs_cold; 480 at ss_cold | every corner | macro_pattern, schematic | not met |
+| read_access | 10 ns at most | 8.43 ns | ss_cold | read_access, schematic (the row asks for the extracted column) | met on the schematic |
+| retention | 50 us at least | 400 us at 1.62 V, 617 us at 1.98 V | ff_hot | retention, schematic | met |
+| retention_stretch | 200 us at least | 400 us at 1.62 V, 617 us at 1.98 V | ff_hot | retention, schematic | met (stretch) |
+| sense_margin | sigma 1.0 sixth at most | SENSE_MARGIN | 30 samples a corner | sense_margin, schematic | SENSE_STATUS |
+| read_energy | 6 pJ at most | 12.3 pJ (timing 3.7, columns 7.3, reference 0.95, row 0.21) | tt | read_energy, schematic (the row asks for the extracted column) | not met |
+| retention_power | 7 uW at most | none | tt | model, not built | not built |
+| retention_power_stretch | 3 uW at most | none | tt | model, not built | not built (stretch) |
+| model_access | 15 % at most | none | tt | model, not built | not built |
+| model_trim, model_records | converges; 5 records | none | | model, not built | not built |
+| logic_bench, logic_reset | 0 failures; 0 unknown outputs | none | | trim-search logic, not built | not built |
+| flow_routed, flow_setup, flow_hold | 0 violations; slack 0 ns or more | none | | trim-search logic, not built | not built |
+| latch_conducting (review DR-3) | 0.2 uA at least | 0.0001 uA at ss_cold, 0.0005 uA at fs_cold | fs_cold, ss_cold | sense_checks, schematic | not met |
+| pmos_decision (DR-18) | 10 uA at most | 5.11 uA at ss_cold, 2.73 uA at fs_cold | fs_cold, ss_cold | sense_checks, schematic | met |
+| eq_holds (DR-13) | 100 mV at most | 54.8 mV at ss_cold, 1.9 mV at best | every corner | sense_checks, schematic | met |
+| vbref_gaps (DR-17) | 1 % at most | 28.2 % at fs_cold, 1.0 % at best | every corner | sense_checks, schematic | not met |
+| refresh_restore (DR-20) | 0.70 V at least | -0.37 V at ss_cold, -0.34 V at fs_cold (0.96 V at tt) | fs_cold, ss_cold | macro_pattern, schematic | not met |
+
+The trim search found the window 0 to 15 and the code 7 at every corner's process. The
+refresh of a read row costs 14.8 pJ at tt (read_energy, schematic). The planted fault
+`equalizer_pfet_gate` is caught by eq_holds, which reads 165 mV at ss_cold with it.
 
 ## Use
 
@@ -80,7 +107,17 @@ has every failing item on `signoff/pending`, which CI prints.
 
 ## Not met or not built
 
-NOT_MET
+The whole macro reads its patterns without error at tt, sf_hot and ff_hot, but not at
+fs_cold and ss_cold, where the bench's 0.2 V droop before the refresh pass takes the
+0.72 V written '1' under the storage device's threshold. The read energy is twice its
+limit. At the slow cold corners the latch is not biased at its trip point when EQ falls,
+and VBREF has not settled within 1 % after the eight priming reads. The model, the
+trim-search logic with its reset test and flow, the drawn and extracted column with its
+own configuration, the datasheet and three of the four planted faults are not built yet.
+`signoff/pending` lists each of these with its figure, and CI prints it.
+
+Bench run times exceed their budgets: macro_pattern takes about 21 minutes a corner
+against 10, and a whole `signoff run` took 32 minutes and 225 CPU-minutes on 8 cores.
 
 The design decisions, the failures met on the way and the bench run times are in
 `doc/design_notes.rst`. The findings of the design review and the runs that cover them are
