@@ -126,12 +126,23 @@ sense_margin runs on the light column deck, not on column_top. A column_top run 
 about 2.5 s a clock cycle, so a trim search and a level sweep in each of the 150 samples
 would cost about 6 CPU hours. The light deck gives the column and the reference column
 the edges that the timing block makes at tt, 1.8 V and 27 C, at every corner, so the
-corner's own timing does not enter the spread. In each sample the nominal run repeats the
-trim search, takes the aged '1' and the '0' levels from it and the cell current against
-the storage level from a dc sweep. The sampled run presets twelve rows to levels whose
-nominal currents split the window evenly, reads them, and takes the trip current between
-the highest current read as '0' and the lowest read as '1', with each current taken from
-the read device when EQ falls. The resolution is a twelfth of the window, or 0.5 of a sixth.
+corner's own timing does not enter the spread. In each sample one nominal run repeats the
+trim search at 1.8 V and 27 C, and a second, at the corner's own supply and temperature,
+writes a '1' and a '0', holds them 25 us and sweeps the cell current against the storage
+level in dc. The sampled run presets twelve rows to levels whose nominal currents split
+the window evenly, reads them, and takes the trip current between the highest current read
+as '0' and the lowest read as '1', with each current taken from the read device when EQ
+falls. A first version took the aged levels and the current curve from the 1.8 V, 27 C
+run. At fs_cold its window then ran to 17.7 uA against about 7 uA at 1.62 V and 0 C, and
+22 of 30 samples found no trip among the levels (whole signoff run), so the second
+nominal run was added. The resolution is a twelfth of the window, or 0.5 of a sixth.
+
+With it, the sigma of trip_sixths over the samples that found a trip is 0.24 at tt, 0.10
+at ff_hot, 0.27 at sf_hot, 0.13 at fs_cold and 0.33 at ss_cold, against the limit of 1.0,
+and the mean lies between 0.91 and 1.62 sixths (whole signoff run). One sample at fs_cold
+and three at ss_cold read '1' at every probed level, the lowest of which drew about
+1.05 uA in its own sample. Their trip lies between the '0' current and that level, which
+the bench does not yet take as a bracket, so they give no figure and the row stays open.
 The reference column is held at its nominal devices through a wrapper that sets
 ``mismatch_factor=0``, which a two-instance probe showed to hold its devices nominal while
 the others are sampled.
@@ -160,7 +171,7 @@ Run times
 ---------
 
 Times of the whole ``signoff run`` on 8 cores, with eight simulations running at once,
-one thread each. It took 32 minutes and 225 CPU-minutes.
+one thread each. The last run took 30 minutes and 213 CPU-minutes, the one before it 32 and 225.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +195,7 @@ one thread each. It took 32 minutes and 225 CPU-minutes.
      - about 2 minutes a corner
      - none
    * - sense_margin
-     - 32 to 34 s a sample, before the aged-level run was added
+     - 32 to 37 s a sample, with its three runs
      - 20 s
    * - fault ``equalizer_pfet_gate``
      - 140 s for its five corners
