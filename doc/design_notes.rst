@@ -2,9 +2,11 @@ Design notes
 ============
 
 Figures here come from schematic simulation in ngspice on the SKY130 models, with junction
-areas on every device and the wire estimates of the netlists. Each names its run. "Column
-probe" is the light column deck of ``benches/light.py`` (column and reference column, the
-timing block's edges given as sources), run at the corner named. "column_top" is the column
+areas on every device and the wire estimates of the netlists. Each names its run. "Cell
+probe" is one gc3t driven by ideal sources, a scratch deck that is not kept. "Column probe"
+is a column and the reference column with the timing block's edges given as sources, first
+a scratch deck and now the light deck of ``benches/light.py``, run at the corner named.
+"column_top" is the column
 with the real timing block, row driver and reference column and the gate load of fifteen
 more columns. Nothing here comes from an extracted layout or from the model, neither of
 which exists yet.
@@ -13,12 +15,13 @@ Gain cell
 ---------
 
 MW is nfet_01v8 0.42/0.5. At l 1.0 the written '1' at fs, 1.62 V and 0 C was 0.66 V, under
-the 0.70 V the sensing budget assumes. At l 0.5 it is 0.72 V (cell write probe, WWL pulse
+the 0.70 V the sensing budget assumes. At l 0.5 it is 0.72 V (cell probe, WWL pulse
 2.5 ns). The off leakage of MW at ff and 70 C with 0.8 V across it was 2.0 pA at l 0.5 and
-1.6 pA at l 1.0, with ``gmin=1e-15``, so the shorter device costs little retention.
+1.6 pA at l 1.0, with ``gmin=1e-15`` (cell probe), so the shorter device costs little
+retention.
 
 MS is nfet_01v8_lvt 0.5/0.6, 0.3 um2 of gate for about 2.5 fF of storage node. Its fresh
-'1' read current with 1.0 V on RBL was 19 uA at tt and 5.5 uA at fs_cold (cell write
+'1' read current with 1.0 V on RBL was 19 uA at tt and 5.5 uA at fs_cold (cell
 probe). The RWL rising edge lifts the storage node by 80 to 130 mV during a read, which
 helps the '1' and leaves the '0' untouched. WWL falling pulls a stored '0' to about
 -0.25 V, from where junction leakage brings it back towards 0 V.
@@ -48,8 +51,8 @@ Each of these choices replaced a first one that failed in the column probe at tt
   VDD - Vtn, and the weak tail needed nanoseconds to take it down. The nfet pair carried
   0.07 uA when EQ fell. A minimum nfet on PD now empties TAIL during the pre-discharge.
 * The tail was 0.42/2. Its gate-drain capacitance, driven by the SAE ramp, fed about as
-  much current into TAIL as the device took out. At 0.84/0.5 the pair carries 1.1 to
-  1.9 uA a side at tt when EQ falls (column probe, code 7).
+  much current into TAIL as the device took out. At 0.84/0.5 the nfets carry 0.4 to
+  1.9 uA each at tt when EQ falls (column probe, code 7).
 * A lone nfet equalizer was cut off by body effect at the 1.0 V common mode of a '0' read
   at fs_cold, leaving 0.33 V between the latch nodes when EQ fell. With the pfet beside it
   the nodes are within 13 mV.
