@@ -10,7 +10,6 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27
 TRIM_HOLD = 25e-6
 PRIMING_READS = 8
-RUN_LIMIT_S = 1500
 POWER_RAMP = 2e-9
 
 
@@ -108,15 +107,16 @@ def step_guard(program, spacing=0.5e-9):
 
     ngspice must land on every corner, so a step taken at the end of a long hold can not
     carry over a clock edge and the self-timed sequence behind it. Without it, holds
-    stepped at TMAX = 12.5 us lost some of the reads that followed.
+    stepped at TMAX = 12.5 us lost some of the reads that followed. Back-to-back cycles
+    overlap in their lead-in, so the corners are merged into one increasing list.
     """
     points = []
     for cycle in program.clocked():
-        time = cycle.start - 2e-9
+        time = max(cycle.start - 2e-9, points[-1] + spacing if points else 0.0)
         while time < cycle.start + stimulus.PERIOD:
             points.append(time)
             time += spacing
-    text = " ".join(f"{time:.6g} {index % 2}" for index, time in enumerate(points))
+    text = " ".join(f"{time:.9g} {index % 2}" for index, time in enumerate(points))
     return [f"V_STEP_GUARD step_guard 0 pwl(0 0 {text})", "R_STEP_GUARD step_guard 0 1meg"]
 
 
@@ -148,7 +148,7 @@ def run(deck_text, name, folder):
     stimulus.spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck_text)
-    output = measure.run_ngspice(path.name, folder, RUN_LIMIT_S)
+    output = measure.run_ngspice(path.name, folder)
     (folder / f"{name}.log").write_text(output)
     return output
 

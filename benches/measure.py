@@ -331,7 +331,7 @@ def worst(values, key):
 
 # simulator run
 
-def run_ngspice(deck, cwd, timeout_s):
+def run_ngspice(deck, cwd):
     """Run `ngspice -b deck` in cwd and return its merged stdout and stderr."""
     cwd = Path(cwd)
     if not cwd.is_dir():
@@ -342,12 +342,10 @@ def run_ngspice(deck, cwd, timeout_s):
     try:
         run = subprocess.run(
             ["ngspice", "-b", str(deck)], cwd=cwd, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s,
+            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
             text=True, errors="replace")
     except FileNotFoundError:
         raise MeasureError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice {deck} timed out after {timeout_s} s") from None
 
     output = run.stdout
     if run.returncode != 0:

@@ -256,7 +256,7 @@ def test_worst_rejects(values, key):
 
 def test_run_ngspice(tmp_path):
     (tmp_path / "divider.cir").write_text(DIVIDER)
-    output = measure.run_ngspice("divider.cir", tmp_path, 30)
+    output = measure.run_ngspice("divider.cir", tmp_path)
     assert measure.read_values(output, ["v(out)"])["v(out)"] == pytest.approx(1.2)
 
 
@@ -267,11 +267,11 @@ def test_run_ngspice(tmp_path):
 def test_run_ngspice_rejects(tmp_path, change, message):
     (tmp_path / "bad.cir").write_text(DIVIDER.replace(*change))
     with pytest.raises(MeasureError, match=message):
-        measure.run_ngspice("bad.cir", tmp_path, 30)
+        measure.run_ngspice("bad.cir", tmp_path)
 
 
 def test_run_ngspice_missing(tmp_path, monkeypatch):
     (tmp_path / "divider.cir").write_text(DIVIDER)
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MeasureError, match="not found"):
-        measure.run_ngspice("divider.cir", tmp_path, 30)
+        measure.run_ngspice("divider.cir", tmp_path)
