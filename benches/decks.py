@@ -9,7 +9,7 @@ HOLD_STEP = 100e-9
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 TRIM_HOLD = 25e-6
-PRIMING_READS = 8
+PRIMING_READS = 6
 POWER_RAMP = 2e-9
 
 
@@ -120,13 +120,13 @@ def step_guard(program, spacing=0.5e-9):
     return [f"V_STEP_GUARD step_guard 0 pwl(0 0 {text})", "R_STEP_GUARD step_guard 0 1meg"]
 
 
-def deck(title, top_lines, program, vdd, temp, extra=(), nominal=False, save=(), tmax=HOLD_STEP):
+def deck(title, top_lines, program, vdd, temp, extra=(), nominal=False, save=(), tmax=HOLD_STEP, trtol=7):
     end = program.place()
     head = stimulus.header(vdd=vdd, temp=temp)
     lines = [title, head]
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
-    lines += [".option gmin=1e-15 klu trtol=10", stimulus.netlist()]
+    lines += [f".option gmin=1e-15 klu trtol={trtol}", stimulus.netlist()]
     lines.append(f"VDD vdd 0 {supply(vdd)}")
     lines += top_lines
     lines += list(extra)

@@ -1,10 +1,11 @@
-"""Latch bias, equalizer hold and VBREF hold of one column at the trimmed code."""
+"""Latch bias, equalizer hold, VBREF hold, priming and replica erase of one column at the trimmed code."""
 
 from benches import decks, measure, stimulus
 
 INJECT = 1e-6
 GAPS = (1.56e-6, 25e-6)
 SETTLE_READS = 4
+ERASE_READS = 20
 BEFORE_EQ = 50e-12
 
 LATCH = {
@@ -14,7 +15,7 @@ LATCH = {
     "mp2": "m.xdut.xcol.xsa.xmp2.msky130_fd_pr__pfet_01v8",
     "tail": "m.xdut.xcol.xsa.xmt.msky130_fd_pr__nfet_01v8_lvt",
 }
-LEG = "m.xdut.xcol.xdac.xmcb.msky130_fd_pr__nfet_01v8"
+LEG = "m.xdut.xcol.xdac.xmcd.msky130_fd_pr__nfet_01v8"
 
 
 def main():
@@ -42,6 +43,11 @@ def main():
         program.hold(gap - stimulus.PERIOD)
         gapped.append(len(program.cycles))
         program.read(1)
+
+    # a train after the longest gap, its first read being gapped[-1]
+    for _ in range(ERASE_READS - 1):
+        program.read(1)
+    erased = len(program.cycles) - 1
     program.place()
 
     # 1 uA out of the data-side latch node while the latch is biased, EQ still high
@@ -50,13 +56,13 @@ def main():
         f"I_inject xdut.xcol.xsa.x 0 pwl(0 0 {start + 1.2e-9:.6g} 0 {start + 1.3e-9:.6g} {INJECT:g} "
         f"{start + 6e-9:.6g} {INJECT:g} {start + 6.1e-9:.6g} 0)"
     ]
-    vectors = ["v(xdut.eq)", "v(xdut.xcol.xsa.x)", "v(xdut.xcol.xsa.xb)"]
+    vectors = ["v(xdut.eq)", "v(xdut.xcol.xsa.x)", "v(xdut.xcol.xsa.xb)", "v(xdut.vbref)"]
     vectors += [f"@{device}[id]" for device in LATCH.values()] + [f"@{LEG}[id]"]
     save = ["set wr_singlescale", "set wr_vecnames", "wrdata checks.txt " + " ".join(vectors)]
     waves = stimulus.pins(program, vdd, data_bits=1)
     text = decks.deck(
         "sense checks", decks.column_top(waves), program, vdd, corner["temp"],
-        extra=inject + [".save " + " ".join(vectors)], save=save,
+        extra=inject + [".save " + " ".join(vectors)], save=save, trtol=1,
     )
     decks.run(text, "sense_checks", corner["dir"])
     data = measure.read_wrdata(corner["dir"] / "checks.txt")
@@ -83,13 +89,26 @@ def main():
     errors = [at_decision(train[-1], f"@{LEG}[id]")] + [at_decision(index, f"@{LEG}[id]") for index in gapped]
     errors = [abs(value / settled - 1) * 100 for value in errors]
 
+    # first valid read after exactly the stated priming reads, against the settled train
+    primed = abs(at_decision(one, "v(xdut.vbref)") / at_decision(train[-1], "v(xdut.vbref)") - 1) * 100
+    primed_leg = abs(at_decision(one, f"@{LEG}[id]") / settled - 1) * 100
+    erase = abs(at_decision(erased, f"@{LEG}[id]") / at_decision(gapped[-1], f"@{LEG}[id]") - 1) * 100
+
     print(f"trim_code = {search['code']}")
+    print(f"trim_low = {search['low']}")
+    print(f"trim_high = {search['high']}")
+    print(f"latch_min_one_ua = {latch[0] * 1e6:.4f}")
+    print(f"latch_min_zero_ua = {latch[1] * 1e6:.4f}")
     print(f"latch_min_ua = {min(latch) * 1e6:.4f}")
     print(f"pmos_decision_ua = {max(pmos) * 1e6:.4f}")
     print(f"eq_hold_mv = {abs(pushed - split) * 1e3:.3f}")
     for label, error in zip(("20ns", "1u56", "25us"), errors):
         print(f"vbref_gap_{label}_pct = {error:.4f}")
     print(f"vbref_gap_pct = {max(errors):.4f}")
+    print(f"priming_reads = {decks.PRIMING_READS}")
+    print(f"priming_leg_pct = {primed_leg:.4f}")
+    print(f"priming_pct = {primed:.4f}")
+    print(f"replica_erase_pct = {erase:.4f}")
 
 
 if __name__ == "__main__":

@@ -116,16 +116,24 @@ def row_driver():
 def trim_dac():
     out = [f"* reference trim dac, slave legs of the reference mirror, {STAMP}"]
     out.append("* a leg of n units is one device n units wide, whose random mismatch equals that of n repeated units")
-    out.append(".subckt trim_dac BLR VBREF REN TRIM3 TRIM2 TRIM1 TRIM0 VSS")
-    legs = [("B", "REN", 2, "base legs, on in every read")]
-    legs += [(str(bit), f"TRIM{bit}", 1 << bit, f"trim bit {bit}") for bit in range(4)]
+    out.append(".subckt trim_dac BL BLR VBREF REN TRIM3 TRIM2 TRIM1 TRIM0 VSS")
+    out += [
+        "",
+        "* data-side leg, 1 unit",
+        "* one unit on the data bitline makes code 0 fail on a '0', so both edges of the trim window",
+        "* lie inside the code range and the search finds the window's centre",
+    ]
+    out.append(device("XMRD", "BL", "REN", "N2_D", NFET, 0.42, "minimal read switch"))
+    out.append(device("XMCD", "N2_D", "VBREF", "VSS", NFET, 0.42,
+                      "one unit, 1/12 of the replica current", length=0.5))
+    legs = [(str(bit), f"TRIM{bit}", 1 << bit, f"trim bit {bit}") for bit in range(4)]
     for name, select, units, label in legs:
         width = 0.42 * units
         out += ["", f"* {label}, {units} unit{'s' if units > 1 else ''}"]
         out.append(device(f"XMS{name}", "BLR", select, f"N1_{name}", NFET, 0.42,
                           "minimum trim switch on top, so an unused leg adds no charge sharing"))
         out.append(device(f"XMR{name}", f"N1_{name}", "REN", f"N2_{name}", NFET, 0.42,
-                          "minimal read switch, drops a few mV at 8 uA and keeps the REN charge small"))
+                          "minimal read switch, drops a few mV at the full leg current and keeps the REN charge small"))
         out.append(device(f"XMC{name}", f"N2_{name}", "VBREF", "VSS", NFET, width,
                           "0.42/0.5 a unit, the ref_column diode unit, near 2 fF of VBREF load a unit", length=0.5))
     out.append(".ends trim_dac")
@@ -148,15 +156,15 @@ def column():
     out += [
         "",
         "* bitline loads",
-        "XPB PRE_N RBL VDD precharge",
-        "XPR PRE_N RBLR VDD precharge",
+        "XPB PRE_N RBL VDD VSS precharge",
+        "XPR PRE_N RBLR VDD VSS precharge",
         "C_RBL RBL VSS 8f $ wire estimate, 16 cell pitches of metal 1",
         "C_RBLR RBLR VSS 8f $ wire estimate, same route as RBL",
         "C_WBL WBL VSS 8f $ wire estimate",
         "",
         "* sensing",
-        "XSA RBL RBLR PRE_N PD EQ SAE ISO QLE Q VDD VSS sense_amp",
-        "XDAC RBLR VBREF REN TRIM3 TRIM2 TRIM1 TRIM0 VSS trim_dac",
+        "XSA RBL RBLR PD EQ SAE ISO QLE Q VDD VSS sense_amp",
+        "XDAC RBL RBLR VBREF REN TRIM3 TRIM2 TRIM1 TRIM0 VSS trim_dac",
         "XWD CLK D Q WBEN WBSEL WBL VDD VSS write_driver",
         ".ends column",
     ]
@@ -224,7 +232,7 @@ COLUMN_LOADS = [
     ("WBENN", NFET, "WBEN", 0.84, 0.15, "same"),
     ("WBSELP", PFET, "WBSEL", 0.84 + 1.26, 0.15, "15 write-driver selects"),
     ("WBSELN", NFET, "WBSEL", 0.42 + 0.84, 0.15, "same"),
-    ("PREP", PFET, "PRE_N", 2.52, 0.15, "15 columns of bitline and latch precharge"),
+    ("PREP", PFET, "PRE_N", 1.68, 0.15, "15 columns of bitline precharge"),
     ("PDN", NFET, "PD", 2.52, 0.15, "15 pre-discharge pairs"),
     ("EQN", NFET, "EQ", 0.42, 0.15, "15 equalizers"),
     ("SAEN", LVT, "SAE", 0.42, 2, "15 tails"),
@@ -233,7 +241,7 @@ COLUMN_LOADS = [
     ("QLEN", NFET, "QLE", 0.84, 0.15, "15 output latches"),
     ("QLEP", PFET, "QLE", 0.84, 0.15, "same"),
     ("RENN", NFET, "REN", 0.42 * 5, 0.15, "15 dacs of 5 read switches"),
-    ("VBN", NFET, "VBREF", 0.42 * 17, 0.5, "15 dacs of 17 units of current device"),
+    ("VBN", NFET, "VBREF", 0.42 * 16, 0.5, "15 dacs of 16 units of current device"),
 ]
 
 

@@ -1,5 +1,5 @@
 * latch sense amplifier with column path, equalizer, ramped tail and output latch
-.subckt sense_amp BL BLR PRE_N PD EQ SAE ISO QLE Q VDD VSS
+.subckt sense_amp BL BLR PD EQ SAE ISO QLE Q VDD VSS
 
 * column path
 XMI1 BL ISO X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low on-resistance so the bitline follows the latch node
@@ -10,13 +10,13 @@ XMI5 ISOB ISO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMI6 ISOB ISO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * cross-coupled inverters
-XMN1 X XB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for headroom at 1.62 V 0 C, 1 um2 for offset
-XMN2 XB X TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched pair
-XMP1 X XB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries tail, cell and reference current, 20 uA at tt within 0.9 V of VDD, 2 um2 for offset
+XMN1 X XB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at 1.62 V 0 C, w/l 4 on 1 um2 for offset and little node capacitance
+XMN2 XB X TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched pair
+XMP1 X XB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries tail, cell and reference current, 2 um2 for offset; wider lifts the cold common mode but its gate charge swings in every read
 XMP2 XB X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
 
 * ramped tail
-XMT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 1 uA a side at 0 C and 1.62 V while SAE ramps through 0.63 V against its own gate coupling
+XMT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ holds TAIL within 0.1 V of VSS at 0 C and 1.62 V once SAE passes 0.6 V, so the pair, not the tail, sets the bias
 
 * tail reset
 * the precharged latch leaves TAIL near VDD - Vtn, which the weak tail would take nanoseconds to pull down
@@ -34,10 +34,6 @@ XMEI2 EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XMD1 BL PD PDN VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ takes 40 fF of bitline and node down by 1 V within the 0.5 ns pulse
 XMD2 BLR PD PDN VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ matches the data side
 XMDD PDN PDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt diode stops the discharge near 0.6 V, under the trip level, where the pfet pair pulls up fast
-
-* latch node precharge
-XMPX X PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-XMPXB XB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * sense outputs, equal load on both nodes
 XMPO1 SO X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum load on the latch node

@@ -1,29 +1,30 @@
 * reference trim dac, slave legs of the reference mirror, written by scripts/netlists.py
 * a leg of n units is one device n units wide, whose random mismatch equals that of n repeated units
-.subckt trim_dac BLR VBREF REN TRIM3 TRIM2 TRIM1 TRIM0 VSS
+.subckt trim_dac BL BLR VBREF REN TRIM3 TRIM2 TRIM1 TRIM0 VSS
 
-* base legs, on in every read, 2 units
-XMSB BLR REN N1_B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum trim switch on top, so an unused leg adds no charge sharing
-XMRB N1_B REN N2_B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch, drops a few mV at 8 uA and keeps the REN charge small
-XMCB N2_B VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.42/0.5 a unit, the ref_column diode unit, near 2 fF of VBREF load a unit
+* data-side leg, 1 unit
+* one unit on the data bitline makes code 0 fail on a '0', so both edges of the trim window
+* lie inside the code range and the search finds the window's centre
+XMRD BL REN N2_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch
+XMCD N2_D VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one unit, 1/12 of the replica current
 
 * trim bit 0, 1 unit
 XMS0 BLR TRIM0 N1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum trim switch on top, so an unused leg adds no charge sharing
-XMR0 N1_0 REN N2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch, drops a few mV at 8 uA and keeps the REN charge small
+XMR0 N1_0 REN N2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch, drops a few mV at the full leg current and keeps the REN charge small
 XMC0 N2_0 VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.42/0.5 a unit, the ref_column diode unit, near 2 fF of VBREF load a unit
 
 * trim bit 1, 2 units
 XMS1 BLR TRIM1 N1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum trim switch on top, so an unused leg adds no charge sharing
-XMR1 N1_1 REN N2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch, drops a few mV at 8 uA and keeps the REN charge small
+XMR1 N1_1 REN N2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch, drops a few mV at the full leg current and keeps the REN charge small
 XMC1 N2_1 VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 0.42/0.5 a unit, the ref_column diode unit, near 2 fF of VBREF load a unit
 
 * trim bit 2, 4 units
 XMS2 BLR TRIM2 N1_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum trim switch on top, so an unused leg adds no charge sharing
-XMR2 N1_2 REN N2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch, drops a few mV at 8 uA and keeps the REN charge small
+XMR2 N1_2 REN N2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch, drops a few mV at the full leg current and keeps the REN charge small
 XMC2 N2_2 VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 0.42/0.5 a unit, the ref_column diode unit, near 2 fF of VBREF load a unit
 
 * trim bit 3, 8 units
 XMS3 BLR TRIM3 N1_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum trim switch on top, so an unused leg adds no charge sharing
-XMR3 N1_3 REN N2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch, drops a few mV at 8 uA and keeps the REN charge small
+XMR3 N1_3 REN N2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch, drops a few mV at the full leg current and keeps the REN charge small
 XMC3 N2_3 VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ 0.42/0.5 a unit, the ref_column diode unit, near 2 fF of VBREF load a unit
 .ends trim_dac
