@@ -301,6 +301,43 @@ def trip_sixths(i_trip, i_zero, i_one):
     return 6 * (i_trip - i_zero) / (i_one - i_zero)
 
 
+def read_bracket(levels, bits):
+    """Highest storage level read as '0' and lowest read as '1', in any order of the reads.
+
+    Raises when a read is not a bit, when every level reads alike, or when a '0' lies
+    at or above a '1', so that no boundary is bracketed.
+    """
+    levels = _vector(levels, "levels")
+    bits = list(bits)
+    if len(bits) != len(levels):
+        raise MeasureError(f"{len(levels)} levels but {len(bits)} reads")
+    if not bits:
+        raise MeasureError("no reads to bracket")
+    bad = [index for index, bit in enumerate(bits) if not _is_bit(bit)]
+    if bad:
+        raise MeasureError(f"reads at {bad} are not bits: {[bits[index] for index in bad]}")
+
+    zeros = [level for level, bit in zip(levels, bits) if bit == 0]
+    ones = [level for level, bit in zip(levels, bits) if bit == 1]
+    if not zeros:
+        raise MeasureError(f"every level read '1', down to {min(ones):g} V")
+    if not ones:
+        raise MeasureError(f"every level read '0', up to {max(zeros):g} V")
+    if max(zeros) >= min(ones):
+        raise MeasureError(f"reads are not monotone: '0' at {max(zeros):g} V, '1' at {min(ones):g} V")
+    return float(max(zeros)), float(min(ones))
+
+
+def restore_fraction(restored, preset, written):
+    """Share of the way from the preset level back to the written level that a refresh restored."""
+    restored = _finite(restored, "restored")
+    preset = _finite(preset, "preset")
+    written = _finite(written, "written")
+    if written <= preset:
+        raise MeasureError(f"no restore window: written {written:g} V is not above preset {preset:g} V")
+    return (restored - preset) / (written - preset)
+
+
 def supply_energy(t, i, v):
     """Energy from a supply, the trapezoid integral of v*i over t.
 

@@ -119,11 +119,22 @@ run of codes at which both read back, and the code is its midpoint rounded down.
 over all sixteen codes costs less than bisecting each edge in separate runs, each of which
 would repeat the power-up, the priming reads and the hold.
 
-macro_pattern takes from every stored '1' the charge of 0.2 V on 2.6 fF, by a 2 ns current
-pulse on each storage node, just before each refresh pass, and prints the drop it made
-(``droop_v``) beside the lowest level after the pass. retention reads an empty row twice
-before each read of the '1', as the refresh of the other rows would, so that VBREF is
-sampled again after a long hold.
+refresh_restore checks that a refresh writes a weakened '1' back. After the trim search it
+makes three nominal column_top runs at the corner's own supply and temperature, each
+starting with the eight priming reads. The coarse run writes a '1' into row 0 and reads
+nine rows preset with ``.ic`` from 0.1 to 0.9 V in steps of 0.1 V. The fine run reads nine
+rows preset 10 mV apart inside the bracket that the coarse run found. Each level is taken
+from the storage node at the clock edge of its read, and ``lowest_read_v`` is the midpoint
+between the highest level read as '0' and the lowest read as '1' over both runs. The
+restore run writes a '1' into row 0, whose level once WWL has fallen is ``written_v``, and
+then refreshes row 1. Because ``.ic`` acts at power-up, row 1 is preset halfway between
+the level written in the coarse run and ``lowest_read_v``. Its level at the refresh edge
+is ``preset_v`` and its level at the end of the refresh cycle is ``refresh_restore_v``.
+``restore_fraction`` is the part of the step from ``preset_v`` up to ``written_v`` that
+the refresh restores, so a refresh that writes nothing back gives about 0.
+
+retention reads an empty row twice before each read of the '1', as the refresh of the
+other rows would, so that VBREF is sampled again after a long hold.
 
 sense_margin runs on the light column deck, not on column_top. A column_top run costs
 about 2.5 s a clock cycle, so a trim search and a level sweep in each of the 150 samples
@@ -200,6 +211,9 @@ one thread each. The last run took 30 minutes and 213 CPU-minutes, the one befor
    * - sense_margin
      - 32 to 37 s a sample, with its three runs
      - 20 s
+   * - refresh_restore
+     - 5.4 to 6.1 minutes a corner, 2.4 to 3.1 of them in the trim search
+     - 2 minutes
    * - fault ``equalizer_pfet_gate``
      - 140 s for its five corners
      - 15 minutes
@@ -208,16 +222,64 @@ Every bench misses its budget. A column_top cycle costs about 2.5 s and a macro 
 about 6 s when the machine is otherwise idle, and about twice that with eight runs at
 once.
 
+refresh_restore was timed under ``signoff sim``, two corners at once on a machine with a
+load average of 3 to 7, not in a whole run. Its own three runs take 45 clock cycles and
+2.7 to 3.2 minutes, and the trim search takes 42 cycles, so the trim search alone misses
+the budget.
+
 Corners
 -------
 
-macro_pattern reads without error at tt, sf_hot and ff_hot, and fails at fs_cold (384 bit
-errors) and ss_cold (480). The bench takes 0.2 V from every stored '1' before each refresh
-pass (0.21 to 0.23 V measured). At 1.62 V and 0 C the '1' is written at about 0.72 V, so
-the droop leaves about 0.52 V, under the threshold of the lvt storage device, and the
-refresh reads it as '0' and writes that back. The lowest restored '1' is then -0.37 V.
+In the last whole run macro_pattern read without error at tt, sf_hot and ff_hot, and
+failed at fs_cold (384 bit errors) and ss_cold (480). That run predates the present
+version of the bench and has not been repeated at those two corners.
+
+refresh_restore gives the figures below (restore run, lowest readable level from the
+coarse and fine runs). A refresh that starts from the preset level ends a few millivolts
+above a write that starts from 0 V, so ``restore_fraction`` exceeds 1 at every corner. The
+smallest margin is at fs_cold, where the refresh restores 0.755 V against the 0.70 V limit.
 Without boost the written level can only rise with a lower write threshold, which costs
-retention at ff_hot, so this is left open with its figures.
+retention at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``lowest_read_v`` (V)
+     - ``written_v`` (V)
+     - ``preset_v`` (V)
+     - ``refresh_restore_v`` (V)
+     - ``restore_fraction``
+   * - tt
+     - 0.635
+     - 0.960
+     - 0.798
+     - 0.966
+     - 1.04
+   * - fs_cold
+     - 0.505
+     - 0.744
+     - 0.624
+     - 0.755
+     - 1.09
+   * - ss_cold
+     - 0.575
+     - 0.777
+     - 0.676
+     - 0.784
+     - 1.06
+   * - sf_hot
+     - 0.555
+     - 0.899
+     - 0.726
+     - 0.903
+     - 1.02
+   * - ff_hot
+     - 0.665
+     - 1.161
+     - 0.913
+     - 1.164
+     - 1.02
 
 read_energy is 12.3 pJ a word at tt against 6: the timing block 3.7 pJ, the 16 columns
 7.3 pJ, the reference column 0.95 pJ and the row driver 0.21 pJ. The columns' share is

@@ -138,9 +138,9 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
    * - DR-20
      - A refresh that writes nothing back leaves 25.6 us old data, which still reads.
      - serious
-     - macro_pattern takes 0.2 V from every stored '1' before each refresh pass and
-       reports the lowest restored level.
-     - refresh_restore (project row, fs_cold and ss_cold)
+     - refresh_restore refreshes a '1' preset halfway between the written level and the
+       lowest level that reads '1', and compares the level it restores with a write.
+     - refresh_restore (project row, fs_cold and ss_cold), restore_fraction (project row)
    * - DR-21
      - Counting the shared reference column's mismatch as column offset overstates the
        sigma, though the shared trim removes it.

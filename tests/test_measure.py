@@ -227,6 +227,54 @@ def test_trip_sixths():
             measure.trip_sixths(*args)
 
 
+@pytest.mark.parametrize("levels, bits", [
+    ([0.2, 0.3, 0.4, 0.5, 0.6], [0, 0, 1, 1, 1]),
+    ([0.6, 0.5, 0.4, 0.3, 0.2], [1, 1, 1, 0, 0]),
+    ([0.4, 0.2, 0.6, 0.3, 0.5], [True, False, True, False, True]),
+])
+def test_read_bracket(levels, bits):
+    assert measure.read_bracket(levels, bits) == pytest.approx((0.3, 0.4))
+
+
+@pytest.mark.parametrize("levels, bits, message", [
+    ([0.2, 0.3], [1, 1], "every level read '1'"),
+    ([0.2, 0.3], [0, 0], "every level read '0'"),
+    ([0.2, 0.3, 0.4], [0, 1, 0], "not monotone"),
+    ([0.3, 0.3], [0, 1], "not monotone"),
+    ([0.2, 0.3], [0, None], "not bits"),
+    ([0.2, 0.3], [0, 2], "not bits"),
+    ([0.2, 0.3], [0], "2 levels but 1 reads"),
+    ([0.2, math.nan], [0, 1], "non-finite"),
+    ([], [], "no reads"),
+])
+def test_read_bracket_rejects(levels, bits, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.read_bracket(levels, bits)
+
+
+@pytest.mark.parametrize("restored, preset, written, expected", [
+    (0.7, 0.5, 0.9, 0.5),
+    (0.9, 0.5, 0.9, 1.0),
+    (0.5, 0.5, 0.9, 0.0),
+    (0.3, 0.5, 0.9, -0.5),
+    (1.0, 0.6, 0.8, 2.0),
+])
+def test_restore_fraction(restored, preset, written, expected):
+    assert measure.restore_fraction(restored, preset, written) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("restored, preset, written, message", [
+    (0.7, 0.9, 0.5, "no restore window"),
+    (0.7, 0.6, 0.6, "no restore window"),
+    (math.nan, 0.5, 0.9, "not finite"),
+    ("x", 0.5, 0.9, "not a number"),
+    (0.7, None, 0.9, "not a number"),
+])
+def test_restore_fraction_rejects(restored, preset, written, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.restore_fraction(restored, preset, written)
+
+
 def test_supply_energy():
     t = np.linspace(0, 10e-9, 11)
     assert measure.supply_energy(t, np.full(11, 2e-3), 1.8) == pytest.approx(3.6e-11)
