@@ -13,14 +13,14 @@ XLWBSELP VDD WBSEL VDD VDD sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=9.13 as=9.13
 XLWBSELN VSS WBSEL VSS VSS sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.48 as=5.48 pd=38.38 ps=38.38 $ same
 XLPREP VDD PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.31 as=7.31 pd=50.98 ps=50.98 $ 15 columns of bitline precharge
 XLPDN VSS PD VSS VSS sky130_fd_pr__nfet_01v8 w=37.8 l=0.15 ad=10.96 as=10.96 pd=76.18 ps=76.18 $ 15 pre-discharge pairs
-XLEQN VSS EQ VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ 15 equalizers
-XLSAEN VSS SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=2 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ 15 tails
+XLEQN VSS EQ VSS VSS sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=5.48 as=5.48 pd=38.38 ps=38.38 $ 15 equalizers and their inverters
+XLSAEN VSS SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ 15 tail switches
 XLISON VSS ISO VSS VSS sky130_fd_pr__nfet_01v8 w=31.5 l=0.15 ad=9.13 as=9.13 pd=63.58 ps=63.58 $ 15 column paths and their inverters
 XLISOP VDD ISO VDD VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ same
 XLQLEN VSS QLE VSS VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ 15 output latches
 XLQLEP VDD QLE VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ same
 XLRENN VSS REN VSS VSS sky130_fd_pr__nfet_01v8 w=31.5 l=0.15 ad=9.13 as=9.13 pd=63.58 ps=63.58 $ 15 dacs of 5 read switches
-XLVBN VSS VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=100.8 l=0.5 ad=29.23 as=29.23 pd=202.18 ps=202.18 $ 15 dacs of 16 units of current device
+XLVBN VSS VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=126 l=0.5 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ 15 dacs of 16 units and tails of 4 units
 XLRWL0 VSS RWL0 VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ 15 read devices
 XLWWL0 VSS WWL0 VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.5 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ 15 write devices
 XLRWL1 VSS RWL1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ 15 read devices

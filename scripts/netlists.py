@@ -163,7 +163,7 @@ def column():
         "C_WBL WBL VSS 8f $ wire estimate",
         "",
         "* sensing",
-        "XSA RBL RBLR PD EQ SAE ISO QLE Q VDD VSS sense_amp",
+        "XSA RBL RBLR PD EQ SAE ISO QLE Q VBREF VDD VSS sense_amp",
         "XDAC RBL RBLR VBREF REN TRIM3 TRIM2 TRIM1 TRIM0 VSS trim_dac",
         "XWD CLK D Q WBEN WBSEL WBL VDD VSS write_driver",
         ".ends column",
@@ -234,14 +234,14 @@ COLUMN_LOADS = [
     ("WBSELN", NFET, "WBSEL", 0.42 + 0.84, 0.15, "same"),
     ("PREP", PFET, "PRE_N", 1.68, 0.15, "15 columns of bitline precharge"),
     ("PDN", NFET, "PD", 2.52, 0.15, "15 pre-discharge pairs"),
-    ("EQN", NFET, "EQ", 0.42, 0.15, "15 equalizers"),
-    ("SAEN", LVT, "SAE", 0.42, 2, "15 tails"),
+    ("EQN", NFET, "EQ", 1.26, 0.15, "15 equalizers and their inverters"),
+    ("SAEN", LVT, "SAE", 0.42, 0.15, "15 tail switches"),
     ("ISON", NFET, "ISO", 2.1, 0.15, "15 column paths and their inverters"),
     ("ISOP", PFET, "ISO", 0.42, 0.15, "same"),
     ("QLEN", NFET, "QLE", 0.84, 0.15, "15 output latches"),
     ("QLEP", PFET, "QLE", 0.84, 0.15, "same"),
     ("RENN", NFET, "REN", 0.42 * 5, 0.15, "15 dacs of 5 read switches"),
-    ("VBN", NFET, "VBREF", 0.42 * 16, 0.5, "15 dacs of 16 units of current device"),
+    ("VBN", NFET, "VBREF", 0.42 * 20, 0.5, "15 dacs of 16 units and tails of 4 units"),
 ]
 
 

@@ -35,7 +35,7 @@ C_RBLR RBLR VSS 8f $ wire estimate, same route as RBL
 C_WBL WBL VSS 8f $ wire estimate
 
 * sensing
-XSA RBL RBLR PD EQ SAE ISO QLE Q VDD VSS sense_amp
+XSA RBL RBLR PD EQ SAE ISO QLE Q VBREF VDD VSS sense_amp
 XDAC RBL RBLR VBREF REN TRIM3 TRIM2 TRIM1 TRIM0 VSS trim_dac
 XWD CLK D Q WBEN WBSEL WBL VDD VSS write_driver
 .ends column

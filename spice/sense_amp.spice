@@ -1,5 +1,5 @@
 * latch sense amplifier with column path, equalizer, ramped tail and output latch
-.subckt sense_amp BL BLR PD EQ SAE ISO QLE Q VDD VSS
+.subckt sense_amp BL BLR PD EQ SAE ISO QLE Q VBREF VDD VSS
 
 * column path
 XMI1 BL ISO X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low on-resistance so the bitline follows the latch node
@@ -10,13 +10,14 @@ XMI5 ISOB ISO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMI6 ISOB ISO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * cross-coupled inverters
-XMN1 X XB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at 1.62 V 0 C, w/l 4 on 1 um2 for offset and little node capacitance
+XMN1 X XB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at 1.62 V 0 C, w/l 4 on 1 um2 for offset
 XMN2 XB X TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched pair
-XMP1 X XB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries tail, cell and reference current, 2 um2 for offset; wider lifts the cold common mode but its gate charge swings in every read
-XMP2 XB X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
+XMP1 X XB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries tail, cell and reference current; w/l 16 keeps the common mode within reach of the lvt pair at 1.62 V 0 C on 1 um2 of gate
+XMP2 XB X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
 
-* ramped tail
-XMT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ holds TAIL within 0.1 V of VSS at 0 C and 1.62 V once SAE passes 0.6 V, so the pair, not the tail, sets the bias
+* ramped tail, a current source of four dac units behind the SAE switch
+XMT TAIL SAE TS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, so the SAE ramp drives little gate
+XMTC TS VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four dac units, a third of the replica current, so the latch bias and its offset current follow the cell current over corners
 
 * tail reset
 * the precharged latch leaves TAIL near VDD - Vtn, which the weak tail would take nanoseconds to pull down
@@ -24,8 +25,8 @@ XMTR TAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * minimal equalizer
 * a lone nfet is cut off by body effect when the common mode sits near 1 V at 1.62 V and 0 C
-XMEQ X EQ XB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum lvt device
-XMEQP X EQB XB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, conducts where the nfet runs out of overdrive
+XMEQ X EQ XB VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ smallest lvt device that holds the biased latch with a 5 uA cell at 0 C (0.42 let it split by 0.1 V)
+XMEQP X EQB XB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the nfet, conducts where it runs out of overdrive
 XMEI1 EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local inverter, minimum
 XMEI2 EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
