@@ -119,13 +119,13 @@ def trim_dac():
     out.append(".subckt trim_dac BL BLR VBREF REN TRIM3 TRIM2 TRIM1 TRIM0 VSS")
     out += [
         "",
-        "* data-side leg, 1.5 units",
-        "* a unit and a half on the data bitline makes codes 0 and 1 fail on a '0' by half a unit, so both",
-        "* edges of the trim window lie inside the code range and the search finds the window's centre",
+        "* data-side leg, 2 units",
+        "* two units on the data bitline make codes 0 and 1 fail on a '0', so both edges of the trim",
+        "* window lie inside the code range and the search finds the window's centre",
     ]
     out.append(device("XMRD", "BL", "REN", "N2_D", NFET, 0.42, "minimal read switch"))
-    out.append(device("XMCD", "N2_D", "VBREF", "VSS", NFET, 0.63,
-                      "a unit and a half, about 1/7 of the replica current", length=0.5))
+    out.append(device("XMCD", "N2_D", "VBREF", "VSS", NFET, 0.84,
+                      "two units, 2/11 of the replica current", length=0.5))
     legs = [(str(bit), f"TRIM{bit}", 1 << bit, f"trim bit {bit}") for bit in range(4)]
     for name, select, units, label in legs:
         width = 0.42 * units
