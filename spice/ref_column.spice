@@ -24,17 +24,18 @@ XMRD7 REND RENB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XMRD8 REND RENB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * pfet mirror, 1:4
-* the mirror and diode switches open between reads, so RPD and VBREF hold their levels and every
-* read starts from the settled mirror whatever the gap before it
-* minimum mirror devices keep RPD small, so a drift of RPD over a long gap at 70 C recovers within
-* a nanosecond; their mismatch sets the mirror gain of every column alike, which the trim removes
-XMPS1 PS1 RENB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ source switch of the diode
-XMP1 RPD RPD PS1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds the replica drain near 0.9 V at tt
+* RPD and MO are pulled to VDD between reads, so every read starts the mirror from the same
+* state whatever the gap before it; minimum mirror devices keep RPD small, so the replica
+* pulls it down within a nanosecond at 0 C, and their mismatch sets the mirror gain of every
+* column alike, which the trim removes
+XMRS1 RPD REND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, resets RPD while idle
+XMP1 RPD RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds the replica drain near 0.9 V at tt
+XMRS2 MO REND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, resets MO while idle
 XMP2 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four matched outputs charge VBREF four times faster after power-up
 XMP3 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP4 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP5 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
-XMOS MO REND VBREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output switch on the drain side; w/l 8 keeps MO low enough for the outputs to stay saturated at 1.62 V, l 0.5 keeps its leakage near a pA at 70 C
+XMOS MO REND VBREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output switch on the drain side, w/l 8 keeps MO low enough for the outputs to stay saturated at 1.62 V, l 0.5 keeps its leakage near a pA at 70 C
 
 * nfet diode on VBREF, 44 units, so a dac unit carries 1/11 of the replica current
 XMDS VBREF REND DD VSS sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drain switch, long so its off leakage holds VBREF over 25 us; its drop leaves the diodes in saturation
