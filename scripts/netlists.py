@@ -125,7 +125,7 @@ def trim_dac():
     ]
     out.append(device("XMRD", "BL", "REN", "N2_D", NFET, 0.42, "minimal read switch"))
     out.append(device("XMCD", "N2_D", "VBREF", "VSS", NFET, 0.84,
-                      "two units, 2/11 of the replica current", length=0.5))
+                      "two units, about 2/9 of the replica current", length=0.5))
     legs = [(str(bit), f"TRIM{bit}", 1 << bit, f"trim bit {bit}") for bit in range(4)]
     for name, select, units, label in legs:
         width = 0.42 * units

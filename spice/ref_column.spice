@@ -37,9 +37,9 @@ XMP4 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMP5 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMOS MO REND VBREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output switch on the drain side, w/l 8 keeps MO low enough for the outputs to stay saturated at 1.62 V, l 0.5 keeps its leakage near a pA at 70 C
 
-* nfet diode on VBREF, 44 units, so a dac unit carries 1/11 of the replica current
+* nfet diode on VBREF, 36 units, so a dac unit carries about 1/9 of the replica current
 XMDS VBREF REND DD VSS sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drain switch, long so its off leakage holds VBREF over 25 us; its drop leaves the diodes in saturation
-XMD00 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 11 devices of four dac units
+XMD00 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 9 devices of four dac units
 XMD01 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
 XMD02 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
 XMD03 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
@@ -48,8 +48,6 @@ XMD05 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3
 XMD06 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
 XMD07 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
 XMD08 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
-XMD09 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
-XMD10 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
 
 * hold capacitor
 XCH VBREF VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF beside 0.5 pF of leg gates, small so six reads charge it after power-up
