@@ -4,9 +4,9 @@
 .include ../spice/ref_column.spice
 .include ../spice/column.spice
 
-.subckt column_load CLK WBEN WBSEL PRE_N PD EQ SAE ISO QLE REN VBREF RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 VDD VSS
-XLCLKP VDD CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ 15 write-driver clock inverters
-XLCLKN VSS CLK VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ same
+.subckt column_load WCLK WBEN WBSEL PRE_N PD EQ SAE ISO QLE REN VBREF RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 VDD VSS
+XLCLKP VDD WCLK VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ 15 write-driver clock inverters
+XLCLKN VSS WCLK VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ same
 XLWBENP VDD WBEN VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ 15 write-driver enables
 XLWBENN VSS WBEN VSS VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ same
 XLWBSELP VDD WBSEL VDD VDD sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=9.13 as=9.13 pd=63.58 ps=63.58 $ 15 write-driver selects
@@ -56,11 +56,11 @@ XLWWL15 VSS WWL15 VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.5 ad=1.83 as=1.83 pd
 .ends column_load
 
 .subckt column_top VDD VSS CLK WE RF A3 A2 A1 A0 D0 TRIM3 TRIM2 TRIM1 TRIM0 Q0
-XTIM CLK WE RF A3 A2 A1 A0 AREG3 AREG2 AREG1 AREG0 PRE_N PD EQ SAE ISO REN RWW RWLEN WWLEN WBEN WBSEL QLE VDD VSS timing
+XTIM CLK WE RF A3 A2 A1 A0 AREG3 AREG2 AREG1 AREG0 PRE_N PD EQ SAE ISO REN RWW RWLEN WWLEN WBEN WBSEL QLE WCLK VDD VSS timing
 XROW AREG3 AREG2 AREG1 AREG0 RWLEN WWLEN RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 VDD VSS row_driver
 XREF RWW REN VBREF VDD VSS ref_column
-XCOL CLK RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 PRE_N PD EQ SAE ISO REN QLE WBEN WBSEL VBREF D0 Q0 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS column
-XLOAD CLK WBEN WBSEL PRE_N PD EQ SAE ISO QLE REN VBREF RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 VDD VSS column_load
+XCOL WCLK RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 PRE_N PD EQ SAE ISO REN QLE WBEN WBSEL VBREF D0 Q0 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS column
+XLOAD WCLK WBEN WBSEL PRE_N PD EQ SAE ISO QLE REN VBREF RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 VDD VSS column_load
 
 * control wires
 C_PRE_N PRE_N VSS 25f $ wire estimate, across 16 columns of 5 um
@@ -74,7 +74,8 @@ C_WBEN WBEN VSS 25f $ wire estimate, across 16 columns
 C_WBSEL WBSEL VSS 25f $ wire estimate, across 16 columns
 C_VBREF VBREF VSS 30f $ wire estimate, across 16 columns and the reference column
 C_RWW RWW VSS 5f $ wire estimate, timing to the reference column
-C_CLK CLK VSS 30f $ wire estimate, to 16 write drivers and the timing block
+C_WCLK WCLK VSS 30f $ wire estimate, to 16 write drivers
+C_CLK CLK VSS 5f $ wire estimate, pin to the timing block
 
 * row wires
 C_RWL0 RWL0 VSS 15f $ wire estimate, row of 16 columns

@@ -95,11 +95,100 @@ The timing block registers A, WE and RF with the shared static flip-flop and sta
 cycle from the rising CLK edge with two start latches that read the WE pin in a window of
 about 0.2 ns after the edge. The registered WE reached PRE_N only at 0.37 to 0.41 ns, so
 the cycle type is taken from the pin, and WE must be held for 0.2 ns after the edge at
-ss and 0 C. The registered WE and RF still gate WBEN, WWLEN and WBSEL. Chains of
-long-channel inverters set each edge, and one weak pfet (0.5/0.5) sets the SAE slope,
-0.31 V/ns at tt, 0.17 at ss and 1.62 V and 0.49 at ff and 1.98 V. The last output is idle
-12.97 ns after the edge of a refresh at tt and 18.39 ns at ss and 1.62 V and 0 C, inside
-the 20 ns cycle (block testbench ``benches/blocks/timing_tb.sp``).
+ss and 0 C. The registered WE and RF still gate WBEN, WWLEN and WBSEL.
+
+The column D registers are clocked by WCLK, a gated copy of CLK, and the macro pin CLK
+reaches only the timing block. A latch on the WE pin, transparent while CLK is low, is
+ANDed with CLK, so WCLK pulses only in write cycles and does not glitch when WE changes
+after the edge. WCLK rises 0.21 ns after CLK at tt and 0.29 ns at ss_cold, ahead of the
+change of D at 0.5 ns.
+
+Each edge comes from an inverter chain with one slow stage, and one weak pfet (0.5/0.5)
+sets the SAE slope, 0.31 V/ns at tt, 0.17 at ss and 1.62 V and 0.49 at ff and 1.98 V.
+ISO, REN and RWLEN are taken from the EQ net itself, so that RWL and REN end at the
+decision and stay behind EQ at every corner. A read ends when QLE closes. The write chain
+runs only in a write and in a refresh, where it starts when QLE opens. The long delays
+(RWW fall, QLE rise, the QLE pulse, the WWLEN pulse and the WBEN hold after it) are each a
+long-channel pfet into a small gate load, with the channel and the load sized together for
+the least charge at that delay. In the first cut gate capacitors of 4 um2 set these
+delays, and the write chain ran in every read.
+
+The edge times below are in ns after the rising CLK edge, from the block bench
+timing_edges (``benches/blocks/timing_edges.sp``), which loads every output with the gates
+of sixteen columns, the reference column and the row driver and with the wire estimates of
+the netlists. WE changes 0.2 ns after each edge in that bench, and every cycle runs as
+programmed, with WCLK under 4 mV outside writes and the sixteen column registers taking D
+only in writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PRE_N rise
+     - 0.19
+     - 0.26
+     - 0.15
+   * - PD rise, fall
+     - 0.57, 1.10
+     - 0.81, 1.52
+     - 0.45, 0.90
+   * - SAE start (0.1 V)
+     - 1.29
+     - 1.84
+     - 1.01
+   * - RWW fall
+     - 3.03
+     - 4.74
+     - 2.24
+   * - EQ fall
+     - 3.34
+     - 5.17
+     - 2.50
+   * - ISO fall after EQ fall
+     - 0.39
+     - 0.56
+     - 0.31
+   * - REN, RWLEN fall after EQ fall
+     - 0.46, 0.47
+     - 0.66, 0.68
+     - 0.36, 0.37
+   * - QLE rise, fall
+     - 6.05, 7.36
+     - 9.54, 11.80
+     - 4.44, 5.34
+   * - WBEN rise, fall in a refresh
+     - 6.49, 10.63
+     - 10.21, 17.00
+     - 4.76, 7.74
+   * - WWLEN rise, fall in a refresh
+     - 7.08, 9.70
+     - 11.09, 15.43
+     - 5.22, 7.07
+   * - last output idle, read, refresh, write
+     - 8.49, 12.09, 4.72
+     - 13.47, 19.10, 7.70
+     - 6.21, 8.89, 3.41
+
+The delays of ISO and REN behind EQ change by a factor of 1.8 between ss_cold and ff_hot,
+as any inverter delay does here, so they reach 0.56 and 0.66 ns at ss_cold and shorten to
+0.31 and 0.36 ns at ff_hot, on either side of the 0.3 to 0.5 ns and 0.4 to 0.6 ns they
+aim at. QLE rise is set for ss_cold, where the latch regenerates with the slow SAE ramp.
+In a column_top probe at ss_cold with code 7, the latch of a '0' read reached 90 % of the
+supply 3.4 to 3.7 ns after EQ fell, and QLE opened 0.7 to 0.8 ns after that, with both
+latch nodes within 20 mV of the rails. The whole macro reads its checkerboard and inverse
+patterns with this timing block without error at tt (macro_pattern, schematic).
+
+read_energy gives 2.79 pJ for the timing block's own supply at tt, against 3.48 pJ
+before, and 10.05 pJ a word against 12.34 pJ (read_energy, schematic). The columns fall
+from 7.69 to 6.37 pJ and the reference column from 0.96 to 0.68 pJ, because RWL and REN
+now end about 0.46 ns after EQ instead of 2.5 ns and the column registers are clocked only
+in writes. A refresh costs 12.90 pJ against 14.82 pJ. In timing_edges at tt a read draws
+2.86 pJ from the block's supply with its loads and 1.22 pJ without them, so about 1.6 pJ,
+or 0.5 pF, is the charge of the control wires and column gates that the block drives. The
+budget of 1.1 pJ for the block can not be met while those loads stay as they are.
 
 The row driver decodes A3 A2 with NOR gates and folds RWLEN and WWLEN into the A1 A0
 predecode, so one predecode line switches in an access. Enable to wordline is 0.26 ns at
@@ -200,6 +289,9 @@ one thread each. The last run took 30 minutes and 213 CPU-minutes, the one befor
    * - sense_margin
      - 32 to 37 s a sample, with its three runs
      - 20 s
+   * - timing_edges
+     - 2.3 to 2.7 minutes a corner, run alone
+     - none
    * - fault ``equalizer_pfet_gate``
      - 140 s for its five corners
      - 15 minutes
@@ -219,11 +311,10 @@ refresh reads it as '0' and writes that back. The lowest restored '1' is then -0
 Without boost the written level can only rise with a lower write threshold, which costs
 retention at ff_hot, so this is left open with its figures.
 
-read_energy is 12.3 pJ a word at tt against 6: the timing block 3.7 pJ, the 16 columns
-7.3 pJ, the reference column 0.95 pJ and the row driver 0.21 pJ. The columns' share is
-mostly the bitlines and latch nodes, which swing close to the rail because RWL and REN
-stay on for 1.5 ns after ISO opens, and the timing block drives about 0.5 pF of column
-gates. No attempt has been made on it yet.
+read_energy is 10.05 pJ a word at tt against 6: the timing block 2.79 pJ, the 16 columns
+6.37 pJ, the reference column 0.68 pJ and the row driver 0.21 pJ. The columns' share is
+mostly the bitlines and latch nodes, and about 1.6 pJ of the timing block's share is the
+charge of the control wires and column gates it drives (timing_edges, see above).
 
 vbref_gaps reads 1.0 to 28 %. At fs_cold VBREF is still rising after the eight priming
 reads, and everywhere the value left on VBREF when the sample switch opens depends on the

@@ -177,11 +177,12 @@ CONTROL_WIRES = [
     ("WBSEL", 25, "across 16 columns"),
     ("VBREF", 30, "across 16 columns and the reference column"),
     ("RWW", 5, "timing to the reference column"),
-    ("CLK", 30, "to 16 write drivers and the timing block"),
+    ("WCLK", 30, "to 16 write drivers"),
+    ("CLK", 5, "pin to the timing block"),
 ]
 
 PERIPHERY = [
-    "XTIM CLK WE RF A3 A2 A1 A0 AREG3 AREG2 AREG1 AREG0 PRE_N PD EQ SAE ISO REN RWW RWLEN WWLEN WBEN WBSEL QLE VDD VSS timing",
+    "XTIM CLK WE RF A3 A2 A1 A0 AREG3 AREG2 AREG1 AREG0 PRE_N PD EQ SAE ISO REN RWW RWLEN WWLEN WBEN WBSEL QLE WCLK VDD VSS timing",
     f"XROW AREG3 AREG2 AREG1 AREG0 RWLEN WWLEN {bus('RWL')} {bus('WWL')} VDD VSS row_driver",
     "XREF RWW REN VBREF VDD VSS ref_column",
 ]
@@ -198,7 +199,7 @@ def wires():
 
 
 def column_instance(name, data, output):
-    return (f"{name} CLK {bus('RWL')} {bus('WWL')} PRE_N PD EQ SAE ISO REN QLE WBEN WBSEL VBREF {data} {output} "
+    return (f"{name} WCLK {bus('RWL')} {bus('WWL')} PRE_N PD EQ SAE ISO REN QLE WBEN WBSEL VBREF {data} {output} "
             "TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS column")
 
 
@@ -218,8 +219,8 @@ def top():
 # column bench top
 
 COLUMN_LOADS = [
-    ("CLKP", PFET, "CLK", 0.84, 0.15, "15 write-driver clock inverters"),
-    ("CLKN", NFET, "CLK", 0.42, 0.15, "same"),
+    ("CLKP", PFET, "WCLK", 0.84, 0.15, "15 write-driver clock inverters"),
+    ("CLKN", NFET, "WCLK", 0.42, 0.15, "same"),
     ("WBENP", PFET, "WBEN", 0.84, 0.15, "15 write-driver enables"),
     ("WBENN", NFET, "WBEN", 0.84, 0.15, "same"),
     ("WBSELP", PFET, "WBSEL", 0.84 + 1.26, 0.15, "15 write-driver selects"),
@@ -240,7 +241,7 @@ COLUMN_LOADS = [
 def column_top():
     out = [f"* one column of the macro with the gate load of the other fifteen, {STAMP}"]
     out += [f".include ../spice/{name}.spice" for name in ("timing", "row_driver", "ref_column", "column")]
-    ports = f"CLK WBEN WBSEL PRE_N PD EQ SAE ISO QLE REN VBREF {bus('RWL')} {bus('WWL')} VDD VSS"
+    ports = f"WCLK WBEN WBSEL PRE_N PD EQ SAE ISO QLE REN VBREF {bus('RWL')} {bus('WWL')} VDD VSS"
     out += ["", f".subckt column_load {ports}"]
 
     def load(name, model, gate, width, length, reason):

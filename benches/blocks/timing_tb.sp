@@ -29,7 +29,7 @@ RA1 a1_source a1 100
 VA0 a0_source 0 pwl(0n 0 5.425n 0 5.575n {vsup} 25.425n {vsup} 25.575n 0 45.425n 0 45.575n {vsup} 85.425n {vsup} 85.575n 0)
 RA0 a0_source a0 100
 
-XTIMING clk we rf a3 a2 a1 a0 areg3 areg2 areg1 areg0 pre_n pd eq sae iso ren rww rwlen wwlen wben wbsel qle vdd vss timing
+XTIMING clk we rf a3 a2 a1 a0 areg3 areg2 areg1 areg0 pre_n pd eq sae iso ren rww rwlen wwlen wben wbsel qle wclk vdd vss timing
 
 * output loads
 CPRE_N pre_n 0 150f
@@ -44,6 +44,7 @@ CRWLEN rwlen 0 10f
 CWWLEN wwlen 0 10f
 CWBEN wben 0 60f
 CWBSEL wbsel 0 60f
+CWCLK wclk 0 60f
 CAREG3 areg3 0 10f
 CAREG2 areg2 0 10f
 CAREG1 areg1 0 10f

@@ -38,7 +38,7 @@ not built yet.
 | column | spice/column.spice | the drawn core: 16 cells, both bitlines, precharge, sense_amp, trim_dac, write_driver |
 | ref_column | spice/ref_column.spice | replica cell with its own erase-then-write bitline, 1:4 pfet mirror, diode of 96 units, sample switch and MIM hold capacitor |
 | row_driver | spice/row_driver.spice | 2+2 predecode, NAND decode, static wordline drivers |
-| timing | spice/timing.spice | registers for A, WE, RF and the self-timed read, refresh and write sequences |
+| timing | spice/timing.spice | registers for A, WE, RF, the self-timed read, refresh and write sequences, and WCLK, the column register clock gated to write cycles |
 | bogbean_latch | spice/bogbean_latch.spice | top level |
 
 `scripts/netlists.py` writes row_driver, trim_dac, column, bogbean_latch and the bench top
@@ -75,7 +75,7 @@ that the specification holds on the extracted column or on the model is marked s
 | retention | 50 us at least | 400 us at 1.62 V, 617 us at 1.98 V | ff_hot | retention, schematic | met |
 | retention_stretch | 200 us at least | 400 us at 1.62 V, 617 us at 1.98 V | ff_hot | retention, schematic | met (stretch) |
 | sense_margin | sigma 1.0 sixth at most | 0.33 at ss_cold, 0.13 at fs_cold, 0.24 at tt, 0.27 at sf_hot, 0.10 at ff_hot, over the samples that found a trip; 4 of 150 found none | 30 samples a corner | sense_margin, schematic (light column deck) | not met: 4 samples give no figure |
-| read_energy | 6 pJ at most | 12.3 pJ (timing 3.7, columns 7.3, reference 0.95, row 0.21) | tt | read_energy, schematic (the row asks for the extracted column) | not met |
+| read_energy | 6 pJ at most | 10.05 pJ (timing 2.79, columns 6.37, reference 0.68, row 0.21) | tt | read_energy, schematic (the row asks for the extracted column) | not met |
 | retention_power | 7 uW at most | none | tt | model, not built | not built |
 | retention_power_stretch | 3 uW at most | none | tt | model, not built | not built (stretch) |
 | model_access | 15 % at most | none | tt | model, not built | not built |
@@ -89,7 +89,7 @@ that the specification holds on the extracted column or on the model is marked s
 | refresh_restore (DR-20) | 0.70 V at least | -0.37 V at ss_cold, -0.34 V at fs_cold (0.96 V at tt) | fs_cold, ss_cold | macro_pattern, schematic | not met |
 
 The trim search found the window 0 to 15 and the code 7 at every corner's process. The
-refresh of a read row costs 14.8 pJ at tt (read_energy, schematic). The planted fault
+refresh of a read row costs 12.9 pJ at tt (read_energy, schematic). The planted fault
 `equalizer_pfet_gate` is caught by eq_holds, which reads 165 mV at ss_cold with it.
 
 ## Use
@@ -109,7 +109,7 @@ has every failing item on `signoff/pending`, which CI prints.
 
 The whole macro reads its patterns without error at tt, sf_hot and ff_hot, but not at
 fs_cold and ss_cold, where the bench's 0.2 V droop before the refresh pass takes the
-0.72 V written '1' under the storage device's threshold. The read energy is twice its
+0.72 V written '1' under the storage device's threshold. The read energy is 1.7 times its
 limit. At the slow cold corners the latch is not biased at its trip point when EQ falls,
 and VBREF has not settled within 1 % after the eight priming reads. In four of the 150
 mismatch samples the trip current lies under the lowest level that sense_margin probes,
