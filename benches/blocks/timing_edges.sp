@@ -43,15 +43,15 @@ XREG14 wclk d dq14 vload 0 dff
 XREG15 wclk d dq15 vload 0 dff
 
 * gate loads of sixteen columns, the reference column and the row driver, and the wire estimates
-XLPPRE vload pre_n vload vload sky130_fd_pr__pfet_01v8 w=40.32 l=0.15 ad=11.69 as=11.69 pd=81.22 ps=81.22
+XLPPRE vload pre_n vload vload sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.34 ps=54.34
 CPRE_N pre_n 0 25f
 XLNPD 0 pd 0 0 sky130_fd_pr__nfet_01v8 w=47.04 l=0.15 ad=13.64 as=13.64 pd=94.66 ps=94.66
 CPD pd 0 25f
-XLNEQ 0 eq 0 0 sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+XLNEQ 0 eq 0 0 sky130_fd_pr__nfet_01v8_lvt w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 XLNEQI 0 eq 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 XLPEQI vload eq vload vload sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 CEQ eq 0 25f
-XLNSAE 0 sae 0 0 sky130_fd_pr__nfet_01v8_lvt w=13.44 l=0.5 ad=3.9 as=3.9 pd=27.46 ps=27.46
+XLNSAE 0 sae 0 0 sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 CSAE sae 0 25f
 XLNISO 0 iso 0 0 sky130_fd_pr__nfet_01v8 w=33.6 l=0.15 ad=9.74 as=9.74 pd=67.78 ps=67.78
 XLPISO vload iso vload vload sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
