@@ -9,7 +9,7 @@ XMWI4 RWBL RWB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * replica gain cell
 XMW RSN RWW RWBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell, so the replica sees the same threshold and turn-off step
-XMS RMID RSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
+XMS RMID RSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
 XMR RPD REND RMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
 C_RBL RPD VSS 3f $ wire estimate, replica cell beside the mirror
 
