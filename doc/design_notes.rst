@@ -20,49 +20,63 @@ the 0.70 V the sensing budget assumes. At l 0.5 it is 0.72 V (cell probe, WWL pu
 1.6 pA at l 1.0, with ``gmin=1e-15`` (cell probe), so the shorter device costs little
 retention.
 
-MS is nfet_01v8_lvt 0.5/0.6, 0.3 um2 of gate for about 2.5 fF of storage node. Its fresh
-'1' read current with 1.0 V on RBL was 19 uA at tt and 5.5 uA at fs_cold (cell
-probe). The RWL rising edge lifts the storage node by 80 to 130 mV during a read, which
-helps the '1' and leaves the '0' untouched. WWL falling pulls a stored '0' to about
--0.25 V, from where junction leakage brings it back towards 0 V.
+MS is nfet_01v8_lvt 0.42/1.2, sized for the aged '1' at fs_cold and no more, because the
+cell current flows through the latch pfets for the whole sensing window and dominates the
+column's read energy. The first cut's 0.5/0.6 gave 26 uA from a '1' at tt and 7.3 uA from
+an aged '1' at fs_cold (column probe). At 0.42/0.9 these fell to 17.4 and 4.9 uA, and at
+0.42/1.2 the aged '1' gives 4.2 uA at fs_cold and 4.5 uA at ss_cold (column probe, code 6),
+against the 3 uA budget. The 0.5 um2 of gate holds about 4 fF. The RWL rising edge lifts the
+storage node by 80 to 130 mV during a read, which helps the '1' and leaves the '0'
+untouched. WWL falling pulls a stored '0' to about -0.25 V, from where junction leakage
+brings it back towards 0 V.
 
 Sense amplifier
 ---------------
 
-The latch is a pair of nfet_01v8_lvt 1/1 inverters on pfet 4/0.5 loads, with a tail of
-nfet_01v8_lvt 0.84/0.5 whose gate SAE ramps from 1 ns after the clock. The bitlines reach
-the latch nodes through a transmission-gate column path. PD pulls both bitlines, and the
-latch nodes through the column path, down to an lvt diode level a little under the trip
-point, and the pfet pair then pulls them up to it. EQ is a minimum lvt nfet beside a
-minimum pfet.
+The latch is a pair of nfet_01v8_lvt 2/0.5 inverters on pfet 4/0.25 loads. Its tail is a
+current source of four DAC units on VBREF, a third of the replica current, behind a minimum
+lvt switch on SAE, so the bias of the latch and its offset current follow the cell current
+from corner to corner and the SAE ramp drives only 16 minimum gates. The bitlines reach the
+latch nodes through a transmission-gate column path. Between reads the bitlines rest one
+threshold under VDD, held by a source follower and the precharge pfet, and the latch nodes
+follow them through the open column path. PD trims both bitlines and latch nodes to an lvt
+diode level a little under the trip point, and the pfet pair then pulls them up to it. The
+equalizer is an lvt nfet and a pfet of 0.84/0.15 each. The sense output inverters are
+footed by ISOB, so they draw no crowbar current while the latch sits at its trip point.
 
-Each of these choices replaced a first one that failed in the column probe at tt:
+Each of these choices replaced one that failed:
 
 * The column path was a lone nfet with its gate at VDD. It is off while the bitline sits
   above about VDD - 0.8 V, so a bitline holding a '0' stayed at 1.86 V while its latch
   node was at 1.28 V, and only the other side followed the latch. The transmission gate
-  conducts over the whole range.
+  conducts over the whole range (column probe, tt).
 * PD first pulled the latch nodes, which the column path then cut off from the bitlines.
   On the bitline side it takes node and bitline down together.
 * The pfet pair was 2/1. It could not carry the 19 uA of a fresh '1' at tt within its
-  headroom, so the common mode sank to 0.33 V. At 4/0.5 it sits at 0.57 V for a '1' and
-  0.76 V for a '0'.
-* The tail started from the level that the precharged latch leaves on it, near
-  VDD - Vtn, and the weak tail needed nanoseconds to take it down. The nfet pair carried
-  0.07 uA when EQ fell. A minimum nfet on PD now empties TAIL during the pre-discharge.
-* The tail was 0.42/2. Its gate-drain capacitance, driven by the SAE ramp, fed about as
-  much current into TAIL as the device took out. At 0.84/0.5 the nfets carry 0.4 to
-  1.9 uA each at tt when EQ falls (column probe, code 7).
+  headroom, so the common mode sank to 0.33 V (column probe, tt).
+* The bitlines and latch nodes were precharged to VDD, and PD took 32 bitlines down by
+  about 1.2 V in every read. At fs_cold and ss_cold a '0' read then left the common mode
+  near 1.08 V when EQ fell, where the pfet pair carried nothing and the nfet pair
+  0.0005 uA (sense_checks, first cut). Resting one threshold under VDD, the nodes
+  approach the trip point from below.
+* The tail was nfet_01v8_lvt 0.84/0.5 on a SAE ramp. At 1.62 V and 0 C the ramp is
+  slow, and the nfets still carried only 0.09 uA when EQ fell at fs_cold and 0.03 uA at
+  ss_cold, although the pfets conducted (sense_checks, attempts with pfets of 4/0.5 and
+  12/0.5 and nfets of 2/0.5 and 4/0.5). The '1' read is the hard case, because the data
+  side pfet carries the cell current and its gate drive takes most of the supply. Wider
+  pfets lift the common mode, but their gates swing in every read. A tail fully on
+  lifts the nfets to 0.19 to 0.25 uA at ss_cold with the old pair (column probe with a
+  1.5 ns SAE ramp), and the shorter pfets of 4/0.25 with the four-unit tail give 0.32 uA
+  at fs_cold and 0.37 uA at ss_cold (sense_checks).
+* With those pfets a minimum equalizer let the latch split by 0.1 V before EQ fell at
+  fs_cold (column probe). At 0.84/0.15 the split is 20 mV and eq_holds reads 13 mV.
 * A lone nfet equalizer was cut off by body effect at the 1.0 V common mode of a '0' read
   at fs_cold, leaving 0.33 V between the latch nodes when EQ fell. With the pfet beside it
   the nodes are within 13 mV.
-
-At fs_cold and ss_cold the latch is still barely on when EQ falls during a '0' read. The
-common mode rests near 1.0 V, where the pfet pair has 0.62 V of gate drive at 0 C, and the
-nfet pair carries 0.04 to 0.13 uA (column probe, code 7). Reads still decide correctly,
-because the latch then regenerates from the difference integrated on its nodes, but it
-is not the biased trip point that the technique asks for. This is the open
-latch_conducting row.
+* The sense output inverters were plain inverters on the latch nodes. For the 2 to 3 ns
+  the latch is held at its trip point both of their devices conduct, which cost 126 fJ
+  of the 487 fJ that one column drew from VDD in a '1' read at tt (column_top probe,
+  current of every device on VDD). Footed by ISOB, they cost 22 fJ.
 
 Reference
 ---------
@@ -70,23 +84,47 @@ Reference
 The replica cell is written through its own write device by RWW, from a replica bitline
 that ref_column drives from RWW through a slow inverter pair. The replica node is therefore
 discharged for the first 0.3 ns of every RWW and then written, and never climbs from one
-read to the next. The replica read current feeds a pfet mirror of gain 4 into 24 diode
-devices of four DAC units each, so a DAC unit carries 1/24 of the replica current. The
-sample switch closes while REN is high and RWW is low, and opens before the replica read
-device turns off, which a slow inverter chain delays.
+read to the next. The replica read current feeds a pfet mirror of gain 4 into a diode of 36
+DAC units on VBREF, so a unit carries about a ninth of the replica current. The mirror
+devices are minimum pfets, because their mismatch sets the gain of every column alike and
+the trim removes it, and a small RPD lets the replica pull it down within a nanosecond at
+0 C. Between reads RPD and the mirror output are pulled to VDD and the diode's drain switch
+opens, so every read starts the mirror from the same state whatever the gap before it,
+and VBREF holds on the 50 fF MIM capacitor and 0.5 pF of leg gates.
 
-The first mirror had a gain of 1 and a 0.2 pF MIM capacitor. From 0 V at power-up it took
-about ten reads to charge VBREF at tt, more at the slow corners. With gain 4 and 50 fF the
-search deck at tt read correctly from its third read after power-up (column_top trim
-search). Every bench starts from power-up, with VBREF at 0 V, and makes eight reads of an
-empty row before it writes.
+The DAC has trim legs of 1, 2, 4 and 8 units on the reference bitline and a leg of two
+units on the data bitline, each one current device of that many units under a minimum REN
+switch, the reference legs also under a minimum trim switch. The data-side leg makes codes
+0 and 1 fail on a '0', so both edges of the trim window lie inside the code range. A leg of
+n units is one device n units wide, whose random mismatch equals that of n repeated units.
+The trim switch sits on top, on RBLR. With the REN switch on top the leg nodes, emptied
+between reads, took enough charge from RBLR to drop it by 0.7 V in 0.25 ns when REN rose
+(column probe).
 
-The DAC has two base units and trim legs of 1, 2, 4 and 8 units, each leg one current
-device of that many units under a minimum trim switch and a minimum REN switch. A leg of
-n units is one device n units wide, whose random mismatch equals that of n repeated units,
-and which costs the simulation a third of the devices. The trim switch sits on top, on
-RBLR. With the REN switch on top the leg nodes, emptied between reads, took enough charge
-from RBLR to drop it by 0.7 V in 0.25 ns when REN rose (column probe).
+The reference went through four versions, each measured by sense_checks with every bench
+making six priming reads.
+
+* The first cut sampled the mirror's diode node onto VBREF through a minimum switch while
+  REN was high and RWW low. Between reads the diode node collapsed to 0 V, so every read
+  shared its charge with VBREF, and after 25 us VBREF was 28% low at fs_cold.
+* Holding the mirror with source switches on its pfets, a 1.68 um sample switch and a
+  diode drain switch primed VBREF in six reads, but the floating sources leaked into
+  VBREF: 2.1% after 25 us at fs_cold, and at ff_hot the leaky switches left RPD at VDD
+  after 25 us, 18.9% (vbref_gaps) and 23% (replica_erase).
+* Minimum mirror devices with a drain-side output switch brought the 25 us error to
+  0.65% at ff_hot and 0.9% at fs_cold (column_top probe), and 1.55% at fs_hot, the
+  crossing of slow nfets and 70 C (sense_checks run outside signoff).
+* Resetting RPD and the mirror output between reads makes the start of every read the
+  same: 0.04% at fs_hot, 0.14% at fs_cold and 0.07% at ff_hot (column_top probe), and
+  the reference current when EQ falls no longer depends on the gap. Six reads prime VBREF
+  to 0.005% at fs_cold (sense_checks).
+
+The trim window moved with each change. With no base legs, one unit on the data bitline and
+a 48-unit diode, the column probe gave codes 2 to 13 at every corner's process, 1.8 V and
+27 C, but the trim search on column_top passed code 1, because the real timing favours a
+'0' by about half a unit. With two units on the data bitline and a 36-unit diode the search
+gives 2 to 11 at ss and fs, 2 to 12 at tt and ff and 2 to 13 at sf (decks.trim_search at
+each process, 1.8 V and 27 C).
 
 Timing, row driver and write path
 ---------------------------------

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete
 cases through it and recomputed its budgets. A second reading of the plan against the
-specification added the cases R-1 to R-4. The table keeps each failing case, its
-severity, what the design does about it and the test or run that covers it. Row names
+specification added the cases R-1 to R-4, and a review of the first cut added DR-23 to
+DR-35. The table keeps each failing case, its severity, what the design does about it and
+the test or run that covers it. Row names
 are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
 *pending* is on ``signoff/pending`` with its reason.
 
@@ -36,9 +37,10 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - At ss and fs at 0 C the latch thresholds nearly fill 1.62 V, so with EQ high the
        latch devices may not conduct and g_m is near zero.
      - serious
-     - The latch nfets and the tail are nfet_01v8_lvt. PD pulls the bitlines and latch
-       nodes to an lvt diode level below the trip point, and the pfet pair pulls them
-       up to it.
+     - The latch nfets are nfet_01v8_lvt on pfets of 4/0.25, and the tail is four DAC
+       units on VBREF behind a minimum switch on SAE. The bitlines rest one threshold
+       under VDD, PD trims them and the latch nodes to an lvt diode level below the trip
+       point, and the pfet pair pulls them up to it.
      - latch_conducting (project row, fs_cold and ss_cold), sense_margin
    * - DR-4
      - Unregistered A, WE and D move during a refresh and write another row.
@@ -96,9 +98,10 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - A minimum equalizer can be weaker than the biased latch, which then regenerates
        before EQ falls.
      - minor
-     - The equalizer is one minimum lvt nfet beside one minimum pfet, since a lone nfet
-       was cut off by body effect at the 1.0 V common mode of fs_cold. Its hold against an
-       injected 1 uA is measured, and a planted fault removes the pfet.
+     - The equalizer is an lvt nfet beside a pfet, 0.84/0.15 each, the smallest that holds
+       the biased latch with a 5 uA cell at fs_cold, since a lone nfet was cut off by body
+       effect at the 1.0 V common mode of fs_cold. Its hold against an injected 1 uA is
+       measured, and a planted fault turns the pfet off.
      - eq_holds (project row, every corner); fault ``equalizer_pfet_gate``
    * - DR-14
      - The energy budget left out the tail crowbar and the cell and DAC currents.
@@ -118,8 +121,9 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
    * - DR-17
      - With REN low nothing drives VBREF, so it droops between spaced reads.
      - serious
-     - A sample switch, closed while REN is high and RWW is low, and a MIM capacitor
-       hold VBREF between reads.
+     - VBREF is the gate node of the mirror's diode, held by a MIM capacitor and the DAC
+       leg gates. Between reads the diode's drain switch and the mirror's output switch
+       open and the mirror is reset, so VBREF neither leaks nor depends on the gap.
      - vbref_gaps (project row, every corner)
    * - DR-18
      - With the bitlines attached, each latch pfet carries half the tail, cell and
@@ -131,9 +135,9 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
    * - DR-19
      - A bitline pulled to the trip level swings 0.9 V in 32 bitlines.
      - serious
-     - None yet. The bitlines follow the latch nodes to the trip level through a
-       transmission-gate column path. ISO cuts them off once the differential is set, so
-       they do not swing to the rail.
+     - The bitlines rest one threshold under VDD rather than at VDD, so PD only trims
+       them, and ISO cuts them off 0.4 ns after EQ falls. The read energy is still over
+       its row.
      - read_energy with its breakdown
    * - DR-20
      - A refresh that writes nothing back leaves 25.6 us old data, which still reads.
@@ -157,10 +161,10 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        towards a full '1' after some hundred reads.
      - serious
      - ref_column drives its own replica bitline from RWW through a slow inverter pair,
-       so the replica node is discharged to 0 V for the first 0.3 ns of every RWW and
-       then written. The comparison of the reference after 1 and after 1000 reads is not
-       built yet.
-     - replica_erase (*pending*)
+       so the replica node is discharged for the first 0.3 ns of every RWW and then
+       written. sense_checks compares the DAC leg current in the 20th of back-to-back
+       reads with the first after a 25 us gap.
+     - replica_erase (project row, every corner)
    * - R-2
      - A trim search that tests rows 0 to 7 only as '1' and rows 8 to 15 only as '0'
        reports a code at which a weak cell fails.
@@ -172,12 +176,102 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - The mismatch row bounds only the spread of the trip current, so an off-centre
        reference passes.
      - serious
-     - Not built yet. sense_margin fails a sample whose trip lies outside the window.
-     - trip_centred (*pending*)
+     - sense_margin brackets every sample's trip, also outside the window, and the mean
+       with 3 sigma of trip_sixths must lie inside 0 to 6.
+     - trip_centred (project row, every corner)
    * - R-4
      - One read after power-up cannot charge VBREF at the slowest corner.
      - serious
-     - The reference mirror is 1:4 and the hold capacitor small, so a few reads charge
-       VBREF. Every bench starts from power-up with VBREF at 0 V and the stated number
-       of priming reads. The bound on VBREF after exactly that number is not built yet.
-     - priming (*pending*)
+     - The reference mirror is 1:4 and the hold capacitor small, so six reads charge
+       VBREF. Every bench starts from power-up with VBREF at 0 V and makes exactly six
+       priming reads, and sense_checks bounds VBREF at the first read after them.
+     - priming (project row, fs_cold)
+   * - DR-23
+     - The 0.2 V droop that macro_pattern injected before each refresh pass stood for about
+       a millisecond of leakage at 0 C. It took the written '1' of fs_cold and ss_cold under
+       the storage device's threshold, and the pass wrote '0' back.
+     - serious
+     - macro_pattern holds each pattern 25 us with WBL at 0 V and injects nothing. The
+       refresh of a weakened '1' has its own bench.
+     - pattern_corners; refresh_restore and restore_fraction (project rows)
+   * - DR-24
+     - The trim window filled codes 0 to 15 at every corner, so the search returned code 7
+       whatever the trip, and the trip mean sat near the '0'.
+     - serious
+     - The reference legs carry no base current, a leg of two units on the data bitline
+       makes codes 0 and 1 fail on a '0', and a unit is 1/11 of the replica current, so the
+       '1' fails from code 12 to 14 up. Every bench that searches prints trim_low and
+       trim_high.
+     - trim_low and trim_high of every searching bench; trip_centred (project row)
+   * - DR-25
+     - A read cost 12.3 pJ and a refresh 14.8 pJ at tt, so sixteen refreshes every 25 us
+       exceed the retention-power row.
+     - serious
+     - The bitlines rest one threshold under VDD, the latch nodes have no precharge of
+       their own, the storage device is sized for the aged '1' at fs_cold, the D registers
+       are clocked only in writes, and RWL and REN end at the decision.
+     - read_energy with its breakdown; refresh_energy (project row)
+   * - DR-26
+     - At fs_cold and ss_cold the latch carried 0.0001 uA when EQ fell in a '0' read, and
+       VBREF was 28% low after the eight priming reads.
+     - serious
+     - The tail is four DAC units on VBREF behind a minimum SAE switch, the latch pfets are
+       4/0.25, and the reference mirror is reset between reads, with a drain switch on its
+       diode, so six reads prime it.
+     - latch_conducting, vbref_gaps, priming, replica_erase (project rows)
+   * - DR-27
+     - sense_margin drove its column with the timing block's tt edges at every corner.
+     - serious
+     - The light deck replays the waveforms that the timing block makes in column_top at
+       the corner, recorded in the same bench.
+     - sense_margin, trip_centred, sample_reads
+   * - DR-28
+     - A bench's own 1500 s time-out stopped macro_pattern on a loaded machine, and the
+       whole run exceeded the CPU budget.
+     - serious
+     - No bench has a time-out of its own. .ci/run prints the CPU time of the whole run.
+     - .ci/run; run times in the design notes
+   * - DR-29
+     - The block testbenches name the kit's path and run outside CI.
+     - moderate
+     - The timing block's testbench is now timing_edges, a plain deck run by signoff
+       under the column's gate loads, which prints the idle time. The row driver and
+       write driver testbenches still name the kit's path and run outside CI.
+     - cycle_idle (project row, every corner); block_benches (*pending*)
+   * - DR-30
+     - sense_margin resolved the trip only to half a sixth.
+     - moderate
+     - Every sample brackets its trip to a quarter of a sixth or finer, beyond the window
+       where the trip lies there.
+     - sense_margin, trip_centred
+   * - DR-31
+     - WE is sampled in a window after the CLK edge that its register does not cover.
+     - minor
+     - Not done yet: setup and hold of every input go into the datasheet.
+     - datasheet (*pending*)
+   * - DR-32
+     - The run-time table summed over its own totals, and a sample with the real timing
+       block costs about 52 s.
+     - serious
+     - sense_margin records the corner's control waveforms once in each sample and replays
+       them on the light deck, and starts VBREF settled.
+     - .ci/run CPU time; run times in the design notes
+   * - DR-33
+     - Bitlines and latch nodes precharged to VDD cost about 6.3 pJ a read on the plan's
+       own lines.
+     - serious
+     - As DR-25.
+     - read_energy, refresh_energy
+   * - DR-34
+     - A level limit alone on refresh_restore misses a refresh that writes nothing back at
+       ff_hot.
+     - moderate
+     - refresh_restore also prints the restored fraction of the step from the preset level
+       to the written level, taken in the same run.
+     - restore_fraction (project row, every corner)
+   * - DR-35
+     - A passing code 0 or 15 means an edge was not found, so the midpoint is off the
+       window's centre.
+     - minor
+     - Not done yet: the trim-search logic raises an edge flag.
+     - logic_bench (*pending*)
