@@ -120,14 +120,15 @@ def step_guard(program, spacing=0.5e-9):
     return [f"V_STEP_GUARD step_guard 0 pwl(0 0 {text})", "R_STEP_GUARD step_guard 0 1meg"]
 
 
-def deck(title, top_lines, program, vdd, temp, extra=(), nominal=False, save=(), tmax=HOLD_STEP):
+def deck(title, top_lines, program, vdd, temp, extra=(), nominal=False, save=(), tmax=HOLD_STEP, ramp=True):
+    """A transient deck from power-up, or with the supply on from the start when ramp is False."""
     end = program.place()
     head = stimulus.header(vdd=vdd, temp=temp)
     lines = [title, head]
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
     lines += [".option gmin=1e-15 klu trtol=10", stimulus.netlist()]
-    lines.append(f"VDD vdd 0 {supply(vdd)}")
+    lines.append(f"VDD vdd 0 {supply(vdd) if ramp else vdd}")
     lines += top_lines
     lines += list(extra)
     lines += step_guard(program)

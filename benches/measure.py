@@ -177,6 +177,47 @@ def level_at(t, v, when):
     return float(np.interp(when, t, v))
 
 
+def segment(t, v, start, stop):
+    """The part of v from start to stop, ends interpolated, with time counted from start."""
+    t, v = _series(t, v)
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"segment {start:g} to {stop:g} is empty or outside the data ({t[0]:g} to {t[-1]:g})")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return times - start, values
+
+
+def breakpoints(t, v, tolerance):
+    """Corners of a piecewise-linear copy of v that stays within tolerance of every sample.
+
+    Ramer-Douglas-Peucker on the vertical error: a span is split at its worst sample until
+    no sample lies farther than tolerance from its chord. The first and last samples are kept.
+    """
+    t, v = _series(t, v)
+    tolerance = _finite(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise MeasureError(f"tolerance must be positive, got {tolerance:g}")
+    keep = np.zeros(len(t), dtype=bool)
+    keep[[0, -1]] = True
+    spans = [(0, len(t) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = slice(first + 1, last)
+        chord = v[first] + (v[last] - v[first]) * (t[inner] - t[first]) / (t[last] - t[first])
+        error = np.abs(v[inner] - chord)
+        worst = int(np.argmax(error))
+        if error[worst] > tolerance:
+            middle = first + 1 + worst
+            keep[middle] = True
+            spans += [(first, middle), (middle, last)]
+    return t[keep], v[keep]
+
+
 def logic_bit(value, vdd, low=0.3, high=0.7):
     """Read a voltage as 0 or 1. A level between the thresholds raises."""
     value = _finite(value, "value")
@@ -270,6 +311,96 @@ def bisect_level(predicate, low, high, steps):
         else:
             low = mid
     return (low + high) / 2
+
+
+def pass_run(results, size=16):
+    """Last index of a run of passes that starts at index 0, from results known at some indices.
+
+    Returns that index, or -1 when index 0 fails, and the indices still unknown between the
+    last known pass and the first known failure. A pass above a failure raises.
+    """
+    if isinstance(size, bool) or not isinstance(size, int) or size < 1:
+        raise MeasureError(f"size must be a positive integer, got {size!r}")
+    for index, result in results.items():
+        if isinstance(index, bool) or not isinstance(index, int) or not 0 <= index < size:
+            raise MeasureError(f"index {index!r} is outside 0 to {size - 1}")
+        if not _is_bool(result):
+            raise MeasureError(f"result at {index} is {result!r}, not a bool")
+    last_pass = max((index for index, result in results.items() if result), default=-1)
+    first_fail = min((index for index, result in results.items() if not result), default=size)
+    if last_pass > first_fail:
+        raise MeasureError(f"pass at {last_pass} above a failure at {first_fail}: not monotone")
+    return last_pass, list(range(last_pass + 1, first_fail))
+
+
+def spread(items, count):
+    """Up to count of the items, evenly spaced through them and never the same twice."""
+    items = list(items)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise MeasureError(f"count must be a positive integer, got {count!r}")
+    if len(items) <= count:
+        return items
+    places = [round((index + 1) * (len(items) + 1) / (count + 1)) - 1 for index in range(count)]
+    return [items[place] for place in sorted(set(places))]
+
+
+def trip_bracket(reads):
+    """Highest cell current read as '0' and lowest read as '1', from (current, bit) pairs.
+
+    An end is None when no read gave that bit. A '0' at a higher current than a '1' raises,
+    because the column then does not decide on its cell current alone.
+    """
+    reads = list(reads)
+    if not reads:
+        raise MeasureError("no reads to bracket")
+    for current, bit in reads:
+        _finite(current, "cell current")
+        if bit is None:
+            raise MeasureError(f"undecided read at {current:.4g} A")
+        if not _is_bit(bit):
+            raise MeasureError(f"read at {current:.4g} A gave {bit!r}, not a bit")
+    zeros = [float(current) for current, bit in reads if bit == 0]
+    ones = [float(current) for current, bit in reads if bit == 1]
+    low = max(zeros) if zeros else None
+    high = min(ones) if ones else None
+    if low is not None and high is not None and low >= high:
+        raise MeasureError(
+            f"decisions are not monotone in cell current: '0' at {low:.4g} A, '1' at {high:.4g} A")
+    return low, high
+
+
+def invert_curve(sweep, current, targets):
+    """Sweep values at which a rising curve reaches each target, held to the swept range.
+
+    Dips of the curve are filled with the running maximum, so the inverse is single-valued.
+    """
+    sweep, current = _series(sweep, current)
+    rising = np.maximum.accumulate(current)
+    if not rising[-1] > rising[0]:
+        raise MeasureError("curve does not rise over the sweep")
+    targets = _vector(np.atleast_1d(targets), "targets")
+    # last point of every flat stretch, where the curve starts to rise again
+    kept = np.append(rising[:-1] < rising[1:], True)
+    return [float(np.interp(target, rising[kept], sweep[kept])) for target in targets]
+
+
+def settled(values, tolerance):
+    """Limit of a converging sequence, by Aitken's extrapolation from its last three values.
+
+    A sequence whose last step is within tolerance is taken as settled at its last value. One
+    whose steps do not shrink by at least a tenth raises, because it is not converging.
+    """
+    values = _vector(values, "values")
+    tolerance = _finite(tolerance, "tolerance")
+    if len(values) < 3:
+        raise MeasureError(f"need at least 3 values, got {len(values)}")
+    before, last = values[-2] - values[-3], values[-1] - values[-2]
+    if abs(last) <= tolerance:
+        return float(values[-1])
+    ratio = last / before if before else math.inf
+    if not abs(ratio) < 0.9:
+        raise MeasureError(f"not converging: steps {before:.4g} then {last:.4g}")
+    return float(values[-1] + last * ratio / (1 - ratio))
 
 
 def trim_window(passes):

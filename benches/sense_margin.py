@@ -1,145 +1,263 @@
 """Trip current of one column in a mismatch sample, in sixths of the aged '1' to '0' window.
 
-The nominal runs find the shared trim code at the corner's process, 1.8 V and 27 C, and
-the aged '1' and '0' storage levels and the cell current against storage level at the
-corner's own supply and temperature. The sampled run, with the reference column held
-nominal, reads the selected column at storage levels spread evenly in cell current across
-the window. The trip current lies between the highest current that reads '0' and the lowest
-that reads '1'. Each current is the cell's read current when EQ falls, the sensing bias.
+Nominal column_top runs give the timing block's control waveforms at 1.8 V and 27 C and at the
+corner's own supply and temperature. On the light deck with those waveforms, nominal runs find
+the shared trim code at the corner's process, 1.8 V and 27 C, and at the corner the aged '1'
+and '0' levels, the settled state of the reference column and the cell current against storage
+level. The sampled runs start from that state, with the reference column held nominal, read the
+sample's aged '1' and '0' and storage levels spread over the window, and then read levels
+inside the bracket found until the trip current is known to a quarter of a sixth. Each current
+is the cell's read current when EQ falls, the sensing bias.
 """
-import numpy as np
+import math
 
 from benches import decks, light, measure, stimulus
 
-LEVELS = 12
-FIRST_LEVEL_ROW = 2
 ONE_ROW = 0
 ZERO_ROW = 1
 EMPTY_ROW = 15
-CELL = "xcol.xc{row}"
+SETTLE_READS = 6
+TRIM_SETTLE_READS = 3
+VBREF_SETTLED = 2e-4
+COARSE_SIXTHS = (0.75, 1.5, 2.25, 3.0)
+OPEN_LEVELS = 3
+LOW_DROP = 0.3
+STEP_SIXTHS = 0.2
+RESOLUTION_SIXTHS = 0.25
+REFINE_RUNS = 3
+TRIM_RUNS = 3
+TRIM_PROBES = 3
+BEFORE_EQ = 50e-12
+SN = "v(xcol.xc{row}.sn)"
 READ_DEVICE = "@m.xcol.xc{row}.xmr.msky130_fd_pr__nfet_01v8[id]"
-EQ_FALL = 3.5e-9 + light.EDGE / 2
+REFERENCE = ["v(vbref)"] + [f"v(xref.xref.{node})" for node in light.reference_nodes()]
 
 
-def search(folder):
-    """The shared trim code, from the nominal column at 1.8 V and 27 C."""
-    program = stimulus.Program(code=0)
-    program.write(ONE_ROW, 1)
-    program.write(ZERO_ROW, 0)
-    for _ in range(decks.PRIMING_READS):
-        program.read(EMPTY_ROW)
-    program.hold(decks.TRIM_HOLD)
-    for code in range(16):
-        program.read(ONE_ROW, code=code)
-        program.read(ZERO_ROW, code=code)
-    program.place()
-    text = decks.deck(
-        "sense margin, trim search", light.top(program, decks.TRIM_VDD), program, decks.TRIM_VDD, decks.TRIM_TEMP,
-        nominal=True, save=decks.saved(["v(q0)"], "search.txt"),
-    )
-    decks.run(text, "search", folder)
-    bits = decks.bits_after(measure.read_wrdata(folder / "search.txt"), program, ["q0"], decks.TRIM_VDD)
-    reads = [(index, cycle) for index, cycle in enumerate(program.cycles) if cycle.kind == "read" and cycle.code is not None]
-    passes = []
-    for code in range(16):
-        one = [bits[(index, "q0")] for index, cycle in reads if cycle.code == code and cycle.row == ONE_ROW]
-        zero = [bits[(index, "q0")] for index, cycle in reads if cycle.code == code and cycle.row == ZERO_ROW]
-        passes.append(one == [1] and zero == [0])
-    return measure.trim_window(passes)[2]
+def q_delay():
+    # Q holds its data until the next read, so it is taken at the end of the recorded period
+    return stimulus.PERIOD - light.LEAD
 
 
-def aged(folder, vdd, temp):
-    """Nominal aged '1' and '0' levels after 25 us at the corner, and cell current against level."""
-    program = stimulus.Program(code=0)
-    program.write(ONE_ROW, 1)
-    program.write(ZERO_ROW, 0)
-    program.hold(decks.TRIM_HOLD)
-    program.read(EMPTY_ROW)
-    program.place()
-    hold = next(cycle for cycle in program.cycles if cycle.kind == "hold")
-    aged_at = hold.start + hold.hold - 5e-9
-
-    # cell current against storage level at a bitline near the sensing level
-    curve = [
+def curve_cell(start, stop, vdd):
+    """A nominal cell beside the column whose storage node ramps during the hold, for current against level."""
+    return [
         "XIV wwl_iv 0 rwl_iv rbl_iv 0 gc3t",
         "V_IV_WWL wwl_iv 0 0",
         f"V_IV_RWL rwl_iv 0 {vdd}",
         "V_IV_RBL rbl_iv 0 0.8",
-        "V_IV_SN xiv.sn 0 0",
+        f"V_IV_SN xiv.sn 0 pwl(0 {-2 * LOW_DROP} {start:.12g} {-2 * LOW_DROP} {stop:.12g} {vdd + 0.1:g})",
     ]
-    levels = [f"v(xcol.xc{ONE_ROW}.sn)", f"v(xcol.xc{ZERO_ROW}.sn)"]
-    save = decks.saved(levels, "aged.txt") + ["dc V_IV_SN 0 1.4 0.005", "wrdata curve.txt i(v_iv_rbl)"]
-    text = decks.deck("sense margin, aged levels", light.top(program, vdd), program, vdd, temp,
-                      extra=curve, nominal=True, save=save)
-    decks.run(text, "aged", folder)
-    waves = measure.read_wrdata(folder / "aged.txt")
-    level_one = measure.level_at(waves["time"], waves[levels[0]], aged_at)
-    level_zero = measure.level_at(waves["time"], waves[levels[1]], aged_at)
-    data = measure.read_wrdata(folder / "curve.txt", scale="v-sweep")
-    return level_one, level_zero, data["v-sweep"], -data["i(v_iv_rbl)"]
 
 
-def levels_for(sweep, current, level_zero, level_one):
-    """Storage levels whose nominal cell currents split the window into equal steps."""
-    low = np.interp(max(level_zero, sweep[0]), sweep, current)
-    high = np.interp(level_one, sweep, current)
-    if not high > low:
-        raise measure.MeasureError(f"no current window: {low:.3g} A at '0', {high:.3g} A at '1'")
-    targets = low + (high - low) * (np.arange(LEVELS) + 0.5) / LEVELS
-    increasing = np.maximum.accumulate(current)
-    return [float(np.interp(target, increasing, sweep)) for target in targets]
+def nominal(folder, name, vdd, temp, timing, settle, reads=(), code=0, curve=False):
+    """Write a '1' and a '0', hold them 25 us with WBL at 0 V, settle the reference with reads of an empty row.
+
+    The reads given as (row, code) follow. Returns the aged levels, the bits read, the state
+    of the reference column after the settling reads with VBREF at the limit they converge
+    to, and, if asked, the nominal cell current against storage level with the bitline at
+    0.8 V.
+    """
+    program = stimulus.Program(code=code)
+    program.write(ONE_ROW, 1)
+    program.write(ZERO_ROW, 0)
+    program.hold(decks.TRIM_HOLD)
+    for _ in range(settle):
+        program.read(EMPTY_ROW)
+    settling = program.cycles[-settle:]
+    first = len(program.cycles)
+    for row, read_code in reads:
+        program.read(row, code=read_code)
+    program.place()
+    hold = next(cycle for cycle in program.cycles if cycle.kind == "hold")
+    aged_at = hold.start + hold.hold - 1e-9
+
+    levels = [SN.format(row=ONE_ROW), SN.format(row=ZERO_ROW)]
+    vectors = ["v(q0)"] + levels + REFERENCE
+    extra = []
+    if curve:
+        extra = curve_cell(hold.start, aged_at, vdd)
+        vectors += ["v(xiv.sn)", "i(v_iv_rbl)"]
+    top = light.top(program, vdd, timing, nominal_reference=True)
+    text = decks.deck(f"sense margin, {name}", top, program, vdd, temp, extra=extra, nominal=True,
+                      save=decks.saved(vectors, f"{name}.txt"))
+    decks.run(text, name, folder)
+    waves = measure.read_wrdata(folder / f"{name}.txt")
+    time = waves["time"]
+
+    ends = [cycle.start + q_delay() for cycle in settling]
+    state = {vector: measure.level_at(time, waves[vector], ends[-1]) for vector in REFERENCE}
+    sequence = [measure.level_at(time, waves["v(vbref)"], end) for end in ends]
+    state["v(vbref)"] = measure.settled(sequence, VBREF_SETTLED)
+    bits = decks.bits_after(waves, program, ["q0"], vdd, delay=q_delay())
+    result = {
+        "one": measure.level_at(time, waves[levels[0]], aged_at),
+        "zero": measure.level_at(time, waves[levels[1]], aged_at),
+        "state": state,
+        "bits": [bits[(first + offset, "q0")] for offset in range(len(reads))],
+    }
+    if curve:
+        during = (time > hold.start) & (time < aged_at)
+        result["sweep"] = waves["v(xiv.sn)"][during]
+        result["current"] = -waves["i(v_iv_rbl)"][during]
+    return result
+
+
+def replay(folder, name, vdd, temp, timing, code, reads, levels, state, sampled=True):
+    """Read rows preset to storage levels, from the settled reference state, one read each as (row, code).
+
+    The supply is on from the start, because the preset state holds only with every device
+    biased from its first step. Returns (level, current when EQ falls, bit) for each read.
+    """
+    program = stimulus.Program(code=code)
+    for row, read_code in reads:
+        program.read(row, code=read_code)
+    program.place()
+    nodes = {"v(vdd)": vdd, **state, **{SN.format(row=row): level for row, level in levels.items()}}
+    top = light.top(program, vdd, timing, nominal_reference=True)
+    top.append(".ic " + " ".join(f"{node}={value:.5f}" for node, value in nodes.items()))
+    devices = sorted({READ_DEVICE.format(row=row) for row, _ in reads})
+    text = decks.deck(f"sense margin, {name}", top, program, vdd, temp, nominal=not sampled, ramp=False,
+                      save=decks.saved(["v(q0)"] + devices, f"{name}.txt"))
+    decks.run(text, name, folder)
+    waves = measure.read_wrdata(folder / f"{name}.txt")
+    bits = decks.bits_after(waves, program, ["q0"], vdd, delay=q_delay())
+    result = []
+    for index, (cycle, kind) in enumerate(light.kinds(program)):
+        fall = cycle.start + light.eq_fall(timing, kind, vdd)
+        current = measure.level_at(waves["time"], waves[READ_DEVICE.format(row=cycle.row)], fall - BEFORE_EQ)
+        result.append((levels[cycle.row], current, bits[(index, "q0")]))
+    return result
+
+
+def search(folder, timing, curve=False):
+    """Trim window and code of the nominal column at 1.8 V and 27 C.
+
+    The '1' reads correctly up to some code and the '0' from some code on, so the first run
+    reads the '1' at code 15 and the '0' at code 0, and later runs, from the same aged levels
+    and reference state, read a few codes inside whichever edge is still open.
+    """
+    vdd, temp = decks.TRIM_VDD, decks.TRIM_TEMP
+    first = nominal(folder, "search", vdd, temp, timing, TRIM_SETTLE_READS, [(ONE_ROW, 15), (ZERO_ROW, 0)],
+                    curve=curve)
+    one = {15: first["bits"][0] == 1}
+    # the '0' edge is searched on codes counted down from 15
+    zero = {15: first["bits"][1] == 0}
+
+    for run in range(TRIM_RUNS + 1):
+        one_open = measure.pass_run(one)[1]
+        zero_open = measure.pass_run(zero)[1]
+        if not one_open and not zero_open:
+            break
+        if run == TRIM_RUNS:
+            raise measure.MeasureError(f"trim window still open after {TRIM_RUNS} more runs")
+        reads = [(ONE_ROW, code) for code in measure.spread(one_open, TRIM_PROBES)]
+        reads += [(ZERO_ROW, 15 - code) for code in measure.spread(zero_open, TRIM_PROBES)]
+        levels = {ONE_ROW: first["one"], ZERO_ROW: first["zero"]}
+        results = replay(folder, f"search{run + 2}", vdd, temp, timing, 0, reads, levels, first["state"],
+                         sampled=False)
+        for (row, code), (_, _, bit) in zip(reads, results):
+            if row == ONE_ROW:
+                one[code] = bit == 1
+            else:
+                zero[15 - code] = bit == 0
+
+    high = measure.pass_run(one)[0]
+    low = 15 - measure.pass_run(zero)[0]
+    low, high, code = measure.trim_window([low <= code <= high for code in range(16)])
+    return {"low": low, "high": high, "code": code, "nominal": first}
+
+
+def between(sweep, current, low, high, count):
+    """Storage levels for currents evenly inside a bracket, from the nominal current at its end levels.
+
+    The sampled cells' current when EQ falls differs from the static nominal curve by close
+    to a scale factor, so levels even in nominal current are close to even in the sample's.
+    """
+    ends = [measure.level_at(sweep, current, level) for level in (low, high)]
+    targets = [ends[0] + (ends[1] - ends[0]) * index / (count + 1) for index in range(1, count + 1)]
+    return measure.invert_curve(sweep, current, targets)
+
+
+def refine(reads, sweep, current, window, bottom, top):
+    """Levels for the next sampled run, or an empty list when the trip is bracketed closely enough.
+
+    When even the least current read '1', the levels run down to one near zero current, and
+    when even the largest read '0', up to a cell at VDD. Storage levels are then spread
+    evenly in voltage, because the nominal current is too small to place them below the '0'.
+    """
+    low, high = measure.trip_bracket([(amps, bit) for _, amps, bit in reads])
+    level_of = {amps: level for level, amps, _ in reads}
+    levels = [level for level, _, _ in reads]
+    if low is None:
+        if min(levels) <= bottom:
+            raise measure.MeasureError(f"reads '1' at {min(level_of):.3g} A, with the cell near no current")
+        step = (level_of[high] - bottom) / (OPEN_LEVELS + 1)
+        return [bottom + index * step for index in range(OPEN_LEVELS + 1)]
+    if high is None:
+        if max(levels) >= top:
+            raise measure.MeasureError(f"reads '0' at {max(level_of):.3g} A, with the cell at VDD")
+        step = (top - level_of[low]) / (OPEN_LEVELS + 1)
+        return [level_of[low] + index * step for index in range(1, OPEN_LEVELS + 2)]
+    width = 6 * (high - low) / window
+    if width <= RESOLUTION_SIXTHS:
+        return []
+    count = min(math.ceil(width / STEP_SIXTHS) - 1, stimulus.ROWS)
+    return between(sweep, current, level_of[low], level_of[high], count)
 
 
 def main():
     corner = stimulus.corner()
-    vdd = corner["vdd"]
+    vdd, temp = corner["vdd"], corner["temp"]
     folder = corner["dir"]
-    code = search(folder / "nominal")
-    level_one, level_zero, sweep, current = aged(folder / "nominal", vdd, corner["temp"])
-    levels = levels_for(sweep, current, level_zero, level_one)
+    same = vdd == decks.TRIM_VDD and temp == decks.TRIM_TEMP
 
-    program = stimulus.Program(code=code)
-    for _ in range(decks.PRIMING_READS):
-        program.read(EMPTY_ROW)
-    rows = [ONE_ROW, ZERO_ROW] + [FIRST_LEVEL_ROW + index for index in range(LEVELS)]
-    for row in rows:
-        program.read(row)
-    program.place()
-    first = len(program.cycles) - len(rows)
+    trim_timing = light.record(folder / "trim", decks.TRIM_VDD, decks.TRIM_TEMP)
+    trim = search(folder / "trim", trim_timing, curve=same)
+    if same:
+        timing, aged = trim_timing, trim["nominal"]
+    else:
+        timing = light.record(folder / "corner", vdd, temp)
+        aged = nominal(folder / "corner", "aged", vdd, temp, timing, SETTLE_READS, code=trim["code"], curve=True)
+    sweep, current = aged["sweep"], aged["current"]
 
-    preset = {ONE_ROW: level_one, ZERO_ROW: level_zero}
-    preset.update({FIRST_LEVEL_ROW + index: level for index, level in enumerate(levels)})
-    extra = [".ic " + " ".join(f"v(xcol.xc{row}.sn)={level:.5f}" for row, level in preset.items())]
-    devices = [READ_DEVICE.format(row=row) for row in rows]
-    save = decks.saved(["v(q0)"] + devices, "sampled.txt")
-    text = decks.deck("sense margin", light.top(program, vdd, nominal_reference=True), program, vdd, corner["temp"],
-                      extra=extra, save=save)
-    decks.run(text, "sampled", folder)
-    waves = measure.read_wrdata(folder / "sampled.txt")
-    bits = decks.bits_after(waves, program, ["q0"], vdd)
-    cells = {}
-    for offset, row in enumerate(rows):
-        decision = program.cycles[first + offset].start + EQ_FALL - 50e-12
-        cells[f"cell{row}"] = measure.level_at(waves["time"], waves[READ_DEVICE.format(row=row)], decision)
+    # the sample's aged '1' and '0', then levels spread over the window
+    i_zero_nominal = measure.level_at(sweep, current, aged["zero"])
+    i_one_nominal = measure.level_at(sweep, current, aged["one"])
+    if not i_one_nominal > i_zero_nominal:
+        raise measure.MeasureError(f"no nominal window: {i_zero_nominal:.3g} A at '0', {i_one_nominal:.3g} A at '1'")
+    targets = [i_zero_nominal + (i_one_nominal - i_zero_nominal) * sixths / 6 for sixths in COARSE_SIXTHS]
+    levels = [aged["one"], aged["zero"]] + measure.invert_curve(sweep, current, targets)
+    rows = dict(enumerate(levels))
+    reads = replay(folder, "sampled", vdd, temp, timing, trim["code"], [(row, None) for row in rows], rows,
+                   aged["state"])
+    (_, i_one, one_bit), (_, i_zero, zero_bit) = reads[ONE_ROW], reads[ZERO_ROW]
+    misreads = (one_bit != 1) + (zero_bit != 0)
+    if not i_one > i_zero:
+        raise measure.MeasureError(f"no read window: {i_zero:.3g} A at '0', {i_one:.3g} A at '1'")
 
-    i_one = cells[f"cell{ONE_ROW}"]
-    i_zero = cells[f"cell{ZERO_ROW}"]
-    reads = sorted((cells[f"cell{row}"], bits[(first + offset, "q0")]) for offset, row in enumerate(rows) if row >= FIRST_LEVEL_ROW)
-    if any(bit is None for _, bit in reads):
-        raise measure.MeasureError("an undecided output in the level sweep")
-    zeros = [value for value, bit in reads if bit == 0]
-    ones = [value for value, bit in reads if bit == 1]
-    if not zeros or not ones:
-        raise measure.MeasureError("no trip inside the window: every level read the same")
-    if max(zeros) > min(ones):
-        raise measure.MeasureError("decisions are not monotone in cell current")
-    trip = (max(zeros) + min(ones)) / 2
+    # finer levels until the trip is bracketed closely enough
+    bottom = min(aged["zero"], 0.0) - LOW_DROP
+    for run in range(REFINE_RUNS + 1):
+        levels = refine(reads, sweep, current, i_one - i_zero, bottom, vdd)
+        if not levels:
+            break
+        if run == REFINE_RUNS:
+            raise measure.MeasureError(f"trip not within {RESOLUTION_SIXTHS} of a sixth after {REFINE_RUNS} finer runs")
+        rows = dict(enumerate(levels))
+        reads += replay(folder, f"finer{run + 1}", vdd, temp, timing, trim["code"], [(row, None) for row in rows],
+                        rows, aged["state"])
+    low, high = measure.trip_bracket([(amps, bit) for _, amps, bit in reads])
+    trip = (low + high) / 2
 
-    print(f"trim_code = {code}")
+    print(f"trim_code = {trim['code']}")
+    print(f"trim_low = {trim['low']}")
+    print(f"trim_high = {trim['high']}")
     print(f"i_one_ua = {i_one * 1e6:.4f}")
     print(f"i_zero_ua = {i_zero * 1e6:.4f}")
     print(f"i_trip_ua = {trip * 1e6:.4f}")
+    print(f"bracket_sixths = {6 * (high - low) / (i_one - i_zero):.4f}")
     print(f"trip_sixths = {measure.trip_sixths(trip, i_zero, i_one):.4f}")
+    print(f"misreads = {misreads}")
 
 
 if __name__ == "__main__":

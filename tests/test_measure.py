@@ -275,3 +275,127 @@ def test_run_ngspice_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MeasureError, match="not found"):
         measure.run_ngspice("divider.cir", tmp_path)
+
+
+def test_segment():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    times, values = measure.segment(t, TRIANGLE_V, 0.5, 2.5)
+    assert list(times) == pytest.approx([0.0, 0.5, 1.5, 2.0])
+    assert list(values) == pytest.approx([0.5, 1.0, 0.0, 0.5])
+    for start, stop in [(2.0, 1.0), (-1.0, 2.0), (1.0, 5.0), (1.0, 1.0)]:
+        with pytest.raises(MeasureError, match="segment"):
+            measure.segment(t, TRIANGLE_V, start, stop)
+
+
+def test_breakpoints_keeps_corners():
+    t = np.linspace(0.0, 4.0, 401)
+    v = np.interp(t, TRIANGLE_T, TRIANGLE_V)
+    times, values = measure.breakpoints(t, v, 1e-3)
+    assert list(times) == pytest.approx(TRIANGLE_T)
+    assert list(values) == pytest.approx(TRIANGLE_V)
+
+
+def test_breakpoints_ramp_and_curve():
+    t = np.linspace(0.0, 10e-9, 501)
+    times, values = measure.breakpoints(t, 0.3e9 * t, 1e-3)
+    assert list(times) == pytest.approx([0.0, 10e-9])
+    # a curve keeps more corners for a tighter tolerance, and stays within it
+    v = 1.8 * (1 - np.exp(-t / 2e-9))
+    loose = measure.breakpoints(t, v, 20e-3)
+    tight = measure.breakpoints(t, v, 2e-3)
+    assert 3 <= len(loose[0]) < len(tight[0])
+    assert np.max(np.abs(np.interp(t, *tight) - v)) <= 2e-3
+    assert np.max(np.abs(np.interp(t, *loose) - v)) > 2e-3
+
+
+def test_breakpoints_rejects():
+    with pytest.raises(MeasureError, match="tolerance"):
+        measure.breakpoints(TRIANGLE_T, TRIANGLE_V, 0.0)
+    with pytest.raises(MeasureError, match="increasing"):
+        measure.breakpoints([0, 2, 1], [0, 1, 0], 0.1)
+
+
+@pytest.mark.parametrize("results, expected", [
+    ({15: True}, (15, [])),
+    ({0: False}, (-1, [])),
+    ({15: False}, (-1, list(range(15)))),
+    ({15: False, 7: True}, (7, list(range(8, 15)))),
+    ({9: False, 3: True, 8: False}, (3, [4, 5, 6, 7])),
+    ({}, (-1, list(range(16)))),
+])
+def test_pass_run(results, expected):
+    assert measure.pass_run(results) == expected
+
+
+def test_pass_run_rejects():
+    with pytest.raises(MeasureError, match="not monotone"):
+        measure.pass_run({4: False, 9: True})
+    with pytest.raises(MeasureError, match="outside"):
+        measure.pass_run({16: True})
+    with pytest.raises(MeasureError, match="not a bool"):
+        measure.pass_run({3: 1})
+
+
+def test_spread():
+    assert measure.spread(range(15), 3) == [3, 7, 11]
+    assert measure.spread(range(8, 15), 3) == [9, 11, 13]
+    assert measure.spread([4, 5], 3) == [4, 5]
+    assert measure.spread(range(4), 1) == [1]
+    with pytest.raises(MeasureError):
+        measure.spread(range(4), 0)
+
+
+@pytest.mark.parametrize("reads, expected", [
+    ([(1e-6, 0), (3e-6, 1), (2e-6, 0), (5e-6, 1)], (2e-6, 3e-6)),
+    ([(5e-6, 1), (2e-6, 0), (3e-6, 1), (1e-6, 0)], (2e-6, 3e-6)),
+    ([(1e-6, 1), (2e-6, 1)], (None, 1e-6)),
+    ([(2e-6, 0), (1e-6, 0)], (2e-6, None)),
+])
+def test_trip_bracket(reads, expected):
+    assert measure.trip_bracket(reads) == expected
+
+
+@pytest.mark.parametrize("reads, message", [
+    ([(1e-6, 0), (3e-6, 1), (4e-6, 0)], "not monotone"),
+    ([(2e-6, 1), (2e-6, 0)], "not monotone"),
+    ([(1e-6, None)], "undecided"),
+    ([(1e-6, 2)], "not a bit"),
+    ([(math.nan, 1)], "not finite"),
+    ([], "no reads"),
+])
+def test_trip_bracket_rejects(reads, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.trip_bracket(reads)
+
+
+def test_invert_curve():
+    sweep = np.linspace(0.0, 1.0, 101)
+    current = 20e-6 * sweep ** 2
+    levels = measure.invert_curve(sweep, current, [5e-6, 20e-6, 45e-6, -1e-6])
+    assert levels == pytest.approx([0.5, 1.0, 1.0, 0.0], abs=1e-3)
+    # a dip in the curve does not fold the inverse back
+    assert measure.invert_curve([0, 1, 2, 3], [0, 2, 1, 4], [3])[0] == pytest.approx(2 + 1 / 2)
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.invert_curve([0, 1, 2], [3, 2, 1], [1])
+
+
+def test_settled():
+    geometric = [0.66 - 0.1 * 0.6 ** index for index in range(6)]
+    assert measure.settled(geometric, 1e-4) == pytest.approx(0.66)
+    falling = [0.5 + 0.2 * 0.5 ** index for index in range(4)]
+    assert measure.settled(falling, 1e-4) == pytest.approx(0.5)
+    ringing = [0.6 + 0.08 * (-0.5) ** index for index in range(5)]
+    assert measure.settled(ringing, 1e-4) == pytest.approx(0.6)
+    assert measure.settled([0.1, 0.65, 0.65002], 1e-4) == pytest.approx(0.65002)
+
+
+@pytest.mark.parametrize("values, message", [
+    ([0.1, 0.2, 0.4], "not converging"),
+    ([0.1, 0.2, 0.295], "not converging"),
+    ([0.5, 0.5, 0.6], "not converging"),
+    ([0.1, 0.2], "at least 3"),
+    ([0.1, math.nan, 0.2], "non-finite"),
+])
+def test_settled_rejects(values, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.settled(values, 1e-4)
