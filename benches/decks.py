@@ -1,4 +1,5 @@
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -149,8 +150,11 @@ def run(deck_text, name, folder):
     stimulus.spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = measure.run_ngspice(path.name, folder)
-    (folder / f"{name}.log").write_text(output)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    (folder / f"{name}.log").write_text(output + f"\nngspice CPU time {cpu:.2f} s\n")
     return output
 
 
