@@ -106,7 +106,7 @@ def replay(folder, name, vdd, temp, timing, code, reads, levels, state, sampled=
     """Read rows preset to storage levels, from the settled reference state, one read each as (row, code).
 
     The supply is on from the start, because the preset state holds only with every device
-    biased from its first step. Returns (level, current when EQ falls, bit) for each read.
+    biased from its first step. Returns (row, level, current when EQ falls, bit) for each read.
     """
     program = stimulus.Program(code=code)
     for row, read_code in reads:
@@ -125,7 +125,7 @@ def replay(folder, name, vdd, temp, timing, code, reads, levels, state, sampled=
     for index, (cycle, kind) in enumerate(light.kinds(program)):
         fall = cycle.start + light.eq_fall(timing, kind, vdd)
         current = measure.level_at(waves["time"], waves[READ_DEVICE.format(row=cycle.row)], fall - BEFORE_EQ)
-        result.append((levels[cycle.row], current, bits[(index, "q0")]))
+        result.append((cycle.row, levels[cycle.row], current, bits[(index, "q0")]))
     return result
 
 
@@ -155,7 +155,7 @@ def search(folder, timing, curve=False):
         levels = {ONE_ROW: first["one"], ZERO_ROW: first["zero"]}
         results = replay(folder, f"search{run + 2}", vdd, temp, timing, 0, reads, levels, first["state"],
                          sampled=False)
-        for (row, code), (_, _, bit) in zip(reads, results):
+        for (row, code), (_, _, _, bit) in zip(reads, results):
             if row == ONE_ROW:
                 one[code] = bit == 1
             else:
@@ -167,42 +167,44 @@ def search(folder, timing, curve=False):
     return {"low": low, "high": high, "code": code, "nominal": first}
 
 
-def between(sweep, current, low, high, count):
-    """Storage levels for currents evenly inside a bracket, from the nominal current at its end levels.
+def shifts(reads, sweep, current):
+    """Each row's storage-level shift against the nominal curve, from its latest read.
 
-    The sampled cells' current when EQ falls differs from the static nominal curve by close
-    to a scale factor, so levels even in nominal current are close to even in the sample's.
+    The rows keep their own mismatch from run to run, so a row read once can be placed at a
+    chosen current much closer than the nominal curve alone would place it.
     """
-    ends = [measure.level_at(sweep, current, level) for level in (low, high)]
-    targets = [ends[0] + (ends[1] - ends[0]) * index / (count + 1) for index in range(1, count + 1)]
-    return measure.invert_curve(sweep, current, targets)
+    return {row: level - measure.invert_curve(sweep, current, [amps])[0] for row, level, amps, _ in reads}
 
 
 def refine(reads, sweep, current, window, bottom, top):
-    """Levels for the next sampled run, or an empty list when the trip is bracketed closely enough.
+    """Levels by row for the next sampled run, or none when the trip is bracketed closely enough.
 
     When even the least current read '1', the levels run down to one near zero current, and
-    when even the largest read '0', up to a cell at VDD. Storage levels are then spread
-    evenly in voltage, because the nominal current is too small to place them below the '0'.
+    when even the largest read '0', up to a cell at VDD, spread evenly in voltage, because
+    the nominal current is too small to place them below the '0'. Inside a bracket the
+    levels aim at currents evenly spaced across it.
     """
-    low, high = measure.trip_bracket([(amps, bit) for _, amps, bit in reads])
-    level_of = {amps: level for level, amps, _ in reads}
-    levels = [level for level, _, _ in reads]
+    low, high = measure.trip_bracket([(amps, bit) for _, _, amps, bit in reads])
+    level_of = {amps: level for _, level, amps, _ in reads}
     if low is None:
-        if min(levels) <= bottom:
+        if min(level_of.values()) <= bottom:
             raise measure.MeasureError(f"reads '1' at {min(level_of):.3g} A, with the cell near no current")
         step = (level_of[high] - bottom) / (OPEN_LEVELS + 1)
-        return [bottom + index * step for index in range(OPEN_LEVELS + 1)]
+        return {row: bottom + row * step for row in range(OPEN_LEVELS + 1)}
     if high is None:
-        if max(levels) >= top:
+        if max(level_of.values()) >= top:
             raise measure.MeasureError(f"reads '0' at {max(level_of):.3g} A, with the cell at VDD")
         step = (top - level_of[low]) / (OPEN_LEVELS + 1)
-        return [level_of[low] + index * step for index in range(1, OPEN_LEVELS + 2)]
+        return {row: level_of[low] + (row + 1) * step for row in range(OPEN_LEVELS + 1)}
     width = 6 * (high - low) / window
     if width <= RESOLUTION_SIXTHS:
-        return []
+        return {}
     count = min(math.ceil(width / STEP_SIXTHS) - 1, stimulus.ROWS)
-    return between(sweep, current, level_of[low], level_of[high], count)
+    targets = [low + (high - low) * index / (count + 1) for index in range(1, count + 1)]
+    shift = shifts(reads, sweep, current)
+    rows = sorted(shift) + [row for row in range(stimulus.ROWS) if row not in shift]
+    levels = measure.invert_curve(sweep, current, targets)
+    return {row: min(max(level + shift.get(row, 0.0), bottom), top) for row, level in zip(rows, levels)}
 
 
 def main():
@@ -230,7 +232,7 @@ def main():
     rows = dict(enumerate(levels))
     reads = replay(folder, "sampled", vdd, temp, timing, trim["code"], [(row, None) for row in rows], rows,
                    aged["state"])
-    (_, i_one, one_bit), (_, i_zero, zero_bit) = reads[ONE_ROW], reads[ZERO_ROW]
+    (_, _, i_one, one_bit), (_, _, i_zero, zero_bit) = reads[ONE_ROW], reads[ZERO_ROW]
     misreads = (one_bit != 1) + (zero_bit != 0)
     if not i_one > i_zero:
         raise measure.MeasureError(f"no read window: {i_zero:.3g} A at '0', {i_one:.3g} A at '1'")
@@ -243,10 +245,9 @@ def main():
             break
         if run == REFINE_RUNS:
             raise measure.MeasureError(f"trip not within {RESOLUTION_SIXTHS} of a sixth after {REFINE_RUNS} finer runs")
-        rows = dict(enumerate(levels))
-        reads += replay(folder, f"finer{run + 1}", vdd, temp, timing, trim["code"], [(row, None) for row in rows],
-                        rows, aged["state"])
-    low, high = measure.trip_bracket([(amps, bit) for _, amps, bit in reads])
+        reads += replay(folder, f"finer{run + 1}", vdd, temp, timing, trim["code"], [(row, None) for row in levels],
+                        levels, aged["state"])
+    low, high = measure.trip_bracket([(amps, bit) for _, _, amps, bit in reads])
     trip = (low + high) / 2
 
     print(f"trim_code = {trim['code']}")

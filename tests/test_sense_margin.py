@@ -149,51 +149,53 @@ def test_check():
 
 SWEEP = np.linspace(-0.6, 1.9, 251)
 CURRENT = 20e-6 * np.clip(SWEEP, 0.0, None)
+WINDOW = 20e-6
 
 
-def reads(pairs):
-    """Reads at storage levels on the test curve, each (level, bit)."""
-    return [(level, float(np.interp(level, SWEEP, CURRENT)), bit) for level, bit in pairs]
+def reads(triples):
+    """Reads of (row, storage level, bit), each row's cell conducting as the test curve shifted by row * 10 mV."""
+    return [(row, level, float(np.interp(level - row * 0.01, SWEEP, CURRENT)), bit) for row, level, bit in triples]
 
 
-def test_between():
-    levels = sense_margin.between(SWEEP, CURRENT, 0.2, 0.6, 3)
-    assert levels == pytest.approx([0.3, 0.4, 0.5], abs=1e-6)
+def test_shifts():
+    shift = sense_margin.shifts(reads([(0, 0.5, 1), (3, 0.5, 1), (3, 0.7, 0)]), SWEEP, CURRENT)
+    assert shift == pytest.approx({0: 0.0, 3: 0.03}, abs=1e-6)
 
 
 def test_refine_narrow_bracket():
-    window = 20e-6
-    narrow = reads([(0.0, 0), (0.30, 0), (0.32, 1), (1.0, 1)])
-    assert sense_margin.refine(narrow, SWEEP, CURRENT, window, -0.3, VDD) == []
+    narrow = reads([(0, 0.0, 0), (1, 0.31, 0), (0, 0.32, 1), (2, 1.0, 1)])
+    assert sense_margin.refine(narrow, SWEEP, CURRENT, WINDOW, -0.3, VDD) == {}
 
 
 def test_refine_wide_bracket():
-    window = 20e-6
-    wide = reads([(0.0, 0), (0.25, 0), (0.5, 1), (1.0, 1)])
-    levels = sense_margin.refine(wide, SWEEP, CURRENT, window, -0.3, VDD)
-    # 0.25 V of a 1 V window is 1.5 sixths, so seven levels give steps of 0.19 of a sixth
-    assert len(levels) == 7
-    assert levels == pytest.approx(np.linspace(0.25, 0.5, 9)[1:-1], abs=1e-6)
+    wide = reads([(0, 0.0, 0), (1, 0.26, 0), (2, 0.52, 1), (3, 1.03, 1)])
+    levels = sense_margin.refine(wide, SWEEP, CURRENT, WINDOW, -0.3, VDD)
+    # 5 uA of a 20 uA window is 1.5 sixths, so seven levels give steps of 0.19 of a sixth
+    assert sorted(levels) == list(range(7))
+    targets = np.linspace(5e-6, 10e-6, 9)[1:-1]
+    placed = [np.interp(levels[row] - row * 0.01, SWEEP, CURRENT) for row in range(7)]
+    # rows read before land on their targets despite their own shift, the others are placed nominally
+    assert placed[:4] == pytest.approx(targets[:4], abs=1e-9)
+    assert placed[4:] == pytest.approx(targets[4:] - 20e-6 * 0.01 * np.arange(4, 7), abs=1e-9)
     # the same reads in another order give the same levels
-    assert sense_margin.refine(wide[::-1], SWEEP, CURRENT, window, -0.3, VDD) == pytest.approx(levels)
+    assert sense_margin.refine(wide[::-1], SWEEP, CURRENT, WINDOW, -0.3, VDD) == pytest.approx(levels)
 
 
 def test_refine_open_ends():
-    window = 20e-6
-    below = sense_margin.refine(reads([(0.0, 1), (0.5, 1)]), SWEEP, CURRENT, window, -0.3, VDD)
+    below = sense_margin.refine(reads([(0, 0.0, 1), (1, 0.5, 1)]), SWEEP, CURRENT, WINDOW, -0.3, VDD)
     assert below[0] == pytest.approx(-0.3)
-    assert max(below) < 0.0
-    above = sense_margin.refine(reads([(0.0, 0), (1.0, 0)]), SWEEP, CURRENT, window, -0.3, VDD)
-    assert above[-1] == pytest.approx(VDD)
-    assert min(above) > 1.0
+    assert max(below.values()) < 0.0
+    above = sense_margin.refine(reads([(0, 0.0, 0), (1, 1.0, 0)]), SWEEP, CURRENT, WINDOW, -0.3, VDD)
+    assert max(above.values()) == pytest.approx(VDD)
+    assert min(above.values()) > 1.0
 
 
-@pytest.mark.parametrize("pairs, message", [
-    ([(-0.3, 1), (0.5, 1)], "near no current"),
-    ([(0.0, 0), (VDD, 0)], "at VDD"),
-    ([(0.2, 1), (0.6, 0)], "not monotone"),
-    ([(0.2, None), (0.6, 1)], "undecided"),
+@pytest.mark.parametrize("triples, message", [
+    ([(0, -0.3, 1), (1, 0.5, 1)], "near no current"),
+    ([(0, 0.0, 0), (1, VDD, 0)], "at VDD"),
+    ([(0, 0.2, 1), (1, 0.6, 0)], "not monotone"),
+    ([(0, 0.2, None), (1, 0.6, 1)], "undecided"),
 ])
-def test_refine_rejects(pairs, message):
+def test_refine_rejects(triples, message):
     with pytest.raises(MeasureError, match=message):
-        sense_margin.refine(reads(pairs), SWEEP, CURRENT, 20e-6, -0.3, VDD)
+        sense_margin.refine(reads(triples), SWEEP, CURRENT, WINDOW, -0.3, VDD)
