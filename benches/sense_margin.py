@@ -11,6 +11,8 @@ is the cell's read current when EQ falls, the sensing bias.
 """
 import math
 
+import numpy as np
+
 from benches import decks, light, measure, stimulus
 
 ONE_ROW = 0
@@ -52,10 +54,10 @@ def curve_cell(start, stop, vdd):
 def nominal(folder, name, vdd, temp, timing, settle, reads=(), code=0, curve=False):
     """Write a '1' and a '0', hold them 25 us with WBL at 0 V, settle the reference with reads of an empty row.
 
-    The reads given as (row, code) follow. Returns the aged levels, the bits read, the state
-    of the reference column after the settling reads with VBREF at the limit they converge
-    to, and, if asked, the nominal cell current against storage level with the bitline at
-    0.8 V.
+    The reads given as (row, code) follow. Returns the aged levels, the bits read, the cell
+    current when EQ falls in the first read of the '1', the state of the reference column
+    after the settling reads with VBREF at the limit they converge to, and, if asked, the
+    nominal cell current against storage level with the bitline at 0.8 V.
     """
     program = stimulus.Program(code=code)
     program.write(ONE_ROW, 1)
@@ -72,7 +74,7 @@ def nominal(folder, name, vdd, temp, timing, settle, reads=(), code=0, curve=Fal
     aged_at = hold.start + hold.hold - 1e-9
 
     levels = [SN.format(row=ONE_ROW), SN.format(row=ZERO_ROW)]
-    vectors = ["v(q0)"] + levels + REFERENCE
+    vectors = ["v(q0)", READ_DEVICE.format(row=ONE_ROW)] + levels + REFERENCE
     extra = []
     if curve:
         extra = curve_cell(hold.start, aged_at, vdd)
@@ -95,6 +97,11 @@ def nominal(folder, name, vdd, temp, timing, settle, reads=(), code=0, curve=Fal
         "state": state,
         "bits": [bits[(first + offset, "q0")] for offset in range(len(reads))],
     }
+    one = next(((cycle, kind) for cycle, kind in light.kinds(program) if kind != "write" and cycle.row == ONE_ROW),
+               None)
+    if one:
+        fall = one[0].start + light.eq_fall(timing, one[1], vdd)
+        result["one_current"] = measure.level_at(time, waves[READ_DEVICE.format(row=ONE_ROW)], fall - BEFORE_EQ)
     if curve:
         during = (time > hold.start) & (time < aged_at)
         result["sweep"] = waves["v(xiv.sn)"][during]
@@ -167,22 +174,26 @@ def search(folder, timing, curve=False):
     return {"low": low, "high": high, "code": code, "nominal": first}
 
 
-def shifts(reads, sweep, current):
-    """Each row's storage-level shift against the nominal curve, from its latest read.
+def shifts(reads, sweep, current, window):
+    """Each row's storage-level shift against the nominal curve, from its latest read above a quarter sixth.
 
     The rows keep their own mismatch from run to run, so a row read once can be placed at a
-    chosen current much closer than the nominal curve alone would place it.
+    chosen current much closer than the nominal curve alone would place it. A read far below
+    the window says little about the shift, because the static and dynamic currents part
+    there.
     """
-    return {row: level - measure.invert_curve(sweep, current, [amps])[0] for row, level, amps, _ in reads}
+    return {row: level - measure.invert_curve(sweep, current, [amps])[0]
+            for row, level, amps, _ in reads if amps >= window / 24}
 
 
-def refine(reads, sweep, current, window, bottom, top):
+def refine(reads, sweep, current, window, bottom, top, shift):
     """Levels by row for the next sampled run, or none when the trip is bracketed closely enough.
 
     When even the least current read '1', the levels run down to one near zero current, and
     when even the largest read '0', up to a cell at VDD, spread evenly in voltage, because
     the nominal current is too small to place them below the '0'. Inside a bracket the
-    levels aim at currents evenly spaced across it.
+    levels aim at currents evenly spaced across it, each row shifted by its own offset, or by
+    the given shift before any row has one.
     """
     low, high = measure.trip_bracket([(amps, bit) for _, _, amps, bit in reads])
     level_of = {amps: level for _, level, amps, _ in reads}
@@ -201,10 +212,12 @@ def refine(reads, sweep, current, window, bottom, top):
         return {}
     count = min(math.ceil(width / STEP_SIXTHS) - 1, stimulus.ROWS)
     targets = [low + (high - low) * index / (count + 1) for index in range(1, count + 1)]
-    shift = shifts(reads, sweep, current)
-    rows = sorted(shift) + [row for row in range(stimulus.ROWS) if row not in shift]
+    known = shifts(reads, sweep, current, window)
+    # rows not yet read above the window's foot take the middle shift of those that were
+    typical = float(np.median(list(known.values()))) if known else shift
+    rows = sorted(known) + [row for row in range(stimulus.ROWS) if row not in known]
     levels = measure.invert_curve(sweep, current, targets)
-    return {row: min(max(level + shift.get(row, 0.0), bottom), top) for row, level in zip(rows, levels)}
+    return {row: min(max(level + known.get(row, typical), bottom), top) for row, level in zip(rows, levels)}
 
 
 def main():
@@ -219,16 +232,20 @@ def main():
         timing, aged = trim_timing, trim["nominal"]
     else:
         timing = light.record(folder / "corner", vdd, temp)
-        aged = nominal(folder / "corner", "aged", vdd, temp, timing, SETTLE_READS, code=trim["code"], curve=True)
+        aged = nominal(folder / "corner", "aged", vdd, temp, timing, SETTLE_READS, [(ONE_ROW, None)],
+                       code=trim["code"], curve=True)
     sweep, current = aged["sweep"], aged["current"]
 
-    # the sample's aged '1' and '0', then levels spread over the window
+    # the read current when EQ falls lies above the static curve by close to a level shift
     i_zero_nominal = measure.level_at(sweep, current, aged["zero"])
-    i_one_nominal = measure.level_at(sweep, current, aged["one"])
+    i_one_nominal = aged["one_current"]
     if not i_one_nominal > i_zero_nominal:
         raise measure.MeasureError(f"no nominal window: {i_zero_nominal:.3g} A at '0', {i_one_nominal:.3g} A at '1'")
+    shift = aged["one"] - measure.invert_curve(sweep, current, [i_one_nominal])[0]
+
+    # the sample's aged '1' and '0', then levels spread over the window
     targets = [i_zero_nominal + (i_one_nominal - i_zero_nominal) * sixths / 6 for sixths in COARSE_SIXTHS]
-    levels = [aged["one"], aged["zero"]] + measure.invert_curve(sweep, current, targets)
+    levels = [aged["one"], aged["zero"]] + [level + shift for level in measure.invert_curve(sweep, current, targets)]
     rows = dict(enumerate(levels))
     reads = replay(folder, "sampled", vdd, temp, timing, trim["code"], [(row, None) for row in rows], rows,
                    aged["state"])
@@ -240,7 +257,7 @@ def main():
     # finer levels until the trip is bracketed closely enough
     bottom = min(aged["zero"], 0.0) - LOW_DROP
     for run in range(REFINE_RUNS + 1):
-        levels = refine(reads, sweep, current, i_one - i_zero, bottom, vdd)
+        levels = refine(reads, sweep, current, i_one - i_zero, bottom, vdd, shift)
         if not levels:
             break
         if run == REFINE_RUNS:

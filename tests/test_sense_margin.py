@@ -158,34 +158,37 @@ def reads(triples):
 
 
 def test_shifts():
-    shift = sense_margin.shifts(reads([(0, 0.5, 1), (3, 0.5, 1), (3, 0.7, 0)]), SWEEP, CURRENT)
+    shift = sense_margin.shifts(reads([(0, 0.5, 1), (3, 0.5, 1), (3, 0.7, 0), (5, 0.06, 0)]), SWEEP, CURRENT, WINDOW)
+    # row 5 conducts under a quarter sixth, so its read gives no shift
     assert shift == pytest.approx({0: 0.0, 3: 0.03}, abs=1e-6)
 
 
 def test_refine_narrow_bracket():
     narrow = reads([(0, 0.0, 0), (1, 0.31, 0), (0, 0.32, 1), (2, 1.0, 1)])
-    assert sense_margin.refine(narrow, SWEEP, CURRENT, WINDOW, -0.3, VDD) == {}
+    assert sense_margin.refine(narrow, SWEEP, CURRENT, WINDOW, -0.3, VDD, 0.0) == {}
 
 
 def test_refine_wide_bracket():
     wide = reads([(0, 0.0, 0), (1, 0.26, 0), (2, 0.52, 1), (3, 1.03, 1)])
-    levels = sense_margin.refine(wide, SWEEP, CURRENT, WINDOW, -0.3, VDD)
+    levels = sense_margin.refine(wide, SWEEP, CURRENT, WINDOW, -0.3, VDD, 0.05)
     # 5 uA of a 20 uA window is 1.5 sixths, so seven levels give steps of 0.19 of a sixth
     assert sorted(levels) == list(range(7))
     targets = np.linspace(5e-6, 10e-6, 9)[1:-1]
-    placed = [np.interp(levels[row] - row * 0.01, SWEEP, CURRENT) for row in range(7)]
-    # rows read before land on their targets despite their own shift, the others are placed nominally
-    assert placed[:4] == pytest.approx(targets[:4], abs=1e-9)
-    assert placed[4:] == pytest.approx(targets[4:] - 20e-6 * 0.01 * np.arange(4, 7), abs=1e-9)
+    # rows 1 to 3 were read in the window and take their own shift, rows 0 and 4 on the middle one
+    order = [1, 2, 3, 0, 4, 5, 6]
+    placed = [np.interp(levels[row] - row * 0.01, SWEEP, CURRENT) for row in order]
+    assert placed[:3] == pytest.approx(targets[:3], abs=1e-9)
+    error = 20e-6 * (0.02 - 0.01 * np.array(order[3:]))
+    assert placed[3:] == pytest.approx(targets[3:] + error, abs=1e-9)
     # the same reads in another order give the same levels
-    assert sense_margin.refine(wide[::-1], SWEEP, CURRENT, WINDOW, -0.3, VDD) == pytest.approx(levels)
+    assert sense_margin.refine(wide[::-1], SWEEP, CURRENT, WINDOW, -0.3, VDD, 0.05) == pytest.approx(levels)
 
 
 def test_refine_open_ends():
-    below = sense_margin.refine(reads([(0, 0.0, 1), (1, 0.5, 1)]), SWEEP, CURRENT, WINDOW, -0.3, VDD)
+    below = sense_margin.refine(reads([(0, 0.0, 1), (1, 0.5, 1)]), SWEEP, CURRENT, WINDOW, -0.3, VDD, 0.0)
     assert below[0] == pytest.approx(-0.3)
     assert max(below.values()) < 0.0
-    above = sense_margin.refine(reads([(0, 0.0, 0), (1, 1.0, 0)]), SWEEP, CURRENT, WINDOW, -0.3, VDD)
+    above = sense_margin.refine(reads([(0, 0.0, 0), (1, 1.0, 0)]), SWEEP, CURRENT, WINDOW, -0.3, VDD, 0.0)
     assert max(above.values()) == pytest.approx(VDD)
     assert min(above.values()) > 1.0
 
@@ -198,4 +201,4 @@ def test_refine_open_ends():
 ])
 def test_refine_rejects(triples, message):
     with pytest.raises(MeasureError, match=message):
-        sense_margin.refine(reads(triples), SWEEP, CURRENT, WINDOW, -0.3, VDD)
+        sense_margin.refine(reads(triples), SWEEP, CURRENT, WINDOW, -0.3, VDD, 0.0)
