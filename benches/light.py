@@ -1,8 +1,7 @@
 """A column and the reference column driven by the control waveforms that the timing block made in column_top.
 
 It runs about six times faster than column_top, for the benches that repeat a column read in
-every mismatch sample. The waveforms come from a nominal column_top run at the supply and
-temperature of the light run, so they follow the timing block as it is drawn.
+every mismatch sample.
 """
 from benches import decks, measure, stimulus
 from benches.stimulus import ROOT

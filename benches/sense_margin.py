@@ -1,14 +1,4 @@
-"""Trip current of one column in a mismatch sample, in sixths of the aged '1' to '0' window.
-
-Nominal column_top runs give the timing block's control waveforms at 1.8 V and 27 C and at the
-corner's own supply and temperature. On the light deck with those waveforms, nominal runs find
-the shared trim code at the corner's process, 1.8 V and 27 C, and at the corner the aged '1'
-and '0' levels, the settled state of the reference column and the cell current against storage
-level. The sampled runs start from that state, with the reference column held nominal, read the
-sample's aged '1' and '0' and storage levels spread over the window, and then read levels
-inside the bracket found until the trip current is known to a quarter of a sixth. Each current
-is the cell's read current when EQ falls, the sensing bias.
-"""
+"""Trip current of one column in a mismatch sample, in sixths of the aged '1' to '0' window."""
 import math
 
 import numpy as np
@@ -33,11 +23,8 @@ BEFORE_EQ = 50e-12
 SN = "v(xcol.xc{row}.sn)"
 READ_DEVICE = "@m.xcol.xc{row}.xmr.msky130_fd_pr__nfet_01v8[id]"
 REFERENCE = ["v(vbref)"] + [f"v(xref.xref.{node})" for node in light.reference_nodes()]
-
-
-def q_delay():
-    # Q holds its data until the next read, so it is taken at the end of the recorded period
-    return stimulus.PERIOD - light.LEAD
+# Q holds its data until the next read, so it is taken at the end of the recorded period
+Q_DELAY = stimulus.PERIOD - light.LEAD
 
 
 def curve_cell(start, stop, vdd):
@@ -86,11 +73,11 @@ def nominal(folder, name, vdd, temp, timing, settle, reads=(), code=0, curve=Fal
     waves = measure.read_wrdata(folder / f"{name}.txt")
     time = waves["time"]
 
-    ends = [cycle.start + q_delay() for cycle in settling]
+    ends = [cycle.start + Q_DELAY for cycle in settling]
     state = {vector: measure.level_at(time, waves[vector], ends[-1]) for vector in REFERENCE}
     sequence = [measure.level_at(time, waves["v(vbref)"], end) for end in ends]
     state["v(vbref)"] = measure.settled(sequence, VBREF_SETTLED)
-    bits = decks.bits_after(waves, program, ["q0"], vdd, delay=q_delay())
+    bits = decks.bits_after(waves, program, ["q0"], vdd, delay=Q_DELAY)
     result = {
         "one": measure.level_at(time, waves[levels[0]], aged_at),
         "zero": measure.level_at(time, waves[levels[1]], aged_at),
@@ -127,7 +114,7 @@ def replay(folder, name, vdd, temp, timing, code, reads, levels, state, sampled=
                       save=decks.saved(["v(q0)"] + devices, f"{name}.txt"))
     decks.run(text, name, folder)
     waves = measure.read_wrdata(folder / f"{name}.txt")
-    bits = decks.bits_after(waves, program, ["q0"], vdd, delay=q_delay())
+    bits = decks.bits_after(waves, program, ["q0"], vdd, delay=Q_DELAY)
     result = []
     for index, (cycle, kind) in enumerate(light.kinds(program)):
         fall = cycle.start + light.eq_fall(timing, kind, vdd)
@@ -236,7 +223,7 @@ def main():
                        code=trim["code"], curve=True)
     sweep, current = aged["sweep"], aged["current"]
 
-    # the read current when EQ falls lies above the static curve by close to a level shift
+    # the read current when EQ falls differs from the static curve by close to a level shift
     i_zero_nominal = measure.level_at(sweep, current, aged["zero"])
     i_one_nominal = aged["one_current"]
     if not i_one_nominal > i_zero_nominal:

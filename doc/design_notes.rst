@@ -5,8 +5,9 @@ Figures here come from schematic simulation in ngspice on the SKY130 models, wit
 areas on every device and the wire estimates of the netlists. Each names its run. "Cell
 probe" is one gc3t driven by ideal sources, a scratch deck that is not kept. "Column probe"
 is a column and the reference column with the timing block's edges given as sources, first
-a scratch deck and now the light deck of ``benches/light.py``, run at the corner named.
-"column_top" is the column
+a scratch deck and then the light deck of ``benches/light.py``, run at the corner named. The
+light deck now replays waveforms recorded in column_top, and "light deck probe" names a
+scratch run of it. "column_top" is the column
 with the real timing block, row driver and reference column and the gate load of fifteen
 more columns. Nothing here comes from an extracted layout or from the model, neither of
 which exists yet.
@@ -125,27 +126,95 @@ pulse on each storage node, just before each refresh pass, and prints the drop i
 before each read of the '1', as the refresh of the other rows would, so that VBREF is
 sampled again after a long hold.
 
-sense_margin runs on the light column deck, not on column_top. A column_top run costs
-about 2.5 s a clock cycle, so a trim search and a level sweep in each of the 150 samples
-would cost about 6 CPU hours. The light deck gives the column and the reference column
-the edges that the timing block makes at tt, 1.8 V and 27 C, at every corner, so the
-corner's own timing does not enter the spread. In each sample one nominal run repeats the
-trim search at 1.8 V and 27 C, and a second, at the corner's own supply and temperature,
-writes a '1' and a '0', holds them 25 us and sweeps the cell current against the storage
-level in dc. The sampled run presets twelve rows to levels whose nominal currents split
-the window evenly, reads them, and takes the trip current between the highest current read
-as '0' and the lowest read as '1', with each current taken from the read device when EQ
-falls. A first version took the aged levels and the current curve from the 1.8 V, 27 C
-run. At fs_cold its window then ran to 17.7 uA against about 7 uA at 1.62 V and 0 C, and
-22 of 30 samples found no trip among the levels (whole signoff run), so the second
-nominal run was added. The resolution is a twelfth of the window, or 0.5 of a sixth.
+sense_margin runs on the light column deck, because a column_top cycle costs about 2.5 s
+and every sample repeats its nominal runs. The light deck is driven by the waveforms that the
+timing block makes. In each sample a nominal column_top run at the corner's process, 1.8 V
+and 27 C, and a second at the corner's own supply and temperature, record PRE_N, PD, EQ, SAE,
+ISO, REN, RWW, QLE, WBEN, WBSEL, the column clock and the addressed RWL and WWL over a write,
+a read after it and a read after a read. At tt the two are one run. Each waveform is kept as
+breakpoints over one clock period, within 30 mV on the edges and within 3 mV on the SAE ramp,
+and is replayed through the same 150 ohm source resistance in every cycle of its kind. Every
+breakpoint is a forced time step of the light run, and a 2 mV bound on every net cost about
+700 steps a read against 500. A read after a read ends its cycle about 0.3 ns sooner than a
+read after a write (column_top, tt), so both are kept. The current of each read is taken
+50 ps before EQ falls in the recorded waveform.
 
-With it, the sigma of trip_sixths over the samples that found a trip is 0.24 at tt, 0.10
-at ff_hot, 0.27 at sf_hot, 0.13 at fs_cold and 0.33 at ss_cold, against the limit of 1.0,
-and the mean lies between 0.91 and 1.62 sixths (whole signoff run). One sample at fs_cold
-and three at ss_cold read '1' at every probed level, the lowest of which drew about
-1.05 uA in its own sample. Their trip lies between the '0' current and that level, which
-the bench does not yet take as a bracket, so they give no figure and the row stays open.
+A nominal light run with the 1.8 V, 27 C waveforms writes a '1' and a '0', holds them 25 us
+with WBL at 0 V, settles VBREF with three reads of an empty row and then reads the '1' at
+code 15 and the '0' at code 0. When both read back, the trim window is 0 to 15. Otherwise
+further runs from the same state read up to three codes inside each open edge, which relies
+on the '1' reading back at every code below one that passes and the '0' at every code above.
+A second nominal run at the corner's own supply and temperature writes and holds in the same
+way, settles VBREF with six reads and reads the '1' at the trimmed code. During its hold the
+storage node of a separate nominal cell is ramped, with RBL at 0.8 V, for the static cell
+current against storage level.
+
+VBREF converges slowly on the light deck at the cold corners. At fs_cold it stood at 0.18,
+0.58, 0.62, 0.63, 0.64 and 0.65 V after the first six reads from power-up and still rose by
+0.4 mV a read after twelve (light deck probe), so the bench takes the limit of the last three
+settling reads by Aitken's extrapolation. The sampled runs start with the supply on from the
+first step and with VBREF, every inner net of ref_column and the supply node itself preset
+to that settled state. With ``uic`` ngspice takes each device's starting bias from the
+presets, and nodes left out count as 0 V. Under the 2 ns supply ramp the mirror gate rose to
+2.0 V and the first read pulled VBREF from 0.66 to 0.56 V, or to 0.47 V with VBREF preset
+alone. With the supply on and preset, the first read left VBREF within 0.4 mV of the preset
+(light deck probe, fs_cold), so the sampled runs make no priming read.
+
+The first sampled run reads the sample's own '1' and '0', preset to the nominal aged levels,
+and four rows at 0.75, 1.5, 2.25 and 3 sixths of the nominal window. The read current when EQ
+falls differs from the static curve by close to a shift in storage level, which the nominal
+read of the '1' gives, and the levels are placed on the shifted curve. The trip lies between
+the highest current read as '0' and the lowest read as '1'. Finer runs aim rows at currents
+about 0.2 of a sixth apart inside that bracket, until it is a quarter of a sixth or narrower,
+with at most three finer runs. Each row is placed with the shift that its own cell showed in
+an earlier read, because a cell keeps its mismatch from run to run, and a row not yet read
+takes the middle shift of the others. Placed by the nominal curve alone, cells at one level
+differed by up to 30 % in current at fs_cold, and a sample needed two or three finer runs. A
+bracket open below is extended down to a cell 0.3 V under the '0', and one open above up to a
+cell at VDD. A '0' read at a higher current than a '1' stops the sample with an error.
+``misreads`` counts the wrong reads of the sample's own '1' and '0', whose currents also set
+the window of ``trip_sixths``.
+
+Every sample of the 30 at each corner gave a figure, with a bracket of at most 0.25 of a
+sixth, after one to three finer runs (``signoff sim`` of sense_margin at each corner, 30
+samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma of trip_sixths
+     - Mean
+     - Lowest and highest
+     - Misreads
+   * - tt
+     - 0.182
+     - 1.41
+     - 1.13, 1.74
+     - 0
+   * - ss_cold
+     - 0.141
+     - 1.14
+     - 0.81, 1.37
+     - 0
+   * - fs_cold
+     - 0.146
+     - 1.02
+     - 0.65, 1.28
+     - 0
+   * - sf_hot
+     - 0.158
+     - 1.53
+     - 1.28, 1.83
+     - 0
+   * - ff_hot
+     - 0.128
+     - 1.63
+     - 1.42, 1.92
+     - 0
+
+The trim search found the window 0 to 15 and the code 7 at every corner's process.
+
 The reference column is held at its nominal devices through a wrapper that sets
 ``mismatch_factor=0``, which a two-instance probe showed to hold its devices nominal while
 the others are sampled.
@@ -153,7 +222,8 @@ the others are sampled.
 Simulation
 ----------
 
-Decks start from power-up with ``uic`` and a 2 ns supply ramp. ngspice spent 26 s finding
+Decks start from power-up with ``uic`` and a 2 ns supply ramp, except the sense_margin runs
+that start from a preset state, which have the supply on from the first step. ngspice spent 26 s finding
 the operating point of column_top when it was asked to, and the operating point left
 VBREF at whatever GMIN made of a floating node. Decks set ``klu`` and ``trtol=10``, which
 cut the transient time of the trim search deck by about a third against ``trtol=7``, with
@@ -198,11 +268,16 @@ one thread each. The last run took 30 minutes and 213 CPU-minutes, the one befor
      - about 2 minutes a corner
      - none
    * - sense_margin
-     - 32 to 37 s a sample, with its three runs
-     - 20 s
+     - 29 CPU-s a sample at tt and 38 to 54 at the other corners, of which the column_top
+       runs take 12 at tt and 17 to 27 elsewhere
+     - 30 CPU-s
    * - fault ``equalizer_pfet_gate``
      - 140 s for its five corners
      - 15 minutes
+
+The sense_margin times are the ngspice CPU time of the 30-sample ``signoff sim`` runs at
+each corner, taken from the run logs while about eight simulations shared the machine. At tt
+one column_top run serves both the trim search and the sampled runs.
 
 Every bench misses its budget. A column_top cycle costs about 2.5 s and a macro cycle
 about 6 s when the machine is otherwise idle, and about twice that with eight runs at

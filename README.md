@@ -74,7 +74,9 @@ that the specification holds on the extracted column or on the model is marked s
 | read_access | 10 ns at most | 8.43 ns | ss_cold | read_access, schematic (the row asks for the extracted column) | met on the schematic |
 | retention | 50 us at least | 400 us at 1.62 V, 617 us at 1.98 V | ff_hot | retention, schematic | met |
 | retention_stretch | 200 us at least | 400 us at 1.62 V, 617 us at 1.98 V | ff_hot | retention, schematic | met (stretch) |
-| sense_margin | sigma 1.0 sixth at most | 0.33 at ss_cold, 0.13 at fs_cold, 0.24 at tt, 0.27 at sf_hot, 0.10 at ff_hot, over the samples that found a trip; 4 of 150 found none | 30 samples a corner | sense_margin, schematic (light column deck) | not met: 4 samples give no figure |
+| sense_margin | sigma 1.0 sixth at most | 0.182 at tt, 0.141 at ss_cold, 0.146 at fs_cold, 0.158 at sf_hot, 0.128 at ff_hot | 30 samples a corner | sense_margin, schematic (light column deck with the timing block's recorded waveforms) | met |
+| sample_reads | 0 wrong reads | 0 at every corner | 30 samples a corner | sense_margin, schematic | met |
+| trip_centred | mean and 3 sigma within 0 to 6 sixths | 0.58 to 1.46 at fs_cold, 0.71 to 1.56 at ss_cold, 0.87 to 1.96 at tt, 1.06 to 2.01 at sf_hot, 1.25 to 2.02 at ff_hot | 30 samples a corner | sense_margin, schematic | met |
 | read_energy | 6 pJ at most | 12.3 pJ (timing 3.7, columns 7.3, reference 0.95, row 0.21) | tt | read_energy, schematic (the row asks for the extracted column) | not met |
 | retention_power | 7 uW at most | none | tt | model, not built | not built |
 | retention_power_stretch | 3 uW at most | none | tt | model, not built | not built (stretch) |
@@ -111,9 +113,8 @@ The whole macro reads its patterns without error at tt, sf_hot and ff_hot, but n
 fs_cold and ss_cold, where the bench's 0.2 V droop before the refresh pass takes the
 0.72 V written '1' under the storage device's threshold. The read energy is twice its
 limit. At the slow cold corners the latch is not biased at its trip point when EQ falls,
-and VBREF has not settled within 1 % after the eight priming reads. In four of the 150
-mismatch samples the trip current lies under the lowest level that sense_margin probes,
-so those samples give no figure and the row is not judged met. The model, the
+and VBREF has not settled within 1 % after the eight priming reads. sense_margin costs
+38 to 54 CPU-seconds a sample at the corners other than tt against 30. The model, the
 trim-search logic with its reset test and flow, the drawn and extracted column with its
 own configuration, the datasheet and three of the four planted faults are not built yet.
 `signoff/pending` lists each of these with its figure, and CI prints it.
