@@ -100,9 +100,12 @@ def replay(folder, name, vdd, temp, timing, code, reads, levels, state, sampled=
     """Read rows preset to storage levels, from the settled reference state, one read each as (row, code).
 
     The supply is on from the start, because the preset state holds only with every device
-    biased from its first step. Returns (row, level, current when EQ falls, bit) for each read.
+    biased from its first step. A read of the empty row comes first, because the first read
+    after the start decided '0' at a current 0.3 uA above the trip at tt. Returns (row,
+    level, current when EQ falls, bit) for each read that was asked for.
     """
     program = stimulus.Program(code=code)
+    program.read(EMPTY_ROW)
     for row, read_code in reads:
         program.read(row, code=read_code)
     program.place()
@@ -117,6 +120,8 @@ def replay(folder, name, vdd, temp, timing, code, reads, levels, state, sampled=
     bits = decks.bits_after(waves, program, ["q0"], vdd, delay=Q_DELAY)
     result = []
     for index, (cycle, kind) in enumerate(light.kinds(program)):
+        if index == 0:
+            continue
         fall = cycle.start + light.eq_fall(timing, kind, vdd)
         current = measure.level_at(waves["time"], waves[READ_DEVICE.format(row=cycle.row)], fall - BEFORE_EQ)
         result.append((cycle.row, levels[cycle.row], current, bits[(index, "q0")]))
@@ -197,12 +202,12 @@ def refine(reads, sweep, current, window, bottom, top, shift):
     width = 6 * (high - low) / window
     if width <= RESOLUTION_SIXTHS:
         return {}
-    count = min(math.ceil(width / STEP_SIXTHS) - 1, stimulus.ROWS)
+    count = min(math.ceil(width / STEP_SIXTHS) - 1, EMPTY_ROW)
     targets = [low + (high - low) * index / (count + 1) for index in range(1, count + 1)]
     known = shifts(reads, sweep, current, window)
     # rows not yet read above the window's foot take the middle shift of those that were
     typical = float(np.median(list(known.values()))) if known else shift
-    rows = sorted(known) + [row for row in range(stimulus.ROWS) if row not in known]
+    rows = sorted(known) + [row for row in range(EMPTY_ROW) if row not in known]
     levels = measure.invert_curve(sweep, current, targets)
     return {row: min(max(level + known.get(row, typical), bottom), top) for row, level in zip(rows, levels)}
 
@@ -230,7 +235,7 @@ def main():
         raise measure.MeasureError(f"no nominal window: {i_zero_nominal:.3g} A at '0', {i_one_nominal:.3g} A at '1'")
     shift = aged["one"] - measure.invert_curve(sweep, current, [i_one_nominal])[0]
 
-    # the sample's aged '1' and '0', then levels spread over the window
+    # the sample's aged '1' after a '0' and '0' after a '1', the harder order for each, then levels upward
     targets = [i_zero_nominal + (i_one_nominal - i_zero_nominal) * sixths / 6 for sixths in COARSE_SIXTHS]
     levels = [aged["one"], aged["zero"]] + [level + shift for level in measure.invert_curve(sweep, current, targets)]
     rows = dict(enumerate(levels))
@@ -249,7 +254,9 @@ def main():
             break
         if run == REFINE_RUNS:
             raise measure.MeasureError(f"trip not within {RESOLUTION_SIXTHS} of a sixth after {REFINE_RUNS} finer runs")
-        reads += replay(folder, f"finer{run + 1}", vdd, temp, timing, trim["code"], [(row, None) for row in levels],
+        # upward, so that a read near the trip follows a '0' as in the first run
+        order = sorted(levels, key=levels.get)
+        reads += replay(folder, f"finer{run + 1}", vdd, temp, timing, trim["code"], [(row, None) for row in order],
                         levels, aged["state"])
     low, high = measure.trip_bracket([(amps, bit) for _, _, amps, bit in reads])
     trip = (low + high) / 2
