@@ -1,4 +1,5 @@
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -120,14 +121,16 @@ def step_guard(program, spacing=0.5e-9):
     return [f"V_STEP_GUARD step_guard 0 pwl(0 0 {text})", "R_STEP_GUARD step_guard 0 1meg"]
 
 
-def deck(title, top_lines, program, vdd, temp, extra=(), nominal=False, save=(), tmax=HOLD_STEP, trtol=7):
+def deck(title, top_lines, program, vdd, temp, extra=(), nominal=False, save=(), tmax=HOLD_STEP, trtol=7,
+         ramp=True):
+    """A transient deck from power-up, or with the supply on from the start when ramp is False."""
     end = program.place()
     head = stimulus.header(vdd=vdd, temp=temp)
     lines = [title, head]
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
     lines += [f".option gmin=1e-15 klu trtol={trtol}", stimulus.netlist()]
-    lines.append(f"VDD vdd 0 {supply(vdd)}")
+    lines.append(f"VDD vdd 0 {supply(vdd) if ramp else vdd}")
     lines += top_lines
     lines += list(extra)
     lines += step_guard(program)
@@ -148,8 +151,11 @@ def run(deck_text, name, folder):
     stimulus.spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = measure.run_ngspice(path.name, folder)
-    (folder / f"{name}.log").write_text(output)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    (folder / f"{name}.log").write_text(output + f"\nngspice CPU time {cpu:.2f} s\n")
     return output
 
 
