@@ -75,7 +75,7 @@ def test_reference_nodes(tmp_path):
 
 def test_reference_nodes_of_the_project():
     nodes = light.reference_nodes()
-    assert "vbl" in nodes and "rpd" in nodes
+    assert "mo" in nodes and "rpd" in nodes and "dd" in nodes
     assert "vbref" not in nodes and "vdd" not in nodes
 
 
