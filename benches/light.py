@@ -177,6 +177,17 @@ def controls(program, vdd, timing):
     return waves
 
 
+def vbref_load(path=ROOT / "benches" / "column_top.spice"):
+    """The VBREF gate load of the other fifteen columns, as column_top places it."""
+    lines = [line for line in path.read_text().splitlines() if line.split()[:1] == ["XLVBN"]]
+    if len(lines) != 1:
+        raise measure.MeasureError(f"{path.name}: no single XLVBN load on VBREF")
+    tokens = lines[0].split("$")[0].split()
+    if tokens[2].upper() != "VBREF":
+        raise measure.MeasureError(f"{path.name}: XLVBN has its gate on {tokens[2]}, not VBREF")
+    return " ".join(["XLVBN", "0", "vbref", "0", "0"] + tokens[5:])
+
+
 def top(program, vdd, timing, nominal_reference=False):
     waves = controls(program, vdd, timing)
     lines = []
@@ -198,5 +209,7 @@ def top(program, vdd, timing, nominal_reference=False):
         ]
     else:
         lines.append("XREF rww ren vbref vdd 0 ref_column")
+    # the reference settles within each read against the whole VBREF load
+    lines.append(vbref_load())
     lines += decks.q_load("q0", "q0")
     return lines
