@@ -158,7 +158,14 @@ to that settled state. With ``uic`` ngspice takes each device's starting bias fr
 presets, and nodes left out count as 0 V. Under the 2 ns supply ramp the mirror gate rose to
 2.0 V and the first read pulled VBREF from 0.66 to 0.56 V, or to 0.47 V with VBREF preset
 alone. With the supply on and preset, the first read left VBREF within 0.4 mV of the preset
-(light deck probe, fs_cold), so the sampled runs make no priming read.
+(light deck probe, fs_cold). The first read after the start still decided '0' at 6.23 uA,
+0.3 uA above the trip at tt, so every sampled run begins with one read of the empty row.
+
+The decision also depends on the data of the previous read. In the nominal column at tt,
+levels of 5.40 to 6.24 uA all read '1' when each followed a read of the '1', while after a
+read of the '0' the trip lay between 5.67 and 5.95 uA (light deck probe). The sampled runs
+therefore read the '1' after a '0' and the '0' after a '1', the harder order for each, and
+read their levels upward, so that the reads at the ends of the bracket normally follow a '0'.
 
 The first sampled run reads the sample's own '1' and '0', preset to the nominal aged levels,
 and four rows at 0.75, 1.5, 2.25 and 3 sixths of the nominal window. The read current when EQ
@@ -175,7 +182,7 @@ cell at VDD. A '0' read at a higher current than a '1' stops the sample with an 
 ``misreads`` counts the wrong reads of the sample's own '1' and '0', whose currents also set
 the window of ``trip_sixths``.
 
-Every sample of the 30 at each corner gave a figure, with a bracket of at most 0.25 of a
+Every sample of the 30 at each corner gave a figure, with a bracket of at most 0.245 of a
 sixth, after one to three finer runs (``signoff sim`` of sense_margin at each corner, 30
 samples).
 
@@ -188,30 +195,32 @@ samples).
      - Lowest and highest
      - Misreads
    * - tt
-     - 0.182
-     - 1.41
-     - 1.13, 1.74
+     - 0.141
+     - 1.35
+     - 1.09, 1.56
      - 0
    * - ss_cold
-     - 0.141
+     - 0.139
      - 1.14
      - 0.81, 1.37
      - 0
    * - fs_cold
-     - 0.146
-     - 1.02
+     - 0.148
+     - 1.03
      - 0.65, 1.28
      - 0
    * - sf_hot
-     - 0.158
+     - 0.156
      - 1.53
-     - 1.28, 1.83
+     - 1.32, 1.84
      - 0
    * - ff_hot
-     - 0.128
-     - 1.63
-     - 1.42, 1.92
+     - 0.138
+     - 1.62
+     - 1.41, 1.91
      - 0
+
+Before the empty-row read and the upward order the sigma at tt was 0.182 and the mean 1.41.
 
 The trim search found the window 0 to 15 and the code 7 at every corner's process.
 
@@ -268,8 +277,8 @@ one thread each. The last run took 30 minutes and 213 CPU-minutes, the one befor
      - about 2 minutes a corner
      - none
    * - sense_margin
-     - 29 CPU-s a sample at tt and 38 to 54 at the other corners, of which the column_top
-       runs take 12 at tt and 17 to 27 elsewhere
+     - 25 CPU-s a sample at tt and 38 to 43 at the other corners, of which the column_top
+       runs take 9 at tt and 17 to 18 elsewhere
      - 30 CPU-s
    * - fault ``equalizer_pfet_gate``
      - 140 s for its five corners

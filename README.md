@@ -74,9 +74,9 @@ that the specification holds on the extracted column or on the model is marked s
 | read_access | 10 ns at most | 8.43 ns | ss_cold | read_access, schematic (the row asks for the extracted column) | met on the schematic |
 | retention | 50 us at least | 400 us at 1.62 V, 617 us at 1.98 V | ff_hot | retention, schematic | met |
 | retention_stretch | 200 us at least | 400 us at 1.62 V, 617 us at 1.98 V | ff_hot | retention, schematic | met (stretch) |
-| sense_margin | sigma 1.0 sixth at most | 0.182 at tt, 0.141 at ss_cold, 0.146 at fs_cold, 0.158 at sf_hot, 0.128 at ff_hot | 30 samples a corner | sense_margin, schematic (light column deck with the timing block's recorded waveforms) | met |
+| sense_margin | sigma 1.0 sixth at most | 0.141 at tt, 0.139 at ss_cold, 0.148 at fs_cold, 0.156 at sf_hot, 0.138 at ff_hot | 30 samples a corner | sense_margin, schematic (light column deck with the timing block's recorded waveforms) | met |
 | sample_reads | 0 wrong reads | 0 at every corner | 30 samples a corner | sense_margin, schematic | met |
-| trip_centred | mean and 3 sigma within 0 to 6 sixths | 0.58 to 1.46 at fs_cold, 0.71 to 1.56 at ss_cold, 0.87 to 1.96 at tt, 1.06 to 2.01 at sf_hot, 1.25 to 2.02 at ff_hot | 30 samples a corner | sense_margin, schematic | met |
+| trip_centred | mean and 3 sigma within 0 to 6 sixths | 0.58 to 1.47 at fs_cold, 0.73 to 1.56 at ss_cold, 0.93 to 1.77 at tt, 1.07 to 2.00 at sf_hot, 1.20 to 2.03 at ff_hot | 30 samples a corner | sense_margin, schematic | met |
 | read_energy | 6 pJ at most | 12.3 pJ (timing 3.7, columns 7.3, reference 0.95, row 0.21) | tt | read_energy, schematic (the row asks for the extracted column) | not met |
 | retention_power | 7 uW at most | none | tt | model, not built | not built |
 | retention_power_stretch | 3 uW at most | none | tt | model, not built | not built (stretch) |
@@ -114,7 +114,7 @@ fs_cold and ss_cold, where the bench's 0.2 V droop before the refresh pass takes
 0.72 V written '1' under the storage device's threshold. The read energy is twice its
 limit. At the slow cold corners the latch is not biased at its trip point when EQ falls,
 and VBREF has not settled within 1 % after the eight priming reads. sense_margin costs
-38 to 54 CPU-seconds a sample at the corners other than tt against 30. The model, the
+38 to 43 CPU-seconds a sample at the corners other than tt against 30. The model, the
 trim-search logic with its reset test and flow, the drawn and extracted column with its
 own configuration, the datasheet and three of the four planted faults are not built yet.
 `signoff/pending` lists each of these with its figure, and CI prints it.
