@@ -12,8 +12,8 @@ XMI6 ISOB ISO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * cross-coupled inverters
 XMN1 X XB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at 1.62 V 0 C, w/l 4 on 1 um2 for offset
 XMN2 XB X TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched pair
-XMP1 X XB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries tail, cell and reference current; w/l 16 keeps the common mode within reach of the lvt pair at 1.62 V 0 C on 1 um2 of gate
-XMP2 XB X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
+XMP1 X XB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries tail, cell and reference current; 6 um2 holds its share of the offset current under a sixth of the window at 0 C, w/l 24 keeps the common mode within reach of the lvt pair
+XMP2 XB X VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched pair
 
 * ramped tail, a current source of four dac units behind the SAE switch
 XMT TAIL SAE TS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, so the SAE ramp drives little gate
