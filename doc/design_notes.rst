@@ -34,7 +34,7 @@ brings it back towards 0 V.
 Sense amplifier
 ---------------
 
-The latch is a pair of nfet_01v8_lvt 2/0.5 inverters on pfet 4/0.25 loads. Its tail is a
+The latch is a pair of nfet_01v8_lvt 2/0.5 inverters on pfet 12/0.5 loads. Its tail is a
 current source of four DAC units on VBREF, a third of the replica current, behind a minimum
 lvt switch on SAE, so the bias of the latch and its offset current follow the cell current
 from corner to corner and the SAE ramp drives only 16 minimum gates. The bitlines reach the
@@ -71,6 +71,14 @@ Each of these choices replaced one that failed:
   at fs_cold and 0.37 uA at ss_cold (sense_checks).
 * With those pfets a minimum equalizer let the latch split by 0.1 V before EQ fell at
   fs_cold (column probe). At 0.84/0.15 the split is 20 mV and eq_holds reads 13 mV.
+* Biased at its trip point, the latch decides against the offset current
+  g_mn·v_osn + g_mp·v_osp, and while the column path is open each pfet carries the cell or
+  reference current, so g_mp is set by a current of the window's own size. The sigma of
+  trip_sixths is then close to 6 sigma(v_osp) / (n Ut) whatever the currents, and only the
+  pfet area lowers it. With pfets of 4/0.25 it was 1.50 at ss_cold, with 8/0.5 1.02 and
+  with 12/0.5 0.69 (sense_margin, 8 samples each). The first cut gave 0.14 because at the
+  cold corners its latch was not biased when EQ fell and decided by integration. The
+  6 um2 pfet gates swing in every read, which costs read energy.
 * A lone nfet equalizer was cut off by body effect at the 1.0 V common mode of a '0' read
   at fs_cold, leaving 0.33 V between the latch nodes when EQ fell. With the pfet beside it
   the nodes are within 13 mV.
@@ -249,7 +257,7 @@ would repeat the power-up, the priming reads and the hold.
 
 refresh_restore checks that a refresh writes a weakened '1' back. After the trim search it
 makes three nominal column_top runs at the corner's own supply and temperature, each
-starting with the eight priming reads. The coarse run writes a '1' into row 0 and reads
+starting with the six priming reads. The coarse run writes a '1' into row 0 and reads
 nine rows preset with ``.ic`` from 0.1 to 0.9 V in steps of 0.1 V. The fine run reads nine
 rows preset 10 mV apart inside the bracket that the coarse run found. Each level is taken
 from the storage node at the clock edge of its read, and ``lowest_read_v`` is the midpoint
@@ -360,7 +368,15 @@ samples).
 
 Before the empty-row read and the upward order the sigma at tt was 0.182 and the mean 1.41.
 
-The trim search found the window 0 to 15 and the code 7 at every corner's process.
+These figures, and the trim window of 0 to 15 with code 7 at every corner's process, come
+from the first cut's column and reference, on which the bench was built. The present
+circuit's figures are in Corners.
+
+sense_checks reads at code 7, which lies inside the trim window of every corner's process
+(2 to 11 at the narrowest), and makes no trim search. Its figures concern the latch bias
+and the reference rather than the decision, and the search cost more than the checks.
+It runs with ``trtol=1``, because the replica write is the most sensitive to the time
+step.
 
 The reference column is held at its nominal devices through a wrapper that sets
 ``mismatch_factor=0``, which a two-instance probe showed to hold its devices nominal while
@@ -372,9 +388,11 @@ Simulation
 Decks start from power-up with ``uic`` and a 2 ns supply ramp, except the sense_margin runs
 that start from a preset state, which have the supply on from the first step. ngspice spent 26 s finding
 the operating point of column_top when it was asked to, and the operating point left
-VBREF at whatever GMIN made of a floating node. Decks set ``klu`` and ``trtol=10``, which
-cut the transient time of the trim search deck by about a third against ``trtol=7``, with
-the same reads. ``gmin=1e-15`` is set in every deck, so that junction leakage and not GMIN
+VBREF at whatever GMIN made of a floating node. Decks set ``klu`` and leave ``trtol`` at its default
+of 7. The first cut set ``trtol=10``, which made the replica write depend on the history of
+the run by about 20 mV in the level it left (column probe, fs_cold, the same reads after 20 ns
+and after 25 us), against 1 mV at the default and none at ``trtol=1``; the default costs
+8 % more time than 10 on the trim search deck. ``gmin=1e-15`` is set in every deck, so that junction leakage and not GMIN
 sets retention. TMAX is 20 ns except in the retention runs, where it is a four-hundredth
 of the longest hold.
 
@@ -440,6 +458,99 @@ refresh_restore was timed under ``signoff sim``, two corners at once on a machin
 load average of 3 to 7, not in a whole run. Its own three runs take 45 clock cycles and
 2.7 to 3.2 minutes, and the trim search takes 42 cycles, so the trim search alone misses
 the budget.
+
+Energy
+------
+
+read_energy at tt on the schematic, with each block's share from its own supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Word read (pJ)
+     - Timing, columns, reference, row (pJ)
+     - Refresh (pJ)
+   * - first cut
+     - 12.3
+     - 3.7, 7.3, 0.95, 0.21
+     - 14.8
+   * - timing block with WCLK, decision-timed REN, RWL and ISO, no gate-load capacitors
+     - 10.05
+     - 2.79, 6.37, 0.68, 0.21
+     - 12.90
+   * - with the bitlines resting under VDD, MS 0.42/0.9, the reset reference and the
+       four-unit tail
+     - 10.84
+     - 2.57, 7.56, 0.49, 0.21
+     - 13.53
+   * - with footed sense output inverters and MS 0.42/1.2
+     - 8.56
+     - 2.57, 5.36, 0.42, 0.21
+     - 11.46
+
+The second step raised the columns' share because the four-unit tail conducts through the
+bias phase and the data-side leg adds two units of current. A probe of one column's
+devices on VDD (column_top, tt, code 7) then showed 487 fJ in a '1' read and 357 fJ in a
+'0' read, of which the latch pfets took 265 and 174 fJ and the unfooted sense output
+inverters 126 fJ. After the third step the column draws 350 and 223 fJ, 232 and 152 fJ of
+it in the latch pfets, which carry the cell, reference and tail currents from RWL's rise to
+the decision and then charge the rising latch node. The pfets of 12/0.5 that the offset
+needs add to the last part. read_energy and refresh_energy stay open.
+
+Crossings
+---------
+
+sense_checks, the shortest bench of the column and the reference, was run once outside
+signoff at the crossings of the specification's ranges, through the bench's own entry point
+with the corner's model header. The MIM capacitor and the wiring follow the res and cap
+corners of the kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - latch_min_ua
+     - eq_hold_mv
+     - vbref_gap_pct
+     - priming_pct
+     - replica_erase_pct
+   * - fs, 1.62 V, 70 C
+     - 0.395
+     - 12.9
+     - 0.060
+     - 0.0045
+     - 0.041
+   * - ff, 1.98 V, 0 C
+     - 3.60
+     - 2.2
+     - 0.093
+     - 0.0018
+     - 0.042
+   * - ss, 1.62 V, 70 C
+     - 0.520
+     - 14.8
+     - 0.021
+     - 0.0053
+     - 0.056
+   * - ss, 1.62 V, 0 C, low resistance and capacitance
+     - 0.337
+     - 6.6
+     - 0.309
+     - 0.019
+     - 0.323
+   * - ff, 1.98 V, 70 C, high resistance and capacitance
+     - 3.44
+     - 3.2
+     - 0.031
+     - 0.010
+     - 0.082
+
+These runs had the latch pfets of 4/0.25 and the reset reference. With the earlier
+reference, whose mirror was held by switches, the crossing of slow nfets with 70 C gave
+1.55 % on vbref_gaps and 1.58 % on replica_erase, because the held nodes leaked. The reset
+reference mends it, and the case is kept as the project row vbref_gaps_fs_hot. The trim
+search gave the same window at each crossing as at its process corner.
 
 Corners
 -------

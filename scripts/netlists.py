@@ -240,6 +240,7 @@ COLUMN_LOADS = [
     ("ISON", NFET, "ISO", 2.1, 0.15, "15 column paths and their inverters"),
     ("ISOP", PFET, "ISO", 0.42, 0.15, "same"),
     ("QLEN", NFET, "QLE", 0.84, 0.15, "15 output latches"),
+    ("QLET", LVT, "QLE", 0.84, 0.15, "15 regeneration tails"),
     ("QLEP", PFET, "QLE", 0.84, 0.15, "same"),
     ("RENN", NFET, "REN", 0.42 * 5, 0.15, "15 dacs of 5 read switches"),
     ("VBN", NFET, "VBREF", 0.42 * 20, 0.5, "15 dacs of 16 units and tails of 4 units"),

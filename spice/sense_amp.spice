@@ -19,6 +19,11 @@ XMP2 XB X VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps
 XMT TAIL SAE TS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, so the SAE ramp drives little gate
 XMTC TS VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four dac units, a third of the replica current, so the latch bias and its offset current follow the cell current over corners
 
+* regeneration tail, on once QLE opens
+* the four-unit tail carries about 1 uA at 1.62 V and 0 C, which took 3.5 ns to pull the falling node
+* down; this device finishes the decision that the biased latch has made
+XMTQ TAIL QLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pulls TAIL to VSS within 0.1 ns at ss 0 C
+
 * tail reset
 * the precharged latch leaves TAIL near VDD - Vtn, which the weak tail would take nanoseconds to pull down
 XMTR TAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, empties 20 fF of TAIL within the PD pulse

@@ -61,6 +61,7 @@ XLPREN vload ren vload vload sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 CREN ren 0 30f
 XLNQLE 0 qle 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 XLPQLE vload qle vload vload sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
+XLNQLET 0 qle 0 0 sky130_fd_pr__nfet_01v8_lvt w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 CQLE qle 0 25f
 XLNRWW 0 rww 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLPRWW vload rww vload vload sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
