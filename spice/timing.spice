@@ -119,7 +119,7 @@ XMPREND ren_d iso3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 XMNREND ren_d iso3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
 
 * output latch pulse
-XMPQLE1 qle1 ren_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ channel length with the load below sets QLE rise about 1.4 ns after EQ fall, once the biased latch has split; QLE also switches on the regeneration tail
+XMPQLE1 qle1 ren_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ channel length with the load below sets QLE rise about 2 ns after EQ fall at tt and 3.3 ns at ss 0 C, once the biased latch has split; QLE also switches on the regeneration tail
 XMNQLE1 qle1 ren_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, fast reset
 XMCQLE1 VSS qle1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.8 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ gate load, sized with the channel above for the least charge at this delay
 XMPQLE2 qle2 qle1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restores the edge
