@@ -44,6 +44,7 @@ follow them through the open column path. PD trims both bitlines and latch nodes
 diode level a little under the trip point, and the pfet pair then pulls them up to it. The
 equalizer is an lvt nfet and a pfet of 0.84/0.15 each. The sense output inverters are
 footed by ISOB, so they draw no crowbar current while the latch sits at its trip point.
+When QLE opens, a second tail device pulls TAIL to VSS and finishes the regeneration.
 
 Each of these choices replaced one that failed:
 
@@ -82,6 +83,13 @@ Each of these choices replaced one that failed:
 * A lone nfet equalizer was cut off by body effect at the 1.0 V common mode of a '0' read
   at fs_cold, leaving 0.33 V between the latch nodes when EQ fell. With the pfet beside it
   the nodes are within 13 mV.
+* With the four-unit tail alone the falling latch node moved at the tail current, about
+  1 uA at ss_cold, and a '0' read took 3.5 ns to regenerate after EQ fell. read_access
+  read 10.12 ns at ss_cold (read_access, schematic). A regeneration tail on QLE, with
+  QLE 3.3 ns after EQ at ss_cold, brought it to 8.43 ns. It also moved the sigma of
+  trip_sixths at ss_cold from 0.69 to 0.99 on the same eight samples, because the latch
+  has not fully split when QLE opens and the nfet pair's mismatch then counts. With QLE at
+  2.2 ns it was 0.93.
 * The sense output inverters were plain inverters on the latch nodes. For the 2 to 3 ns
   the latch is held at its trip point both of their devices conduct, which cost 126 fJ
   of the 487 fJ that one column drew from VDD in a '1' read at tt (column_top probe,
@@ -376,7 +384,12 @@ sense_checks reads at code 7, which lies inside the trim window of every corner'
 (2 to 11 at the narrowest), and makes no trim search. Its figures concern the latch bias
 and the reference rather than the decision, and the search cost more than the checks.
 It runs with ``trtol=1``, because the replica write is the most sensitive to the time
-step.
+step. Its eq_hold_mv compares the latch differential just before EQ falls in a read with
+1 uA drawn from one latch node and in the same read without it. A latch that splits
+before EQ falls reaches the rails in both, so the figure stays small. The planted fault
+``equalizer_gates_swapped``, which leaves the equalizer off while EQ is high, reads
+5.3 mV there at ss_cold and is caught by latch_conducting, which reads 0 uA with it
+(sense_checks at ss_cold on the patched copy).
 
 The reference column is held at its nominal devices through a wrapper that sets
 ``mismatch_factor=0``, which a two-instance probe showed to hold its devices nominal while
