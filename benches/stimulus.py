@@ -120,7 +120,7 @@ def sources(waves, nets=None):
 
 def spiceinit(folder):
     Path(folder, ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=15\nset ngbehavior=hsa\n"
     )
 
 
