@@ -86,7 +86,7 @@ Each of these choices replaced one that failed:
 * With the four-unit tail alone the falling latch node moved at the tail current, about
   1 uA at ss_cold, and a '0' read took 3.5 ns to regenerate after EQ fell. read_access
   read 10.12 ns at ss_cold (read_access, schematic). A regeneration tail on QLE, with
-  QLE 3.3 ns after EQ at ss_cold, brought it to 8.43 ns. It also moved the sigma of
+  QLE 3.2 ns after EQ at ss_cold (timing_edges), brought it to 8.43 ns. It also moved the sigma of
   trip_sixths at ss_cold from 0.69 to 0.99 on the same eight samples, because the latch
   has not fully split when QLE opens and the nfet pair's mismatch then counts. With QLE at
   2.2 ns it was 0.93.
@@ -230,11 +230,12 @@ only in writes.
 The delays of ISO and REN behind EQ change by a factor of 1.8 between ss_cold and ff_hot,
 as any inverter delay does here, so they reach 0.56 and 0.66 ns at ss_cold and shorten to
 0.31 and 0.36 ns at ff_hot, on either side of the 0.3 to 0.5 ns and 0.4 to 0.6 ns they
-aim at. QLE rise is set for ss_cold, where the latch regenerates with the slow SAE ramp.
-In a column_top probe at ss_cold with code 7, the latch of a '0' read reached 90 % of the
-supply 3.4 to 3.7 ns after EQ fell, and QLE opened 0.7 to 0.8 ns after that, with both
-latch nodes within 20 mV of the rails. The whole macro reads its checkerboard and inverse
-patterns with this timing block without error at tt (macro_pattern, schematic).
+aim at. QLE first opened 2.7 ns after EQ fell at tt and 4.4 ns at ss_cold, after the latch
+of the first sense amplifier had regenerated on its own tail (column_top probe at ss_cold).
+With the four-unit tail that took 3.5 ns at ss_cold, and QLE now opens 3.2 ns after EQ at
+ss_cold and switches on the regeneration tail of every column (see
+Sense amplifier). The edge table above was taken before that change; the present QLE and
+write-back edges are in Corners.
 
 read_energy gives 2.79 pJ for the timing block's own supply at tt, against 3.48 pJ
 before, and 10.05 pJ a word against 12.34 pJ (read_energy, schematic). The columns fall
