@@ -69,7 +69,8 @@ Each of these choices replaced one that failed:
   pfets lift the common mode, but their gates swing in every read. A tail fully on
   lifts the nfets to 0.19 to 0.25 uA at ss_cold with the old pair (column probe with a
   1.5 ns SAE ramp), and the shorter pfets of 4/0.25 with the four-unit tail give 0.32 uA
-  at fs_cold and 0.37 uA at ss_cold (sense_checks).
+  at fs_cold and 0.37 uA at ss_cold (sense_checks). With the pfets of 12/0.5 that the
+  offset needs, 0.30 and 0.25 uA (whole run).
 * With those pfets a minimum equalizer let the latch split by 0.1 V before EQ fell at
   fs_cold (column probe). At 0.84/0.15 the split is 20 mV and eq_holds reads 13 mV.
 * Biased at its trip point, the latch decides against the offset current
@@ -134,14 +135,13 @@ making six priming reads.
 * Resetting RPD and the mirror output between reads makes the start of every read the
   same: 0.04% at fs_hot, 0.14% at fs_cold and 0.07% at ff_hot (column_top probe), and
   the reference current when EQ falls no longer depends on the gap. Six reads prime VBREF
-  to 0.005% at fs_cold (sense_checks).
+  to 0.19% at fs_cold (sense_checks, whole run), with the storage device of 0.42/1.2.
 
 The trim window moved with each change. With no base legs, one unit on the data bitline and
 a 48-unit diode, the column probe gave codes 2 to 13 at every corner's process, 1.8 V and
 27 C, but the trim search on column_top passed code 1, because the real timing favours a
 '0' by about half a unit. With two units on the data bitline and a 36-unit diode the search
-gives 2 to 11 at ss and fs, 2 to 12 at tt and ff and 2 to 13 at sf (decks.trim_search at
-each process, 1.8 V and 27 C).
+gives 2 to 12 at tt, ss, fs and ff and 2 to 13 at sf (whole run).
 
 Timing, row driver and write path
 ---------------------------------
@@ -382,7 +382,7 @@ from the first cut's column and reference, on which the bench was built. The pre
 circuit's figures are in Corners.
 
 sense_checks reads at code 7, which lies inside the trim window of every corner's process
-(2 to 11 at the narrowest), and makes no trim search. Its figures concern the latch bias
+(2 to 12 at every process but sf, 2 to 13 there), and makes no trim search. Its figures concern the latch bias
 and the reference rather than the decision, and the search cost more than the checks.
 It runs with ``trtol=1``, because the replica write is the most sensitive to the time
 step. Its eq_hold_mv compares the latch differential just before EQ falls in a read with
@@ -422,56 +422,48 @@ retention scan read no cycle at 100 us. Every deck now has a source with a corne
 Run times
 ---------
 
-Times of the whole ``signoff run`` on 8 cores, with eight simulations running at once,
-one thread each. The last run took 30 minutes and 213 CPU-minutes, the one before it 32 and 225.
+The whole ``signoff run`` of CI took 42 minutes on 8 cores, with eight simulations at once
+and one thread each. ngspice spent about 300 CPU-minutes, summed from the CPU time that every
+run log ends with, against the plan's 210. On a 2-core machine that is about 2.5 hours, over
+CI's 120 minutes, so the run time stays open.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Time
+     - CPU time, whole run
      - Budget
    * - macro_pattern
-     - 21 to 23 minutes a corner
-     - 10 minutes
-   * - read_access
-     - 4.1 minutes
+     - 25 minutes a corner, about 3 of them in the trim search
+     - 12 minutes
+   * - sense_margin
+     - 45 s a sample
+     - 30 s
+   * - refresh_restore
+     - 3.3 minutes a corner
      - 2 minutes
-   * - read_energy
-     - 4.8 minutes
+   * - sense_checks
+     - 2.1 minutes a run, six runs
      - 2 minutes
    * - retention
-     - 4.8 minutes a supply
-     - 3 minutes
-   * - sense_checks
-     - about 2 minutes a corner
-     - none
-   * - sense_margin
-     - 25 CPU-s a sample at tt and 38 to 43 at the other corners, of which the column_top
-       runs take 9 at tt and 17 to 18 elsewhere
-     - 30 CPU-s
-   * - refresh_restore
-     - 5.4 to 6.1 minutes a corner, 2.4 to 3.1 of them in the trim search
-     - 2 minutes
-   * - timing_edges
-     - 2.3 to 2.7 minutes a corner, run alone
-     - none
-   * - fault ``equalizer_pfet_gate``
-     - 140 s for its five corners
+     - 4.1 minutes a supply
+     - 4 minutes
+   * - read_access, read_energy
+     - 4.3 minutes each
+     - 5 minutes
+   * - fault ``equalizer_gates_swapped``
+     - 4.9 minutes
      - 15 minutes
+   * - timing_edges
+     - about 2 minutes a corner (``signoff sim``, 3 minutes of wall time beside other runs)
+     - 1 minute
 
-The sense_margin times are the ngspice CPU time of the 30-sample ``signoff sim`` runs at
-each corner, taken from the run logs while about eight simulations shared the machine. At tt
-one column_top run serves both the trim search and the sampled runs.
-
-Every bench misses its budget. A column_top cycle costs about 2.5 s and a macro cycle
-about 6 s when the machine is otherwise idle, and about twice that with eight runs at
-once.
-
-refresh_restore was timed under ``signoff sim``, two corners at once on a machine with a
-load average of 3 to 7, not in a whole run. Its own three runs take 45 clock cycles and
-2.7 to 3.2 minutes, and the trim search takes 42 cycles, so the trim search alone misses
-the budget.
+A column_top cycle costs about 2.5 s and a macro cycle about 6 s when the machine is
+otherwise idle, and about twice that with eight runs at once. The trim search on column_top
+repeats 40 cycles in every bench and corner that needs the code. Searching on the light deck
+would take about a quarter of that, but there it found a window one code higher than on
+column_top (3 to 13 against 2 to 12 at ss_cold), so the benches that read the macro keep
+the column_top search.
 
 Energy
 ------
@@ -569,69 +561,88 @@ search gave the same window at each crossing as at its process corner.
 Corners
 -------
 
-In the last whole run macro_pattern read without error at tt, sf_hot and ff_hot, and
-failed at fs_cold (384 bit errors) and ss_cold (480). That run predates the present
-version of the bench and has not been repeated at those two corners.
-
-refresh_restore gives the figures below (restore run, lowest readable level from the
-coarse and fine runs). A refresh that starts from the preset level ends a few millivolts
-above a write that starts from 0 V, so ``restore_fraction`` exceeds 1 at every corner. The
-smallest margin is at fs_cold, where the refresh restores 0.755 V against the 0.70 V limit.
-Without boost the written level can only rise with a lower write threshold, which costs
-retention at ff_hot.
+Figures of a whole ``signoff run`` through ``.ci/run`` on a clean clone, on the schematic,
+except sense_margin at sf_hot, which comes from ``signoff sim`` after the fix below, at
+each corner with the code
+that the trim search found at the corner's process, 1.8 V and 27 C (trim window 2 to 12,
+and 2 to 13 at sf_hot).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - ``lowest_read_v`` (V)
-     - ``written_v`` (V)
-     - ``preset_v`` (V)
-     - ``refresh_restore_v`` (V)
-     - ``restore_fraction``
-   * - tt
-     - 0.635
-     - 0.960
-     - 0.798
-     - 0.966
-     - 1.04
-   * - fs_cold
-     - 0.505
-     - 0.744
-     - 0.624
-     - 0.755
-     - 1.09
-   * - ss_cold
-     - 0.575
-     - 0.777
-     - 0.676
+   * - Figure
+     - tt
+     - ss_cold
+     - fs_cold
+     - sf_hot
+     - ff_hot
+   * - bit_errors (macro_pattern)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - latch_min_ua (sense_checks, code 7)
+     - 1.68
+     - 0.251
+     - 0.302
+     - 1.15
+     - 3.94
+   * - eq_hold_mv
+     - 2.5
+     - 3.4
+     - 4.6
+     - 2.6
+     - 2.0
+   * - vbref_gap_pct
+     - 0.12
+     - 0.66
+     - 0.45
+     - 0.05
+     - 0.02
+   * - replica_erase_pct
+     - 0.007
+     - 0.69
+     - 0.45
+     - 0.002
+     - 0.06
+   * - refresh_restore_v (V)
+     - 0.986
+     - 0.810
      - 0.784
+     - 0.926
+     - 1.174
+   * - restore_fraction
+     - 1.10
+     - 1.13
+     - 1.15
+     - 1.09
      - 1.06
-   * - sf_hot
-     - 0.555
-     - 0.899
-     - 0.726
-     - 0.903
-     - 1.02
-   * - ff_hot
-     - 0.665
-     - 1.161
-     - 0.913
-     - 1.164
-     - 1.02
+   * - trip_sixths, mean and sigma (sense_margin, 30 samples)
+     - 2.52, 0.46
+     - 3.00, 0.77
+     - 1.50, 0.64
+     - 3.23, 0.50
+     - 3.05, 0.35
+   * - cycle idle (ns, timing_edges)
+     - 11.3
+     - 17.8
+     - 14.5
+     - 15.3
+     - 8.4
 
-read_energy is 10.05 pJ a word at tt against 6: the timing block 2.79 pJ, the 16 columns
-6.37 pJ, the reference column 0.68 pJ and the row driver 0.21 pJ. The columns' share is
-mostly the bitlines and latch nodes, and about 1.6 pJ of the timing block's share is the
-charge of the control wires and column gates it drives (timing_edges, see above).
+read_access is 8.43 ns at ss_cold, retention 367 us at 1.62 V (whole run) and 519 us at
+1.98 V (``signoff sim`` of retention after a fix to the printed precision, below),
+priming 0.19 % at fs_cold, vbref_gaps_fs_hot 0.035 %, and pmos_decision 4.5 uA at fs_cold
+and 5.1 uA at ss_cold. A refresh restores more than a write because it starts from the
+preset level rather than 0 V, so restore_fraction exceeds 1. read_energy is 9.87 pJ and a
+refresh 12.60 pJ at tt.
 
-vbref_gaps reads 1.0 to 28 %. At fs_cold VBREF is still rising after the eight priming
-reads, and everywhere the value left on VBREF when the sample switch opens depends on the
-data of the read. A sample switch of length 0.5 um, tried against the leakage, made it
-worse (7.9 % at tt, 42 % at fs_cold), because the switch no longer settles VBREF within the
-3 ns sample, and was taken back.
+In that run retention at 1.98 V and sense_margin at sf_hot gave no figure: ngspice printed
+time with eleven digits, and two steps of a long hold printed the same time, which the
+reader refuses. Time is now printed with sixteen digits.
 
-sense_checks shows that at fs_cold and ss_cold neither latch pair conducts when EQ falls
-in a '0' read (0.0001 uA). The pfet pair carries at most 5.1 uA a side at the decision,
-against the 10 uA it is sized for, and 1 uA drawn from one node moves the latch by at
-most 55 mV while EQ is high.
+trip_centred is missed at fs_cold. The search centres the code in the window at 1.8 V and
+27 C, and at 1.62 V and 0 C the fs trip sits at 1.5 sixths, so the mean less three sigma
+reaches -0.42.
+

@@ -62,14 +62,44 @@ reads of any row must precede the first valid read or refresh.
 
 ## Results
 
-Every figure comes from the schematic, simulated by the bench named beside it in the whole
-`signoff run signoff/bogbean.toml` of CI. No layout is drawn yet and the model is not
-built. A row that the specification holds on the extracted column or on the model is
-marked so.
+Every figure comes from the schematic, simulated by the bench named beside it in a whole
+`signoff run signoff/bogbean.toml` through `.ci/run` on a clean clone. That run could not
+read retention at 1.98 V and sense_margin at sf_hot, because ngspice printed too few digits
+of time, so those two come from `signoff sim` of the same bench after the fix. No layout is
+drawn yet and the model is not built. A row that the specification holds on the extracted
+column or on the model is marked so.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| pattern_typical | 0 bit errors | 0 | tt | macro_pattern | met |
+| pattern_corners | 0 bit errors | 0 at every corner | every corner | macro_pattern | met |
+| read_access | 10 ns at most | 8.43 ns | ss_cold | read_access (the row asks for the extracted column) | met on the schematic |
+| retention | 50 us at least | 367 us at 1.62 V, 519 us at 1.98 V | ff_hot | retention | met |
+| retention_stretch | 200 us at least | 367 us at 1.62 V, 519 us at 1.98 V | ff_hot | retention | met (stretch) |
+| sense_margin | sigma 1.0 sixth at most | 0.46 at tt, 0.77 at ss_cold, 0.64 at fs_cold, 0.50 at sf_hot, 0.35 at ff_hot | 30 samples a corner | sense_margin | met |
+| read_energy | 6 pJ at most | 9.87 pJ (timing 2.62, columns 6.62, reference 0.42, row 0.21) | tt | read_energy (the row asks for the extracted column) | not met |
+| retention_power | 7 uW at most | none | tt | model, not built | not built |
+| retention_power_stretch | 3 uW at most | none | tt | model, not built | not built (stretch) |
+| model_access | 15 % at most | none | tt | model, not built | not built |
+| model_trim, model_records | converges; 5 records | none | | model, not built | not built |
+| logic_bench, logic_reset | 0 failures; 0 unknown outputs | none | | trim-search logic, not built | not built |
+| flow_routed, flow_setup, flow_hold | 0 violations; slack 0 ns or more | none | | trim-search logic, not built | not built |
+| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | -0.42 to 3.42 at fs_cold; 1.14 to 3.89 at tt, 0.71 to 5.30 at ss_cold, 1.73 to 4.72 at sf_hot, 2.00 to 4.11 at ff_hot | 30 samples a corner | sense_margin | not met at fs_cold |
+| sample_reads | 0 misreads | 0 | 30 samples a corner | sense_margin | met |
+| refresh_energy | 5.5 pJ at most | 12.60 pJ | tt | read_energy | not met |
+| latch_conducting (DR-3, DR-26) | 0.2 uA at least | 0.30 uA at fs_cold, 0.25 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
+| pmos_decision (DR-18) | 10 uA at most | 4.5 uA at fs_cold, 5.1 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
+| eq_holds (DR-13) | 100 mV at most | 4.6 mV at fs_cold, 2.0 mV at best | every corner | sense_checks | met |
+| vbref_gaps (DR-17) | 1 % at most | 0.66 % at ss_cold, 0.02 % at best | every corner | sense_checks | met |
+| vbref_gaps_fs_hot (crossing) | 1 % at most | 0.035 % | fs, 1.62 V, 70 C | sense_checks | met |
+| priming (DR-26) | 1 % at most after six reads | 0.19 % | fs_cold | sense_checks | met |
+| replica_erase | 1 % at most | 0.69 % at ss_cold, 0.002 % at best | every corner | sense_checks | met |
+| refresh_restore (DR-20, DR-23) | 0.70 V at least | 0.784 V at fs_cold, 0.810 V at ss_cold | fs_cold, ss_cold | refresh_restore | met |
+| restore_fraction (DR-34) | 0.9 at least | 1.06 at ff_hot, 1.15 at best | every corner | refresh_restore | met |
+| cycle_idle (DR-29) | 20 ns at most | 17.8 ns at ss_cold | every corner | timing_edges | met |
+| write_clock_gated | 0 registers | 0 | every corner | timing_edges | met |
 
-The trim search finds the window RESULTS_WINDOW at 1.8 V and 27 C. The planted fault
+The trim search finds the window 2 to 12 at the tt, ss, fs and ff processes and 2 to 13 at sf, with code 7 at each, at 1.8 V and 27 C. The planted fault
 `equalizer_gates_swapped` turns the equalizer off while EQ is high and is caught by
 latch_conducting. Crossings of the specification's ranges, run outside CI, are recorded in
 `doc/design_notes.rst`.
@@ -78,7 +108,7 @@ latch_conducting. Crossings of the specification's ranges, run outside CI, are r
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole macro's checkerboard and inverse patterns at the typical corner (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`) and prints its figures; it takes RESULTS_MAKE minutes of CPU |
+| `make` | runs the whole macro's checkerboard and inverse patterns at the typical corner (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`) and prints its figures; it takes about 25 CPU-minutes |
 | `make test` | what CI runs: the pytest suite, then `signoff run signoff/bogbean.toml` whole |
 | `make netlists` | types the regular netlists again from `scripts/netlists.py` |
 
@@ -89,7 +119,19 @@ has every failing item on `signoff/pending`, which CI prints with the CPU time i
 
 ## Not met or not built
 
-RESULTS_OPEN
+The read energy is 9.87 pJ a word against 6 and a refresh costs 12.60 pJ against 5.5. The
+latch pfets, which carry the cell, reference and tail currents through the sensing window
+and whose 6 um2 gates swing in every read, take most of the columns' share, and about
+1.6 pJ of the timing block's share is the charge of the control wires and column gates it
+drives. The pfets' area is what the offset current needs, so the energy rows and the sense
+margin pull against each other in this sense amplifier. trip_centred is missed at fs_cold,
+where the trip sits at 1.5 sixths after the trim at 1.8 V and 27 C.
+
+The model, the trim-search logic with its reset test and flow, the drawn and extracted
+column with its own configuration, the datasheet and three of the four planted faults are
+not built yet. The whole `signoff run` took 42 minutes on 8 cores and about 300
+CPU-minutes against the 210 budgeted. `signoff/pending` lists each of these with its figure,
+and CI prints it.
 
 The design decisions, the failures met on the way, the crossings and the bench run times
 are in `doc/design_notes.rst`. The findings of the design review and the runs that cover
