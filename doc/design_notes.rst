@@ -638,6 +638,33 @@ and 5.1 uA at ss_cold. A refresh restores more than a write because it starts fr
 preset level rather than 0 V, so restore_fraction exceeds 1. read_energy is 9.87 pJ and a
 refresh 12.60 pJ at tt.
 
+The edges that changed with the regeneration tail, in ns after the rising CLK edge
+(timing_edges, whole run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - tt
+     - ss_cold
+     - ff_hot
+   * - EQ fall
+     - 3.35
+     - 5.19
+     - 2.51
+   * - QLE rise, fall
+     - 5.31, 6.63
+     - 8.35, 10.61
+     - 3.96, 4.85
+   * - WBEN rise, fall in a refresh
+     - 5.72, 9.87
+     - 8.97, 15.77
+     - 4.24, 7.23
+   * - WWLEN rise, fall in a refresh
+     - 6.32, 8.93
+     - 9.86, 14.20
+     - 4.70, 6.56
+
 In that run retention at 1.98 V and sense_margin at sf_hot gave no figure: ngspice printed
 time with eleven digits, and two steps of a long hold printed the same time, which the
 reader refuses. Time is now printed with sixteen digits.
