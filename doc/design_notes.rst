@@ -3,14 +3,13 @@ Design notes
 
 Figures here come from schematic simulation in ngspice on the SKY130 models, with junction
 areas on every device and the wire estimates of the netlists. Each names its run. "Cell
-probe" is one gc3t driven by ideal sources, a scratch deck that is not kept. "Column probe"
-is a column and the reference column with the timing block's edges given as sources, first
-a scratch deck and then the light deck of ``benches/light.py``, run at the corner named. The
-light deck now replays waveforms recorded in column_top, and "light deck probe" names a
-scratch run of it. "column_top" is the column
-with the real timing block, row driver and reference column and the gate load of fifteen
-more columns. Nothing here comes from an extracted layout or from the model, neither of
-which exists yet.
+probe" is one gc3t driven by ideal sources. "Column probe" is a column and the reference
+column driven by sources shaped like the timing block's edges at tt, 1.8 V and 27 C, at the
+corner named. "column_top" is the column with the real timing block, row driver and
+reference column and the gate load of fifteen more columns, and a "column_top probe" is a
+run of that deck outside signoff with the corner's model header. The probes are scratch
+decks that are not kept. Nothing here comes from an extracted layout or from the model,
+neither of which exists yet.
 
 Gain cell
 ---------
