@@ -99,16 +99,16 @@ column or on the model is marked so.
 | cycle_idle (DR-29) | 20 ns at most | 17.8 ns at ss_cold | every corner | timing_edges | met |
 | write_clock_gated | 0 registers | 0 | every corner | timing_edges | met |
 
-The trim search finds the window 2 to 12 at the tt, ss, fs and ff processes and 2 to 13 at sf, with code 7 at each, at 1.8 V and 27 C. The planted fault
-`equalizer_gates_swapped` turns the equalizer off while EQ is high and is caught by
-latch_conducting. Crossings of the specification's ranges, run outside CI, are recorded in
+The trim search finds the window 2 to 12 at the tt, ss, fs and ff processes and 2 to 13
+at sf, with code 7 at each, at 1.8 V and 27 C. The planted fault `equalizer_gates_swapped` turns the
+equalizer off while EQ is high and is caught by latch_conducting. Crossings of the specification's ranges, run outside CI, are recorded in
 `doc/design_notes.rst`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole macro's checkerboard and inverse patterns at the typical corner (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`) and prints its figures; it takes about 25 CPU-minutes |
+| `make` | runs the whole macro's checkerboard and inverse patterns at the typical corner (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`) and prints its figures; it took 25 CPU-minutes at tt in the whole run, beside seven other simulations |
 | `make test` | what CI runs: the pytest suite, then `signoff run signoff/bogbean.toml` whole |
 | `make netlists` | types the regular netlists again from `scripts/netlists.py` |
 
