@@ -1,11 +1,14 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/bogbean.toml
+COLUMN_CONFIG := signoff/column.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all pattern test pytest signoff netlists clean
+.PHONY: all pattern test pytest signoff layout layout_png netlists clean
 
 all: pattern
 
-pattern:
+pattern: layout
 	signoff sim $(CONFIG) macro_pattern --corner tt
 
 test: pytest signoff
@@ -13,8 +16,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations run even when the first fails
+signoff: layout
+	status=0; signoff run $(COLUMN_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
+
+layout: build/gds/column.gds
+
+build/gds/column.gds: layout/column.tcl
+	$(MAGIC) layout/column.tcl
+
+# the datasheet's picture of the drawn column
+layout_png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py
 
 netlists:
 	$(PYTHON) scripts/netlists.py

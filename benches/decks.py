@@ -3,7 +3,7 @@ import resource
 import sys
 from pathlib import Path
 
-from benches import measure, stimulus
+from benches import measure, probes, stimulus
 from benches.stimulus import ROOT
 
 HOLD_STEP = 100e-9
@@ -23,16 +23,16 @@ def bench_main(function, name):
         sys.exit(1)
 
 
-def opposite_reads(code):
-    """Priming, an all-1 row 1 and an all-0 row 2, then reads of 2, 1 and 2, each after the other data."""
+def opposite_reads(code, one=1, zero=2):
+    """Priming, an all-1 row and an all-0 row, then reads of the 0, 1 and 0 rows, each after the other data."""
     program = stimulus.Program(code=code)
     for _ in range(PRIMING_READS):
         program.read(0)
-    program.write(1, 0xFFFF)
-    program.write(2, 0)
-    program.read(2)
-    program.read(1)
-    program.read(2)
+    program.write(one, 0xFFFF)
+    program.write(zero, 0)
+    program.read(zero)
+    program.read(one)
+    program.read(zero)
     return program
 
 
@@ -99,8 +99,8 @@ def column_top(waves):
 
 def cell_node(top, row, bit):
     if top == "macro":
-        return f"xdut.xcol{bit}.xc{row}.sn"
-    return f"xdut.xcol.xc{row}.sn"
+        return probes.node(f"xdut.xcol{bit}", f"xc{row}.sn")
+    return probes.node("xdut.xcol", f"xc{row}.sn")
 
 
 def step_guard(program, spacing=0.5e-9):

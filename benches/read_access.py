@@ -1,7 +1,12 @@
-"""Read access of the column farthest from the row driver, RWL 50% at the cell to Q 50%."""
+"""Read access of the column farthest from the row driver, RWL 50% at the cell to Q 50%.
+
+Rows 15 and 14 are the cells farthest from the sense amplifier in the drawn column.
+"""
 from benches import decks, measure, stimulus
 
 BIT = 15
+ONE_ROW = 15
+ZERO_ROW = 14
 
 
 def main():
@@ -9,12 +14,12 @@ def main():
     vdd = corner["vdd"]
     search = decks.trim_search(corner["dir"] / "search")
 
-    program = decks.opposite_reads(search["code"])
+    program = decks.opposite_reads(search["code"], one=ONE_ROW, zero=ZERO_ROW)
     program.place()
     one_read, zero_read = program.cycles[-2], program.cycles[-1]
 
     waves = stimulus.pins(program, vdd)
-    save = [f"wrdata access.txt v(xdut.rwl1) v(xdut.rwl2) v(q{BIT})"]
+    save = [f"wrdata access.txt v(xdut.rwl{ONE_ROW}) v(xdut.rwl{ZERO_ROW}) v(q{BIT})"]
     text = decks.deck(
         "read access", decks.macro_top(waves), program, vdd, corner["temp"],
         save=["set wr_singlescale", "set wr_vecnames"] + save,
@@ -24,9 +29,9 @@ def main():
     time = data["time"]
     q = data[f"v(q{BIT})"]
 
-    rise_start = measure.crossing(time, data["v(xdut.rwl1)"], vdd / 2, "rise", after=one_read.start)
+    rise_start = measure.crossing(time, data[f"v(xdut.rwl{ONE_ROW})"], vdd / 2, "rise", after=one_read.start)
     rise_end = measure.crossing(time, q, vdd / 2, "rise", after=rise_start)
-    fall_start = measure.crossing(time, data["v(xdut.rwl2)"], vdd / 2, "rise", after=zero_read.start)
+    fall_start = measure.crossing(time, data[f"v(xdut.rwl{ZERO_ROW})"], vdd / 2, "rise", after=zero_read.start)
     fall_end = measure.crossing(time, q, vdd / 2, "fall", after=fall_start)
     if rise_end > zero_read.start or fall_end > zero_read.start + stimulus.PERIOD:
         raise measure.MeasureError("Q did not settle within its own cycle")

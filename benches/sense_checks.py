@@ -1,6 +1,6 @@
 """Latch bias, equalizer hold, VBREF hold, priming and replica erase of one column."""
 
-from benches import decks, measure, stimulus
+from benches import decks, measure, probes, stimulus
 
 INJECT = 1e-6
 GAPS = (1.56e-6, 25e-6)
@@ -8,14 +8,9 @@ SETTLE_READS = 4
 ERASE_READS = 20
 BEFORE_EQ = 50e-12
 
-LATCH = {
-    "mn1": "m.xdut.xcol.xsa.xmn1.msky130_fd_pr__nfet_01v8_lvt",
-    "mn2": "m.xdut.xcol.xsa.xmn2.msky130_fd_pr__nfet_01v8_lvt",
-    "mp1": "m.xdut.xcol.xsa.xmp1.msky130_fd_pr__pfet_01v8",
-    "mp2": "m.xdut.xcol.xsa.xmp2.msky130_fd_pr__pfet_01v8",
-    "tail": "m.xdut.xcol.xsa.xmt.msky130_fd_pr__nfet_01v8_lvt",
-}
-LEG = "m.xdut.xcol.xdac.xmcd.msky130_fd_pr__nfet_01v8"
+COLUMN = "xdut.xcol"
+LATCH = {"mn1": "xsa.xmn1", "mn2": "xsa.xmn2", "mp1": "xsa.xmp1", "mp2": "xsa.xmp2", "tail": "xsa.xmt"}
+LEG = "xdac.xmcd"
 # the checks concern the latch bias and the reference, not the decision, so they read at a
 # fixed code inside the trim window of every corner's process rather than search for one
 CODE = 7
@@ -51,14 +46,20 @@ def main():
     erased = len(program.cycles) - 1
     program.place()
 
+    x = f"v({probes.node(COLUMN, 'xsa.x')})"
+    xb = f"v({probes.node(COLUMN, 'xsa.xb')})"
+    latch_probes = {name: probes.currents(COLUMN, path) for name, path in LATCH.items()}
+    leg_probes = probes.currents(COLUMN, LEG)
+
     # 1 uA out of the data-side latch node while the latch is biased, EQ still high
     start = program.cycles[injected].start
     inject = [
-        f"I_inject xdut.xcol.xsa.x 0 pwl(0 0 {start + 1.2e-9:.6g} 0 {start + 1.3e-9:.6g} {INJECT:g} "
+        f"I_inject {x[2:-1]} 0 pwl(0 0 {start + 1.2e-9:.6g} 0 {start + 1.3e-9:.6g} {INJECT:g} "
         f"{start + 6e-9:.6g} {INJECT:g} {start + 6.1e-9:.6g} 0)"
     ]
-    vectors = ["v(xdut.eq)", "v(xdut.xcol.xsa.x)", "v(xdut.xcol.xsa.xb)", "v(xdut.vbref)"]
-    vectors += [f"@{device}[id]" for device in LATCH.values()] + [f"@{LEG}[id]"]
+    vectors = ["v(xdut.eq)", x, xb, "v(xdut.vbref)"]
+    vectors += [vector for found in latch_probes.values() for vector in found]
+    vectors += leg_probes
     save = ["set wr_singlescale", "set wr_vecnames", "wrdata checks.txt " + " ".join(vectors)]
     waves = stimulus.pins(program, vdd, data_bits=1)
     text = decks.deck(
@@ -68,6 +69,9 @@ def main():
     decks.run(text, "sense_checks", corner["dir"])
     data = measure.read_wrdata(corner["dir"] / "checks.txt")
     time = data["time"]
+    for name, found in latch_probes.items():
+        data[name] = probes.current(data, found)
+    data["leg"] = probes.current(data, leg_probes)
 
     def at_decision(index, vector):
         cycle = program.cycles[index]
@@ -79,21 +83,21 @@ def main():
     latch = []
     pmos = []
     for index in (one, zero):
-        currents = {name: abs(at_decision(index, f"@{device}[id]")) for name, device in LATCH.items()}
+        currents = {name: abs(at_decision(index, name)) for name in LATCH}
         latch.append(min(currents.values()))
         pmos.append(max(currents["mp1"], currents["mp2"]))
 
-    split = at_decision(zero, "v(xdut.xcol.xsa.x)") - at_decision(zero, "v(xdut.xcol.xsa.xb)")
-    pushed = at_decision(injected, "v(xdut.xcol.xsa.x)") - at_decision(injected, "v(xdut.xcol.xsa.xb)")
+    split = at_decision(zero, x) - at_decision(zero, xb)
+    pushed = at_decision(injected, x) - at_decision(injected, xb)
 
-    settled = at_decision(train[-2], f"@{LEG}[id]")
-    errors = [at_decision(train[-1], f"@{LEG}[id]")] + [at_decision(index, f"@{LEG}[id]") for index in gapped]
+    settled = at_decision(train[-2], "leg")
+    errors = [at_decision(train[-1], "leg")] + [at_decision(index, "leg") for index in gapped]
     errors = [abs(value / settled - 1) * 100 for value in errors]
 
     # first valid read after exactly the stated priming reads, against the settled train
     primed = abs(at_decision(one, "v(xdut.vbref)") / at_decision(train[-1], "v(xdut.vbref)") - 1) * 100
-    primed_leg = abs(at_decision(one, f"@{LEG}[id]") / settled - 1) * 100
-    erase = abs(at_decision(erased, f"@{LEG}[id]") / at_decision(gapped[-1], f"@{LEG}[id]") - 1) * 100
+    primed_leg = abs(at_decision(one, "leg") / settled - 1) * 100
+    erase = abs(at_decision(erased, "leg") / at_decision(gapped[-1], "leg") - 1) * 100
 
     print(f"trim_code = {CODE}")
     print(f"latch_min_one_ua = {latch[0] * 1e6:.4f}")

@@ -3,7 +3,8 @@ import math
 
 import numpy as np
 
-from benches import decks, light, measure, stimulus
+from benches import decks, light, measure, probes, stimulus
+from benches.stimulus import ROOT
 
 ONE_ROW = 0
 ZERO_ROW = 1
@@ -20,17 +21,28 @@ REFINE_RUNS = 3
 TRIM_RUNS = 3
 TRIM_PROBES = 3
 BEFORE_EQ = 50e-12
-SN = "v(xcol.xc{row}.sn)"
-READ_DEVICE = "@m.xcol.xc{row}.xmr.msky130_fd_pr__nfet_01v8[id]"
 REFERENCE = ["v(vbref)"] + [f"v(xref.xref.{node})" for node in light.reference_nodes()]
 # Q holds its data until the next read, so it is taken at the end of the recorded period
 Q_DELAY = stimulus.PERIOD - light.LEAD
 
 
+def storage(row):
+    return f"v({probes.node('xcol', f'xc{row}.sn')})"
+
+
+def read_device(row):
+    return probes.currents("xcol", f"xc{row}.xmr")
+
+
 def curve_cell(start, stop, vdd):
-    """A nominal cell beside the column whose storage node ramps during the hold, for current against level."""
-    return [
-        "XIV wwl_iv 0 rwl_iv rbl_iv 0 gc3t",
+    """A nominal cell beside the column whose storage node ramps during the hold, for current against level.
+
+    The cell is the schematic gc3t under a name of its own, because the drawn column brings no
+    gc3t subcircuit into the netlist.
+    """
+    cell = (ROOT / "spice" / "gc3t.spice").read_text().replace(".subckt gc3t ", ".subckt gc3t_curve ")
+    return [line for line in cell.splitlines() if line.strip()] + [
+        "XIV wwl_iv 0 rwl_iv rbl_iv 0 gc3t_curve",
         "V_IV_WWL wwl_iv 0 0",
         f"V_IV_RWL rwl_iv 0 {vdd}",
         "V_IV_RBL rbl_iv 0 0.8",
@@ -60,8 +72,8 @@ def nominal(folder, name, vdd, temp, timing, settle, reads=(), code=0, curve=Fal
     hold = next(cycle for cycle in program.cycles if cycle.kind == "hold")
     aged_at = hold.start + hold.hold - 1e-9
 
-    levels = [SN.format(row=ONE_ROW), SN.format(row=ZERO_ROW)]
-    vectors = ["v(q0)", READ_DEVICE.format(row=ONE_ROW)] + levels + REFERENCE
+    levels = [storage(ONE_ROW), storage(ZERO_ROW)]
+    vectors = ["v(q0)"] + read_device(ONE_ROW) + levels + REFERENCE
     extra = []
     if curve:
         extra = curve_cell(hold.start, aged_at, vdd)
@@ -88,7 +100,7 @@ def nominal(folder, name, vdd, temp, timing, settle, reads=(), code=0, curve=Fal
                None)
     if one:
         fall = one[0].start + light.eq_fall(timing, one[1], vdd)
-        result["one_current"] = measure.level_at(time, waves[READ_DEVICE.format(row=ONE_ROW)], fall - BEFORE_EQ)
+        result["one_current"] = measure.level_at(time, probes.current(waves, read_device(ONE_ROW)), fall - BEFORE_EQ)
     if curve:
         during = (time > hold.start) & (time < aged_at)
         result["sweep"] = waves["v(xiv.sn)"][during]
@@ -109,10 +121,10 @@ def replay(folder, name, vdd, temp, timing, code, reads, levels, state, sampled=
     for row, read_code in reads:
         program.read(row, code=read_code)
     program.place()
-    nodes = {"v(vdd)": vdd, **state, **{SN.format(row=row): level for row, level in levels.items()}}
+    nodes = {"v(vdd)": vdd, **state, **{storage(row): level for row, level in levels.items()}}
     top = light.top(program, vdd, timing, nominal_reference=True)
     top.append(".ic " + " ".join(f"{node}={value:.5f}" for node, value in nodes.items()))
-    devices = sorted({READ_DEVICE.format(row=row) for row, _ in reads})
+    devices = sorted({vector for row, _ in reads for vector in read_device(row)})
     text = decks.deck(f"sense margin, {name}", top, program, vdd, temp, nominal=not sampled, ramp=False,
                       save=decks.saved(["v(q0)"] + devices, f"{name}.txt"))
     decks.run(text, name, folder)
@@ -123,7 +135,7 @@ def replay(folder, name, vdd, temp, timing, code, reads, levels, state, sampled=
         if index == 0:
             continue
         fall = cycle.start + light.eq_fall(timing, kind, vdd)
-        current = measure.level_at(waves["time"], waves[READ_DEVICE.format(row=cycle.row)], fall - BEFORE_EQ)
+        current = measure.level_at(waves["time"], probes.current(waves, read_device(cycle.row)), fall - BEFORE_EQ)
         result.append((cycle.row, levels[cycle.row], current, bits[(index, "q0")]))
     return result
 

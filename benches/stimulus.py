@@ -140,11 +140,19 @@ def header(vdd=None, temp=None):
     return "\n".join(lines)
 
 
+# blocks that the configuration does not list, taken as their schematics from spice/
+SCHEMATIC_BLOCKS = []
+
+
 def netlist():
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path or not Path(path).is_file():
         raise measure.MeasureError("SIGNOFF_NETLIST is not set or missing; run under signoff")
-    return Path(path).read_text()
+    text = Path(path).read_text()
+    for name in SCHEMATIC_BLOCKS:
+        lines = (ROOT / "spice" / f"{name}.spice").read_text().splitlines()
+        text += "\n" + "\n".join(line for line in lines if not line.strip().lower().startswith(".include")) + "\n"
+    return text
 
 
 def corner():

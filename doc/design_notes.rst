@@ -8,8 +8,8 @@ column driven by sources shaped like the timing block's edges at tt, 1.8 V and 2
 corner named. "column_top" is the column with the real timing block, row driver and
 reference column and the gate load of fifteen more columns, and a "column_top probe" is a
 run of that deck outside signoff with the corner's model header. The probes are scratch
-decks that are not kept. Nothing here comes from an extracted layout or from the model,
-neither of which exists yet.
+decks that are not kept. The figures of the drawn column come from its extraction and are
+marked so in the Layout section. Nothing here comes from the model, which does not exist yet.
 
 Gain cell
 ---------
@@ -463,6 +463,100 @@ repeats 40 cycles in every bench and corner that needs the code. Searching on th
 would take about a quarter of that, but there it found a window one code higher than on
 column_top (3 to 13 against 2 to 12 at ss_cold), so the benches that read the macro keep
 the column_top search.
+
+Layout
+------
+
+The column is drawn by ``layout/column.tcl`` (``make layout``), a Magic script that places
+every device from the kit's generators and wires it with rectangles and vias. The column is
+12 um wide and 83.6 um tall (1003 um2). Its blocks are stacked from the bottom: write
+driver (12.37 um), trim_dac (13.7 um), sense_amp (26.4 um) and the array of 16 cells with
+the two precharges (31.13 um, a row pitch of 1.73 um). VSS, VDD, WBL, RBL, RBLR, VBREF and
+Q run as metal2 trunks through the blocks that use them, and every control and word line is
+a metal3 strip across the column, so sixteen columns side by side join their strips. The
+latch pfets are one row of ten fingers of 3/0.5, four a side and a dummy at each end, and
+the latch nfets, the column path and the pre-discharge pair are mirror images about the
+centre line with dummies at the row ends. Each reference-bitline dummy is the mirror of its
+row's read device. Every DAC unit is a 0.42/0.5 finger with a vertical gate.
+
+``signoff run signoff/column.toml`` passes DRC in both decks, LVS and column_access, and
+the planted fault ``cross_coupling_via_missing`` fails LVS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted column)
+     - Value
+   * - column_access at ss_cold, the slower of a '1' after a '0' and the reverse, rows 15 and 14
+     - 9.35 ns (8.51 for the '1'), trim code 8
+   * - wire capacitance of RBL, RBLR, WBL
+     - 15.1, 16.1, 22.4 fF
+   * - wire capacitance of X, XB (latch nodes)
+     - 10.43, 10.47 fF, 2.85 fF of it between them
+   * - wire capacitance of a storage node
+     - 0.94 fF, 0.88 fF of it to VSS
+   * - wire capacitance a column adds to each control (fF)
+     - PRE_N 2.74, PD 3.41, EQ 3.32, SAE 2.5, ISO 5.12, REN 4.57, QLE 5.19, WBEN 4.01,
+       WBSEL 4.31, VBREF 13.39, CLK 3.78, RWL 2.84, WWL 2.94
+
+Three faults of the first drawing were found in its extraction and mended:
+
+* The storage node ran on li beside the WBL trunk and under its WWL strip, 0.079 fF to WBL
+  and 0.102 fF to WWL. WBL falling after a write and WWL falling at its end took 65 mV more
+  of a written '1' than the schematic lost (column_top probe at ss_cold, 0.733 against
+  0.798 V). The node now runs under grounded metal1 with grounded li and poly between rows,
+  at a pitch of 1.73 um instead of 1.55, and couples 0.004 fF to WBL and 0.013 fF to WWL.
+  The aged '1' at fs_cold then gave 4.33 uA instead of 2.96 (sense_margin, extracted
+  column, ``signoff sim`` with two samples).
+* The VBREF lane of the DAC ran 0.17 um from the Q trunk and its strip beside the REN strip,
+  1.2 fF to Q and 1.3 fF to REN in each column, so the read data and the REN edge of 16
+  columns kicked the shared reference (VBREF fell 60 mV between EQ and QLE in a macro probe
+  at ss_cold). The lane now runs up the column's centre and its strip lies between two
+  static trim strips.
+* The sense amplifier's control wiring coupled to one latch node only: ISO 0.228 fF more to
+  X than to XB, EQ and EQB about 0.2 fF more to XB, and the WBL trunk 0.45 fF to BL alone.
+  Mirrored tracks and VSS shields brought WBL to 0.06 fF, EQB to 0.06 fF and ISOB under
+  0.02 fF. ISO (0.12 fF) and EQ (0.18 fF) still differ, because the ISO inverter sits on the
+  left and the EQ inverter on the right, and the output latch below the latch couples to BL
+  alone (LN 0.28 fF, Q 0.11 fF, LF 0.10 fF). These stay on ``signoff/pending``. The figures
+  come from the extraction of the sense amplifier drawn alone.
+
+With the drawn column, the first extraction also misread a '0' in the macro at ss_cold
+(read_access, code 8), with 52 mV across the latch when QLE opened. After the three
+repairs column_access reads both values.
+
+The macro benches still simulate the column's schematic with the first cut's wire
+estimates (``spice/column_estimated.spice``), because the drawn wiring costs margin that the
+circuit has not been retuned for. With ``signoff/bogbean.toml`` given the layout, each run
+by ``signoff sim`` on the extracted column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Extracted column
+     - Schematic, whole run
+   * - sense_checks, fs_cold
+     - latch_min 0.11 uA, priming 3.44 %, vbref_gap 0.91 %, replica_erase 0.53 %,
+       pmos_decision 2.81 uA
+     - 0.30 uA, 0.19 %, 0.45 %, 0.45 %, 4.5 uA
+   * - sense_margin, two samples
+     - trip 1.60 to 1.73 sixths at fs_cold, 2.70 to 3.20 at ss_cold, window 2 to 15
+     - mean 1.50 at fs_cold, window 2 to 12
+   * - refresh_restore, fs_cold
+     - a '0' preset near 0.1 V read as '1', no figure
+     - 0.784 V
+   * - read_energy, tt
+     - 12.28 pJ a word (timing 3.57, columns 7.96, reference 0.44, row 0.31), 16.53 pJ a
+       refresh
+     - 9.87 pJ, 12.60 pJ
+   * - macro_pattern, tt
+     - not finished after 40 minutes (first drawing)
+     - 25 minutes
+
+The VBREF load grows by 16 times 13.4 fF of wire, so six reads leave it 3.4 % short at
+fs_cold, and the latch nodes and bitlines carry about 40 % more capacitance, so the latch
+develops more slowly. These are the next design step.
 
 Energy
 ------

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete
 cases through it and recomputed its budgets. A second reading of the plan against the
 specification added the cases R-1 to R-4, and a review of the first cut added DR-23 to
-DR-35. The table keeps each failing case, its severity, what the design does about it and
+DR-35. DR-36 to DR-39 were found in the extraction of the drawn column. The table keeps each failing case, its severity, what the design does about it and
 the test or run that covers it. Row names
 are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
 *pending* is on ``signoff/pending`` with its reason.
@@ -275,3 +275,35 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - minor
      - Not done yet: the trim-search logic raises an edge flag.
      - logic_bench (*pending*)
+   * - DR-36
+     - The storage node of the first drawn cell ran beside the WBL trunk and under its WWL
+       strip, so WBL falling after a write and WWL falling took 65 mV more of a '1' than
+       the schematic loses.
+     - serious
+     - The node runs under grounded metal1, with grounded li and poly between rows, at a
+       row pitch of 1.73 um. Its coupling to WBL is 0.004 fF and to WWL 0.013 fF.
+     - ``signoff extract signoff/column.toml column``; sense_margin on the extracted column
+       (design notes, Layout)
+   * - DR-37
+     - The DAC's VBREF lane ran beside the Q trunk and its strip beside REN, 1.2 and 1.3 fF
+       a column, so read data and the REN edge of 16 columns moved the shared reference.
+     - serious
+     - The lane runs up the column's centre and the VBREF strip lies between static trim
+       strips.
+     - ``signoff extract signoff/column.toml column`` (design notes, Layout)
+   * - DR-38
+     - The drawn sense amplifier couples its controls to one latch node more than the other
+       (ISO 0.12 fF to X, EQ 0.18 fF to XB) and its output latch to BL alone.
+     - moderate
+     - Partly mended with mirrored tracks and VSS shields; the rest needs the ISO and EQ
+       inverters placed symmetrically.
+     - layout_symmetry (*pending*)
+   * - DR-39
+     - The drawn column's wiring (bitlines 15 to 16 fF, VBREF 13.4 fF a column, latch nodes
+       10.4 fF) exceeds the estimates the circuit was tuned with. On the extracted column
+       priming, latch_conducting and refresh_restore miss at fs_cold and macro_pattern runs
+       past 40 minutes.
+     - serious
+     - Not done yet: the macro benches keep the schematic with its estimates until the
+       reference and the latch bias are retuned.
+     - column_in_models (*pending*); column_access (signoff/column.toml)

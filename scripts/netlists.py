@@ -155,12 +155,9 @@ def column():
                "$ the 16 cell read devices in one, same junction area, perimeter and off leakage on both bitlines")
     out += [
         "",
-        "* bitline loads",
+        "* bitline precharge, the bitline wires come from the drawn column",
         "XPB PRE_N RBL VDD VSS precharge",
         "XPR PRE_N RBLR VDD VSS precharge",
-        "C_RBL RBL VSS 8f $ wire estimate, 16 cell pitches of metal 1",
-        "C_RBLR RBLR VSS 8f $ wire estimate, same route as RBL",
-        "C_WBL WBL VSS 8f $ wire estimate",
         "",
         "* sensing",
         "XSA RBL RBLR PD EQ SAE ISO QLE Q VBREF VDD VSS sense_amp",
@@ -171,23 +168,56 @@ def column():
     return out
 
 
+def column_estimated():
+    """The column with the wire estimates of the first cut's 5 um pitch, which the macro benches simulate."""
+    out = column()
+    out[0] = f"* one bit column with wire estimates, for the macro benches until they take the drawn column, {STAMP}"
+    body = out.index(".ends column")
+    loads = [
+        "",
+        "* wire estimates",
+        "C_RBL RBL VSS 8f $ 16 cell pitches of metal 1",
+        "C_RBLR RBLR VSS 8f $ same route as RBL",
+        "C_WBL WBL VSS 8f",
+    ]
+    loads += [f"C_{net} {net} VSS {farads:.6g}f $ a sixteenth of the first cut's estimate across 16 columns"
+              for net, farads in ESTIMATE_FF.items() if net not in ("RWL", "WWL", "WCLK")]
+    loads.append(f"C_CLK CLK VSS {ESTIMATE_FF['WCLK']:.6g}f $ a sixteenth of the WCLK estimate")
+    for row in range(16):
+        loads.append(f"C_RWL{row} RWL{row} VSS {ESTIMATE_FF['RWL']:.6g}f")
+        loads.append(f"C_WWL{row} WWL{row} VSS {ESTIMATE_FF['WWL']:.6g}f")
+    return out[:body] + loads + out[body:]
+
+
 # top
 
-CONTROL_WIRES = [
-    ("PRE_N", 25, "across 16 columns of 5 um"),
-    ("PD", 25, "across 16 columns"),
-    ("EQ", 25, "across 16 columns"),
-    ("SAE", 25, "across 16 columns"),
-    ("ISO", 25, "across 16 columns"),
-    ("REN", 30, "across 16 columns and the reference column"),
-    ("QLE", 25, "across 16 columns"),
-    ("WBEN", 25, "across 16 columns"),
-    ("WBSEL", 25, "across 16 columns"),
-    ("VBREF", 30, "across 16 columns and the reference column"),
-    ("RWW", 5, "timing to the reference column"),
-    ("WCLK", 30, "to 16 write drivers"),
+# feed from the timing block or the row driver to the first column, about 10 um of metal 3
+FEED_FF = 2
+CONTROL_FEEDS = [
+    ("PRE_N", FEED_FF, "timing block to the first column"),
+    ("PD", FEED_FF, "same"),
+    ("EQ", FEED_FF, "same"),
+    ("SAE", FEED_FF, "same"),
+    ("ISO", FEED_FF, "same"),
+    ("REN", FEED_FF + 3, "timing block to the first column and the reference column"),
+    ("QLE", FEED_FF, "timing block to the first column"),
+    ("WBEN", FEED_FF, "same"),
+    ("WBSEL", FEED_FF, "same"),
+    ("VBREF", FEED_FF + 3, "reference column to the first column"),
+    ("RWW", 5, "timing block to the reference column"),
+    ("WCLK", FEED_FF, "timing block to the first column"),
     ("CLK", 5, "pin to the timing block"),
 ]
+
+# wire of one column on each of its ports in the first cut's estimate, which summed to 25 fF
+# across 16 columns of 5 um for a control (30 fF for REN, VBREF and WCLK) and 15 fF for a word
+# line, each less its feed; the drawn column carries its
+# own wire, extracted, and column_top adds this for the 15 columns it stands in for
+ESTIMATE_FF = {
+    "PRE_N": 1.4375, "PD": 1.4375, "EQ": 1.4375, "SAE": 1.4375, "ISO": 1.4375, "REN": 1.5625,
+    "QLE": 1.4375, "WBEN": 1.4375, "WBSEL": 1.4375, "VBREF": 1.5625, "WCLK": 1.75, "RWL": 0.8125,
+    "WWL": 0.8125,
+}
 
 PERIPHERY = [
     "XTIM CLK WE RF A3 A2 A1 A0 AREG3 AREG2 AREG1 AREG0 PRE_N PD EQ SAE ISO REN RWW RWLEN WWLEN WBEN WBSEL QLE WCLK VDD VSS timing",
@@ -196,13 +226,20 @@ PERIPHERY = [
 ]
 
 
-def wires():
+def wires(others=0):
+    """Wire estimates of the feeds, and of the drawn wire of the columns that a netlist leaves out."""
+    def load(net, pitch_net, feed, why):
+        farads = feed + others * ESTIMATE_FF.get(pitch_net, 0)
+        if others and pitch_net in ESTIMATE_FF:
+            why = f"{why}, and the estimate for {others} columns"
+        return f"C_{net} {net} VSS {farads:.6g}f $ wire estimate, {why}"
+
     out = ["* control wires"]
-    out += [f"C_{net} {net} VSS {farads}f $ wire estimate, {why}" for net, farads, why in CONTROL_WIRES]
+    out += [load(net, net, farads, why) for net, farads, why in CONTROL_FEEDS]
     out += ["", "* row wires"]
     for row in range(16):
-        out.append(f"C_RWL{row} RWL{row} VSS 15f $ wire estimate, row of 16 columns")
-        out.append(f"C_WWL{row} WWL{row} VSS 15f $ wire estimate")
+        out.append(load(f"RWL{row}", "RWL", FEED_FF, "row driver to the first column"))
+        out.append(load(f"WWL{row}", "WWL", FEED_FF, "same"))
     return out
 
 
@@ -266,7 +303,7 @@ def column_top():
     out.append(column_instance("XCOL", "D0", "Q0"))
     out.append(f"XLOAD {ports} column_load")
     out.append("")
-    out += wires()
+    out += wires(others=15)
     out.append(".ends column_top")
     return out
 
@@ -276,6 +313,7 @@ def main():
         SPICE / "row_driver.spice": row_driver(),
         SPICE / "trim_dac.spice": trim_dac(),
         SPICE / "column.spice": column(),
+        SPICE / "column_estimated.spice": column_estimated(),
         SPICE / "bogbean_latch.spice": top(),
         ROOT / "benches" / "column_top.spice": column_top(),
     }

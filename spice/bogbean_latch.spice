@@ -28,51 +28,51 @@ XCOL14 WCLK RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RW
 XCOL15 WCLK RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 PRE_N PD EQ SAE ISO REN QLE WBEN WBSEL VBREF D15 Q15 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS column
 
 * control wires
-C_PRE_N PRE_N VSS 25f $ wire estimate, across 16 columns of 5 um
-C_PD PD VSS 25f $ wire estimate, across 16 columns
-C_EQ EQ VSS 25f $ wire estimate, across 16 columns
-C_SAE SAE VSS 25f $ wire estimate, across 16 columns
-C_ISO ISO VSS 25f $ wire estimate, across 16 columns
-C_REN REN VSS 30f $ wire estimate, across 16 columns and the reference column
-C_QLE QLE VSS 25f $ wire estimate, across 16 columns
-C_WBEN WBEN VSS 25f $ wire estimate, across 16 columns
-C_WBSEL WBSEL VSS 25f $ wire estimate, across 16 columns
-C_VBREF VBREF VSS 30f $ wire estimate, across 16 columns and the reference column
-C_RWW RWW VSS 5f $ wire estimate, timing to the reference column
-C_WCLK WCLK VSS 30f $ wire estimate, to 16 write drivers
+C_PRE_N PRE_N VSS 2f $ wire estimate, timing block to the first column
+C_PD PD VSS 2f $ wire estimate, same
+C_EQ EQ VSS 2f $ wire estimate, same
+C_SAE SAE VSS 2f $ wire estimate, same
+C_ISO ISO VSS 2f $ wire estimate, same
+C_REN REN VSS 5f $ wire estimate, timing block to the first column and the reference column
+C_QLE QLE VSS 2f $ wire estimate, timing block to the first column
+C_WBEN WBEN VSS 2f $ wire estimate, same
+C_WBSEL WBSEL VSS 2f $ wire estimate, same
+C_VBREF VBREF VSS 5f $ wire estimate, reference column to the first column
+C_RWW RWW VSS 5f $ wire estimate, timing block to the reference column
+C_WCLK WCLK VSS 2f $ wire estimate, timing block to the first column
 C_CLK CLK VSS 5f $ wire estimate, pin to the timing block
 
 * row wires
-C_RWL0 RWL0 VSS 15f $ wire estimate, row of 16 columns
-C_WWL0 WWL0 VSS 15f $ wire estimate
-C_RWL1 RWL1 VSS 15f $ wire estimate, row of 16 columns
-C_WWL1 WWL1 VSS 15f $ wire estimate
-C_RWL2 RWL2 VSS 15f $ wire estimate, row of 16 columns
-C_WWL2 WWL2 VSS 15f $ wire estimate
-C_RWL3 RWL3 VSS 15f $ wire estimate, row of 16 columns
-C_WWL3 WWL3 VSS 15f $ wire estimate
-C_RWL4 RWL4 VSS 15f $ wire estimate, row of 16 columns
-C_WWL4 WWL4 VSS 15f $ wire estimate
-C_RWL5 RWL5 VSS 15f $ wire estimate, row of 16 columns
-C_WWL5 WWL5 VSS 15f $ wire estimate
-C_RWL6 RWL6 VSS 15f $ wire estimate, row of 16 columns
-C_WWL6 WWL6 VSS 15f $ wire estimate
-C_RWL7 RWL7 VSS 15f $ wire estimate, row of 16 columns
-C_WWL7 WWL7 VSS 15f $ wire estimate
-C_RWL8 RWL8 VSS 15f $ wire estimate, row of 16 columns
-C_WWL8 WWL8 VSS 15f $ wire estimate
-C_RWL9 RWL9 VSS 15f $ wire estimate, row of 16 columns
-C_WWL9 WWL9 VSS 15f $ wire estimate
-C_RWL10 RWL10 VSS 15f $ wire estimate, row of 16 columns
-C_WWL10 WWL10 VSS 15f $ wire estimate
-C_RWL11 RWL11 VSS 15f $ wire estimate, row of 16 columns
-C_WWL11 WWL11 VSS 15f $ wire estimate
-C_RWL12 RWL12 VSS 15f $ wire estimate, row of 16 columns
-C_WWL12 WWL12 VSS 15f $ wire estimate
-C_RWL13 RWL13 VSS 15f $ wire estimate, row of 16 columns
-C_WWL13 WWL13 VSS 15f $ wire estimate
-C_RWL14 RWL14 VSS 15f $ wire estimate, row of 16 columns
-C_WWL14 WWL14 VSS 15f $ wire estimate
-C_RWL15 RWL15 VSS 15f $ wire estimate, row of 16 columns
-C_WWL15 WWL15 VSS 15f $ wire estimate
+C_RWL0 RWL0 VSS 2f $ wire estimate, row driver to the first column
+C_WWL0 WWL0 VSS 2f $ wire estimate, same
+C_RWL1 RWL1 VSS 2f $ wire estimate, row driver to the first column
+C_WWL1 WWL1 VSS 2f $ wire estimate, same
+C_RWL2 RWL2 VSS 2f $ wire estimate, row driver to the first column
+C_WWL2 WWL2 VSS 2f $ wire estimate, same
+C_RWL3 RWL3 VSS 2f $ wire estimate, row driver to the first column
+C_WWL3 WWL3 VSS 2f $ wire estimate, same
+C_RWL4 RWL4 VSS 2f $ wire estimate, row driver to the first column
+C_WWL4 WWL4 VSS 2f $ wire estimate, same
+C_RWL5 RWL5 VSS 2f $ wire estimate, row driver to the first column
+C_WWL5 WWL5 VSS 2f $ wire estimate, same
+C_RWL6 RWL6 VSS 2f $ wire estimate, row driver to the first column
+C_WWL6 WWL6 VSS 2f $ wire estimate, same
+C_RWL7 RWL7 VSS 2f $ wire estimate, row driver to the first column
+C_WWL7 WWL7 VSS 2f $ wire estimate, same
+C_RWL8 RWL8 VSS 2f $ wire estimate, row driver to the first column
+C_WWL8 WWL8 VSS 2f $ wire estimate, same
+C_RWL9 RWL9 VSS 2f $ wire estimate, row driver to the first column
+C_WWL9 WWL9 VSS 2f $ wire estimate, same
+C_RWL10 RWL10 VSS 2f $ wire estimate, row driver to the first column
+C_WWL10 WWL10 VSS 2f $ wire estimate, same
+C_RWL11 RWL11 VSS 2f $ wire estimate, row driver to the first column
+C_WWL11 WWL11 VSS 2f $ wire estimate, same
+C_RWL12 RWL12 VSS 2f $ wire estimate, row driver to the first column
+C_WWL12 WWL12 VSS 2f $ wire estimate, same
+C_RWL13 RWL13 VSS 2f $ wire estimate, row driver to the first column
+C_WWL13 WWL13 VSS 2f $ wire estimate, same
+C_RWL14 RWL14 VSS 2f $ wire estimate, row driver to the first column
+C_WWL14 WWL14 VSS 2f $ wire estimate, same
+C_RWL15 RWL15 VSS 2f $ wire estimate, row driver to the first column
+C_WWL15 WWL15 VSS 2f $ wire estimate, same
 .ends bogbean_latch

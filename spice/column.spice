@@ -27,12 +27,9 @@ XC15 WWL15 WBL RWL15 RBL VSS gc3t
 * reference bitline dummy
 XMY RBLR VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.92 as=1.92 pd=22.72 ps=22.72 $ the 16 cell read devices in one, same junction area, perimeter and off leakage on both bitlines
 
-* bitline loads
+* bitline precharge, the bitline wires come from the drawn column
 XPB PRE_N RBL VDD VSS precharge
 XPR PRE_N RBLR VDD VSS precharge
-C_RBL RBL VSS 8f $ wire estimate, 16 cell pitches of metal 1
-C_RBLR RBLR VSS 8f $ wire estimate, same route as RBL
-C_WBL WBL VSS 8f $ wire estimate
 
 * sensing
 XSA RBL RBLR PD EQ SAE ISO QLE Q VBREF VDD VSS sense_amp

@@ -11,8 +11,10 @@ once in production at 1.8 V and 27 C. The macro runs from one supply of 1.62 to 
 
 Every block is a hand-written or script-typed SPICE subcircuit on nfet_01v8, pfet_01v8 and
 nfet_01v8_lvt, simulated at transistor level in ngspice. The whole macro writes and reads
-its patterns at every corner on the schematic. The model, the trim-search logic and the
-drawn column are not built yet.
+its patterns at every corner on the schematic. The column, the macro's core, is drawn by a
+Magic script from the kit's device generators, and its extraction passes DRC, LVS and read
+access at ss_cold. The macro benches still simulate the column's schematic with wire
+estimates. The model and the trim-search logic are not built yet.
 
 ## Block diagram
 
@@ -35,13 +37,15 @@ drawn column are not built yet.
 | trim_dac | spice/trim_dac.spice | a leg of 2 units on the data bitline, legs of 1, 2, 4 and 8 units on the reference bitline, each on VBREF under a REN switch and, on the reference side, a trim switch |
 | write_driver | spice/write_driver.spice | D register, mux of D and Q, WBL driver resting at 0 V |
 | column | spice/column.spice | the drawn core: 16 cells, both bitlines, precharge, sense_amp, trim_dac, write_driver |
+| column, wire estimates | spice/column_estimated.spice | the column with the first cut's wire estimates, which the macro benches simulate |
+| column layout | layout/column.tcl | Magic script of the drawn column, 12 by 83.6 um; `doc/plots/column_layout.png` |
 | ref_column | spice/ref_column.spice | replica cell with its own erase-then-write bitline, 1:4 mirror of minimum pfets reset between reads, diode of 36 units on VBREF under a drain switch, MIM hold capacitor |
 | row_driver | spice/row_driver.spice | 2+2 predecode, NAND decode, static wordline drivers |
 | timing | spice/timing.spice | registers for A, WE, RF, the self-timed read, refresh and write sequences, and WCLK, the column register clock gated to write cycles |
 | bogbean_latch | spice/bogbean_latch.spice | top level |
 
-`scripts/netlists.py` writes row_driver, trim_dac, column, bogbean_latch and the bench top
-`benches/column_top.spice`, and each of those files says so. The other blocks are written
+`scripts/netlists.py` writes row_driver, trim_dac, column, column_estimated, bogbean_latch
+and the bench top `benches/column_top.spice`, and each of those files says so. The other blocks are written
 by hand.
 
 ## Pins and cycles
@@ -62,17 +66,17 @@ reads of any row must precede the first valid read or refresh.
 
 ## Results
 
-Every figure comes from the schematic, simulated by the bench named beside it in a whole
-`signoff run signoff/bogbean.toml` through `.ci/run` on a clean clone. That run could not
-read retention at 1.98 V and sense_margin at sf_hot, because ngspice printed too few digits
-of time, so those two come from `signoff sim` of the same bench after the fix. No layout is
-drawn yet and the model is not built. A row that the specification holds on the extracted
-column or on the model is marked so.
+Every figure of `signoff/bogbean.toml` comes from the schematic, with the column's wire
+estimates, simulated by the bench named beside it in a whole `signoff run` through
+`.ci/run` on a clean clone. The row column_access of `signoff/column.toml` comes from the
+extracted column in the same CI run. The model is not built. A row that the specification
+holds on the extracted column or on the model is marked so.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | pattern_typical | 0 bit errors | 0 | tt | macro_pattern | met |
 | pattern_corners | 0 bit errors | 0 at every corner | every corner | macro_pattern | met |
+| column_access | 10 ns at most | 9.35 ns, extracted column | ss_cold | column_access (signoff/column.toml) | met |
 | read_access | 10 ns at most | 8.43 ns | ss_cold | read_access (the row asks for the extracted column) | met on the schematic |
 | retention | 50 us at least | 367 us at 1.62 V, 519 us at 1.98 V | ff_hot | retention | met |
 | retention_stretch | 200 us at least | 367 us at 1.62 V, 519 us at 1.98 V | ff_hot | retention | met (stretch) |
@@ -101,7 +105,9 @@ column or on the model is marked so.
 
 The trim search finds the window 2 to 12 at the tt, ss, fs and ff processes and 2 to 13
 at sf, with code 7 at each, at 1.8 V and 27 C. The planted fault `equalizer_gates_swapped` turns the
-equalizer off while EQ is high and is caught by latch_conducting. Crossings of the specification's ranges, run outside CI, are recorded in
+equalizer off while EQ is high and is caught by latch_conducting. The planted layout fault
+`cross_coupling_via_missing` leaves out one via of the latch's cross-coupling and is caught
+by LVS of the column. Crossings of the specification's ranges, run outside CI, are recorded in
 `doc/design_notes.rst`.
 
 ## Use
@@ -109,11 +115,14 @@ equalizer off while EQ is high and is caught by latch_conducting. Crossings of t
 | Command | What it does |
 |---|---|
 | `make` | runs the whole macro's checkerboard and inverse patterns at the typical corner (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`) and prints its figures; it took 25 CPU-minutes at tt in the whole run, beside seven other simulations |
-| `make test` | what CI runs: the pytest suite, then `signoff run signoff/bogbean.toml` whole |
+| `make test` | what CI runs: the pytest suite, then `signoff run` of `signoff/column.toml` and `signoff/bogbean.toml`, each whole |
+| `make layout` | draws the column with Magic into `build/gds/column.gds` |
+| `make layout_png` | draws `doc/plots/column_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make netlists` | types the regular netlists again from `scripts/netlists.py` |
 
 The project needs `signoff`, the sign-off command of this workplace, together with
-ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and pytest.
+ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and
+pytest; the layout picture needs KLayout's Python module.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN`
 has every failing item on `signoff/pending`, which CI prints with the CPU time it used.
 
@@ -127,9 +136,13 @@ drives. The pfets' area is what the offset current needs, so the energy rows and
 margin pull against each other in this sense amplifier. trip_centred is missed at fs_cold,
 where the trip sits at 1.5 sixths after the trim at 1.8 V and 27 C.
 
-The model, the trim-search logic with its reset test and flow, the drawn and extracted
-column with its own configuration, the datasheet and three of the four planted faults are
-not built yet. The whole `signoff run` took 42 minutes on 8 cores and about 300
+The drawn column passes its own configuration, but the macro benches still simulate its
+schematic with the first cut's wire estimates: on the extracted column, VBREF carries 13.4
+fF of wire a column and the bitlines and latch nodes about 40 % more capacitance, so
+priming and latch_conducting at fs_cold, refresh_restore at fs_cold and the run time of
+macro_pattern miss, as `doc/design_notes.rst` (Layout) records. The model, the
+trim-search logic with its reset test and flow, the datasheet and two of the four planted
+faults are not built yet. The whole `signoff run` took 42 minutes on 8 cores and about 300
 CPU-minutes against the 210 budgeted. `signoff/pending` lists each of these with its figure,
 and CI prints it.
 
