@@ -344,11 +344,13 @@ def spread(items, count):
     return [items[place] for place in sorted(set(places))]
 
 
-def trip_bracket(reads):
+def trip_bracket(reads, tolerance=0.0):
     """Highest cell current read as '0' and lowest read as '1', from (current, bit) pairs.
 
     An end is None when no read gave that bit. A '0' at a higher current than a '1' raises,
-    because the column then does not decide on its cell current alone.
+    because the column then does not decide on its cell current alone, unless the two lie
+    closer than tolerance to each other. Such a band is where the latch is balanced and decides
+    either way, so it is returned as the bracket, lowest '1' first.
     """
     reads = list(reads)
     if not reads:
@@ -364,6 +366,8 @@ def trip_bracket(reads):
     low = max(zeros) if zeros else None
     high = min(ones) if ones else None
     if low is not None and high is not None and low >= high:
+        if low - high < tolerance:
+            return high, low
         raise MeasureError(
             f"decisions are not monotone in cell current: '0' at {low:.4g} A, '1' at {high:.4g} A")
     return low, high

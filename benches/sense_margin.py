@@ -17,7 +17,9 @@ OPEN_LEVELS = 3
 LOW_DROP = 0.3
 STEP_SIXTHS = 0.2
 RESOLUTION_SIXTHS = 0.25
-REFINE_RUNS = 3
+# reads that cross over within this band of the trip are taken as the balanced latch deciding at random
+BALANCE_SIXTHS = RESOLUTION_SIXTHS / 4
+REFINE_RUNS = 5
 TRIM_RUNS = 3
 TRIM_PROBES = 3
 BEFORE_EQ = 50e-12
@@ -199,7 +201,7 @@ def refine(reads, sweep, current, window, bottom, top, shift):
     levels aim at currents evenly spaced across it, each row shifted by its own offset, or by
     the given shift before any row has one.
     """
-    low, high = measure.trip_bracket([(amps, bit) for _, _, amps, bit in reads])
+    low, high = measure.trip_bracket([(amps, bit) for _, _, amps, bit in reads], window * BALANCE_SIXTHS / 6)
     level_of = {amps: level for _, level, amps, _ in reads}
     if low is None:
         if min(level_of.values()) <= bottom:
@@ -214,7 +216,8 @@ def refine(reads, sweep, current, window, bottom, top, shift):
     width = 6 * (high - low) / window
     if width <= RESOLUTION_SIXTHS:
         return {}
-    count = min(math.ceil(width / STEP_SIXTHS) - 1, EMPTY_ROW)
+    # two targets at least, since a row's read can land a fraction of a sixth off its aim
+    count = min(max(math.ceil(width / STEP_SIXTHS) - 1, 2), EMPTY_ROW)
     targets = [low + (high - low) * index / (count + 1) for index in range(1, count + 1)]
     known = shifts(reads, sweep, current, window)
     # rows not yet read above the window's foot take the middle shift of those that were
@@ -270,7 +273,7 @@ def main():
         order = sorted(levels, key=levels.get)
         reads += replay(folder, f"finer{run + 1}", vdd, temp, timing, trim["code"], [(row, None) for row in order],
                         levels, aged["state"])
-    low, high = measure.trip_bracket([(amps, bit) for _, _, amps, bit in reads])
+    low, high = measure.trip_bracket([(amps, bit) for _, _, amps, bit in reads], (i_one - i_zero) * BALANCE_SIXTHS / 6)
     trip = (low + high) / 2
 
     print(f"trim_code = {trim['code']}")

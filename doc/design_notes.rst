@@ -326,19 +326,26 @@ and four rows at 0.75, 1.5, 2.25 and 3 sixths of the nominal window. The read cu
 falls differs from the static curve by close to a shift in storage level, which the nominal
 read of the '1' gives, and the levels are placed on the shifted curve. The trip lies between
 the highest current read as '0' and the lowest read as '1'. Finer runs aim rows at currents
-about 0.2 of a sixth apart inside that bracket, until it is a quarter of a sixth or narrower,
-with at most three finer runs. Each row is placed with the shift that its own cell showed in
+about 0.2 of a sixth apart inside that bracket, two rows at least, until it is a quarter of
+a sixth or narrower, with at most five finer runs. Each row is placed with the shift that its own cell showed in
 an earlier read, because a cell keeps its mismatch from run to run, and a row not yet read
 takes the middle shift of the others. Placed by the nominal curve alone, cells at one level
 differed by up to 30 % in current at fs_cold, and a sample needed two or three finer runs. A
 bracket open below is extended down to a cell 0.3 V under the '0', and one open above up to a
-cell at VDD. A '0' read at a higher current than a '1' stops the sample with an error.
+cell at VDD. A '0' read at a higher current than a '1' stops the sample with an error,
+unless the two lie within a sixteenth of a sixth, where the balanced latch decides either way
+and the band is taken as the bracket.
 ``misreads`` counts the wrong reads of the sample's own '1' and '0', whose currents also set
 the window of ``trip_sixths``.
 
 Every sample of the 30 at each corner gave a figure, with a bracket of at most 0.245 of a
 sixth, after one to three finer runs (``signoff sim`` of sense_margin at each corner, 30
-samples).
+samples). In the CI run of the drawn-column work two of the 150 samples gave none. At
+ss_cold sample 12 a '0' at 3.710 uA and a '1' at 3.706 uA crossed over, and at ff_hot sample
+14 the bracket stood at 0.2502 of a sixth when the one row of the third finer run, aimed at
+its middle, read 0.7 uA above it. With the crossover band, ss_cold samples 1 to 12 all give
+a figure (``signoff sim``). ff_hot sample 14, run again from its signoff folder with the
+band and the second row, gives a bracket of 0.226 of a sixth after four finer runs.
 
 .. list-table::
    :header-rows: 1
@@ -421,10 +428,15 @@ retention scan read no cycle at 100 us. Every deck now has a source with a corne
 Run times
 ---------
 
-The whole ``signoff run`` of CI took 42 minutes on 8 cores, with eight simulations at once
-and one thread each. ngspice spent about 300 CPU-minutes, summed from the CPU time that every
-run log ends with, against the plan's 210. On a 2-core machine that is about 2.5 hours, over
-CI's 120 minutes, so the run time stays open.
+The whole CI run of both configurations took 53 minutes on 8 cores, with eight simulations
+at once and one thread each, and one more simulation of this work beside it. ngspice spent
+331 CPU-minutes, summed from the CPU time that every run log ends with, against the plan's
+210: macro_pattern 127 (25.5 a corner), sense_margin 134 (54 s a sample), refresh_restore 20,
+sense_checks 17, retention 12, read_access and read_energy 4.6 and 4.9. The column's own
+configuration (DRC, LVS, extraction and column_access at ss_cold) took 6 minutes, nearly all
+of it column_access. The earlier whole run took 42 minutes and about 300 CPU-minutes, and
+the table below is from it. On a 2-core machine either is over CI's 120 minutes, so the run
+time stays open.
 
 .. list-table::
    :header-rows: 1
@@ -551,8 +563,9 @@ by ``signoff sim`` on the extracted column:
        refresh
      - 9.87 pJ, 12.60 pJ
    * - macro_pattern, tt
-     - not finished after 40 minutes (first drawing)
-     - 25 minutes
+     - 0 bit errors, trim window 1 to 11; 37 CPU-minutes of ngspice (41 minutes of wall
+       time beside the CI run); the first drawing had not finished after 40 minutes
+     - 0, window 2 to 12; 25 minutes
 
 The VBREF load grows by 16 times 13.4 fF of wire, so six reads leave it 3.4 % short at
 fs_cold, and the latch nodes and bitlines carry about 40 % more capacitance, so the latch

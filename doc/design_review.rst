@@ -301,8 +301,8 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
    * - DR-39
      - The drawn column's wiring (bitlines 15 to 16 fF, VBREF 13.4 fF a column, latch nodes
        10.4 fF) exceeds the estimates the circuit was tuned with. On the extracted column
-       priming, latch_conducting and refresh_restore miss at fs_cold and macro_pattern runs
-       past 40 minutes.
+       priming, latch_conducting and refresh_restore miss at fs_cold and macro_pattern takes
+       37 CPU-minutes at tt against 12.
      - serious
      - Not done yet: the macro benches keep the schematic with its estimates until the
        reference and the latch bias are retuned.

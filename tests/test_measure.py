@@ -403,6 +403,13 @@ def test_trip_bracket(reads, expected):
     assert measure.trip_bracket(reads) == expected
 
 
+def test_trip_bracket_takes_a_narrow_crossover_as_the_trip():
+    reads = [(1e-6, 0), (3.71e-6, 0), (3.706e-6, 1), (5e-6, 1)]
+    assert measure.trip_bracket(reads, tolerance=10e-9) == (3.706e-6, 3.71e-6)
+    with pytest.raises(MeasureError, match="not monotone"):
+        measure.trip_bracket(reads, tolerance=1e-9)
+
+
 @pytest.mark.parametrize("reads, message", [
     ([(1e-6, 0), (3e-6, 1), (4e-6, 0)], "not monotone"),
     ([(2e-6, 1), (2e-6, 0)], "not monotone"),

@@ -142,8 +142,8 @@ fF of wire a column and the bitlines and latch nodes about 40 % more capacitance
 priming and latch_conducting at fs_cold, refresh_restore at fs_cold and the run time of
 macro_pattern miss, as `doc/design_notes.rst` (Layout) records. The model, the
 trim-search logic with its reset test and flow, the datasheet and two of the four planted
-faults are not built yet. The whole `signoff run` took 42 minutes on 8 cores and about 300
-CPU-minutes against the 210 budgeted. `signoff/pending` lists each of these with its figure,
+faults are not built yet. The whole CI run of both configurations took 53 minutes on 8 cores and
+331 CPU-minutes of ngspice against the 210 budgeted. `signoff/pending` lists each of these with its figure,
 and CI prints it.
 
 The design decisions, the failures met on the way, the crossings and the bench run times
