@@ -434,8 +434,9 @@ at once and one thread each, and one more simulation of this work beside it. ngs
 210: macro_pattern 127 (25.5 a corner), sense_margin 134 (54 s a sample), refresh_restore 20,
 sense_checks 17, retention 12, read_access and read_energy 4.6 and 4.9. The column's own
 configuration (DRC, LVS, extraction and column_access at ss_cold) took 6 minutes, nearly all
-of it column_access. The earlier whole run took 42 minutes and about 300 CPU-minutes, and
-the table below is from it. On a 2-core machine either is over CI's 120 minutes, so the run
+of it column_access. The next CI run, with the sense_margin changes and nothing beside it,
+took 47.6 minutes and 323.9 CPU-minutes, as .ci/run printed. The earlier whole run took 42
+minutes and about 300 CPU-minutes, and the table below is from it. On a 2-core machine either is over CI's 120 minutes, so the run
 time stays open.
 
 .. list-table::

@@ -80,7 +80,7 @@ holds on the extracted column or on the model is marked so.
 | read_access | 10 ns at most | 8.43 ns | ss_cold | read_access (the row asks for the extracted column) | met on the schematic |
 | retention | 50 us at least | 367 us at 1.62 V, 519 us at 1.98 V | ff_hot | retention | met |
 | retention_stretch | 200 us at least | 367 us at 1.62 V, 519 us at 1.98 V | ff_hot | retention | met (stretch) |
-| sense_margin | sigma 1.0 sixth at most | 0.46 at tt, 0.77 at ss_cold, 0.64 at fs_cold, 0.50 at sf_hot, 0.35 at ff_hot | 30 samples a corner | sense_margin | met |
+| sense_margin | sigma 1.0 sixth at most | 0.44 at tt, 0.73 at ss_cold, 0.59 at fs_cold, 0.49 at sf_hot, 0.35 at ff_hot | 30 samples a corner | sense_margin | met |
 | read_energy | 6 pJ at most | 9.87 pJ (timing 2.62, columns 6.62, reference 0.42, row 0.21) | tt | read_energy (the row asks for the extracted column) | not met |
 | retention_power | 7 uW at most | none | tt | model, not built | not built |
 | retention_power_stretch | 3 uW at most | none | tt | model, not built | not built (stretch) |
@@ -88,18 +88,18 @@ holds on the extracted column or on the model is marked so.
 | model_trim, model_records | converges; 5 records | none | | model, not built | not built |
 | logic_bench, logic_reset | 0 failures; 0 unknown outputs | none | | trim-search logic, not built | not built |
 | flow_routed, flow_setup, flow_hold | 0 violations; slack 0 ns or more | none | | trim-search logic, not built | not built |
-| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | -0.42 to 3.42 at fs_cold; 1.14 to 3.89 at tt, 0.71 to 5.30 at ss_cold, 1.73 to 4.72 at sf_hot, 2.00 to 4.11 at ff_hot | 30 samples a corner | sense_margin | not met at fs_cold |
+| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | -0.31 to 3.24 at fs_cold; 1.32 to 3.96 at tt, 0.75 to 5.13 at ss_cold, 1.76 to 4.69 at sf_hot, 2.00 to 4.08 at ff_hot | 30 samples a corner | sense_margin | not met at fs_cold |
 | sample_reads | 0 misreads | 0 | 30 samples a corner | sense_margin | met |
-| refresh_energy | 5.5 pJ at most | 12.60 pJ | tt | read_energy | not met |
+| refresh_energy | 5.5 pJ at most | 12.61 pJ | tt | read_energy | not met |
 | latch_conducting (DR-3, DR-26) | 0.2 uA at least | 0.30 uA at fs_cold, 0.25 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
 | pmos_decision (DR-18) | 10 uA at most | 4.5 uA at fs_cold, 5.1 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
 | eq_holds (DR-13) | 100 mV at most | 4.6 mV at fs_cold, 2.0 mV at best | every corner | sense_checks | met |
-| vbref_gaps (DR-17) | 1 % at most | 0.66 % at ss_cold, 0.02 % at best | every corner | sense_checks | met |
-| vbref_gaps_fs_hot (crossing) | 1 % at most | 0.035 % | fs, 1.62 V, 70 C | sense_checks | met |
+| vbref_gaps (DR-17) | 1 % at most | 0.66 % at ss_cold, 0.07 % at best | every corner | sense_checks | met |
+| vbref_gaps_fs_hot (crossing) | 1 % at most | 0.054 % | fs, 1.62 V, 70 C | sense_checks | met |
 | priming (DR-26) | 1 % at most after six reads | 0.19 % | fs_cold | sense_checks | met |
-| replica_erase | 1 % at most | 0.69 % at ss_cold, 0.002 % at best | every corner | sense_checks | met |
+| replica_erase | 1 % at most | 0.63 % at ss_cold, 0.02 % at best | every corner | sense_checks | met |
 | refresh_restore (DR-20, DR-23) | 0.70 V at least | 0.784 V at fs_cold, 0.810 V at ss_cold | fs_cold, ss_cold | refresh_restore | met |
-| restore_fraction (DR-34) | 0.9 at least | 1.06 at ff_hot, 1.15 at best | every corner | refresh_restore | met |
+| restore_fraction (DR-34) | 0.9 at least | 1.08 at ff_hot, 1.16 at best | every corner | refresh_restore | met |
 | cycle_idle (DR-29) | 20 ns at most | 17.8 ns at ss_cold | every corner | timing_edges | met |
 | write_clock_gated | 0 registers | 0 | every corner | timing_edges | met |
 
@@ -128,13 +128,13 @@ has every failing item on `signoff/pending`, which CI prints with the CPU time i
 
 ## Not met or not built
 
-The read energy is 9.87 pJ a word against 6 and a refresh costs 12.60 pJ against 5.5. The
+The read energy is 9.87 pJ a word against 6 and a refresh costs 12.61 pJ against 5.5. The
 latch pfets, which carry the cell, reference and tail currents through the sensing window
 and whose 6 um2 gates swing in every read, take most of the columns' share, and about
 1.6 pJ of the timing block's share is the charge of the control wires and column gates it
 drives. The pfets' area is what the offset current needs, so the energy rows and the sense
 margin pull against each other in this sense amplifier. trip_centred is missed at fs_cold,
-where the trip sits at 1.5 sixths after the trim at 1.8 V and 27 C.
+where the trip sits at 1.46 sixths after the trim at 1.8 V and 27 C.
 
 The drawn column passes its own configuration, but the macro benches still simulate its
 schematic with the first cut's wire estimates: on the extracted column, VBREF carries 13.4
@@ -142,8 +142,8 @@ fF of wire a column and the bitlines and latch nodes about 40 % more capacitance
 priming and latch_conducting at fs_cold, refresh_restore at fs_cold and the run time of
 macro_pattern miss, as `doc/design_notes.rst` (Layout) records. The model, the
 trim-search logic with its reset test and flow, the datasheet and two of the four planted
-faults are not built yet. The whole CI run of both configurations took 53 minutes on 8 cores and
-331 CPU-minutes of ngspice against the 210 budgeted. `signoff/pending` lists each of these with its figure,
+faults are not built yet. The whole CI run of both configurations took 48 minutes on 8 cores and
+324 CPU-minutes against the 210 budgeted. `signoff/pending` lists each of these with its figure,
 and CI prints it.
 
 The design decisions, the failures met on the way, the crossings and the bench run times
