@@ -482,7 +482,8 @@ Layout
 
 The column is drawn by ``layout/column.tcl`` (``make layout``), a Magic script that places
 every device from the kit's generators and wires it with rectangles and vias. The column is
-12 um wide and 83.6 um tall (1003 um2). Its blocks are stacked from the bottom: write
+12 um wide and 83.6 um tall (1003 um2, the area figure of ``signoff run
+signoff/column.toml`` in CI). Its blocks are stacked from the bottom: write
 driver (12.37 um), trim_dac (13.7 um), sense_amp (26.4 um) and the array of 16 cells with
 the two precharges (31.13 um, a row pitch of 1.73 um). VSS, VDD, WBL, RBL, RBLR, VBREF and
 Q run as metal2 trunks through the blocks that use them, and every control and word line is
@@ -498,7 +499,8 @@ the planted fault ``cross_coupling_via_missing`` fails LVS:
 .. list-table::
    :header-rows: 1
 
-   * - Figure (extracted column)
+   * - Figure (extracted column, CI run of ``signoff/column.toml``; capacitances read from its
+       netlist, ``build/extracted/column.spice``)
      - Value
    * - column_access at ss_cold, the slower of a '1' after a '0' and the reverse, rows 15 and 14
      - 9.35 ns (8.51 for the '1'), trim code 8

@@ -1,5 +1,5 @@
 # one bit column of bogbean-latch, drawn from the kit's device generators
-# from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
+# run from the project's root by make layout, which starts Magic with the kit's setup
 # coordinates are um from the column's centre line (x = 0) and its bottom edge; the column is
 # 12 um wide, with VSS, VDD, WBL, RBL, RBLR, VBREF and Q as metal2 trunks and every control a
 # metal3 strip across its width

@@ -178,14 +178,14 @@ def column_estimated():
         "* wire estimates",
         "C_RBL RBL VSS 8f $ 16 cell pitches of metal 1",
         "C_RBLR RBLR VSS 8f $ same route as RBL",
-        "C_WBL WBL VSS 8f",
+        "C_WBL WBL VSS 8f $ same route as RBL",
     ]
     loads += [f"C_{net} {net} VSS {farads:.6g}f $ a sixteenth of the first cut's estimate across 16 columns"
               for net, farads in ESTIMATE_FF.items() if net not in ("RWL", "WWL", "WCLK")]
     loads.append(f"C_CLK CLK VSS {ESTIMATE_FF['WCLK']:.6g}f $ a sixteenth of the WCLK estimate")
     for row in range(16):
-        loads.append(f"C_RWL{row} RWL{row} VSS {ESTIMATE_FF['RWL']:.6g}f")
-        loads.append(f"C_WWL{row} WWL{row} VSS {ESTIMATE_FF['WWL']:.6g}f")
+        loads.append(f"C_RWL{row} RWL{row} VSS {ESTIMATE_FF['RWL']:.6g}f $ a sixteenth of the row's estimate")
+        loads.append(f"C_WWL{row} WWL{row} VSS {ESTIMATE_FF['WWL']:.6g}f $ same")
     return out[:body] + loads + out[body:]
 
 
@@ -227,7 +227,7 @@ PERIPHERY = [
 
 
 def wires(others=0):
-    """Wire estimates of the feeds, and of the drawn wire of the columns that a netlist leaves out."""
+    """Wire estimates of the feeds, and the columns' share of the estimate for those a netlist leaves out."""
     def load(net, pitch_net, feed, why):
         farads = feed + others * ESTIMATE_FF.get(pitch_net, 0)
         if others and pitch_net in ESTIMATE_FF:

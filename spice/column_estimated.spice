@@ -39,7 +39,7 @@ XWD CLK D Q WBEN WBSEL WBL VDD VSS write_driver
 * wire estimates
 C_RBL RBL VSS 8f $ 16 cell pitches of metal 1
 C_RBLR RBLR VSS 8f $ same route as RBL
-C_WBL WBL VSS 8f
+C_WBL WBL VSS 8f $ same route as RBL
 C_PRE_N PRE_N VSS 1.4375f $ a sixteenth of the first cut's estimate across 16 columns
 C_PD PD VSS 1.4375f $ a sixteenth of the first cut's estimate across 16 columns
 C_EQ EQ VSS 1.4375f $ a sixteenth of the first cut's estimate across 16 columns
@@ -51,36 +51,36 @@ C_WBEN WBEN VSS 1.4375f $ a sixteenth of the first cut's estimate across 16 colu
 C_WBSEL WBSEL VSS 1.4375f $ a sixteenth of the first cut's estimate across 16 columns
 C_VBREF VBREF VSS 1.5625f $ a sixteenth of the first cut's estimate across 16 columns
 C_CLK CLK VSS 1.75f $ a sixteenth of the WCLK estimate
-C_RWL0 RWL0 VSS 0.8125f
-C_WWL0 WWL0 VSS 0.8125f
-C_RWL1 RWL1 VSS 0.8125f
-C_WWL1 WWL1 VSS 0.8125f
-C_RWL2 RWL2 VSS 0.8125f
-C_WWL2 WWL2 VSS 0.8125f
-C_RWL3 RWL3 VSS 0.8125f
-C_WWL3 WWL3 VSS 0.8125f
-C_RWL4 RWL4 VSS 0.8125f
-C_WWL4 WWL4 VSS 0.8125f
-C_RWL5 RWL5 VSS 0.8125f
-C_WWL5 WWL5 VSS 0.8125f
-C_RWL6 RWL6 VSS 0.8125f
-C_WWL6 WWL6 VSS 0.8125f
-C_RWL7 RWL7 VSS 0.8125f
-C_WWL7 WWL7 VSS 0.8125f
-C_RWL8 RWL8 VSS 0.8125f
-C_WWL8 WWL8 VSS 0.8125f
-C_RWL9 RWL9 VSS 0.8125f
-C_WWL9 WWL9 VSS 0.8125f
-C_RWL10 RWL10 VSS 0.8125f
-C_WWL10 WWL10 VSS 0.8125f
-C_RWL11 RWL11 VSS 0.8125f
-C_WWL11 WWL11 VSS 0.8125f
-C_RWL12 RWL12 VSS 0.8125f
-C_WWL12 WWL12 VSS 0.8125f
-C_RWL13 RWL13 VSS 0.8125f
-C_WWL13 WWL13 VSS 0.8125f
-C_RWL14 RWL14 VSS 0.8125f
-C_WWL14 WWL14 VSS 0.8125f
-C_RWL15 RWL15 VSS 0.8125f
-C_WWL15 WWL15 VSS 0.8125f
+C_RWL0 RWL0 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL0 WWL0 VSS 0.8125f $ same
+C_RWL1 RWL1 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL1 WWL1 VSS 0.8125f $ same
+C_RWL2 RWL2 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL2 WWL2 VSS 0.8125f $ same
+C_RWL3 RWL3 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL3 WWL3 VSS 0.8125f $ same
+C_RWL4 RWL4 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL4 WWL4 VSS 0.8125f $ same
+C_RWL5 RWL5 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL5 WWL5 VSS 0.8125f $ same
+C_RWL6 RWL6 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL6 WWL6 VSS 0.8125f $ same
+C_RWL7 RWL7 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL7 WWL7 VSS 0.8125f $ same
+C_RWL8 RWL8 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL8 WWL8 VSS 0.8125f $ same
+C_RWL9 RWL9 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL9 WWL9 VSS 0.8125f $ same
+C_RWL10 RWL10 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL10 WWL10 VSS 0.8125f $ same
+C_RWL11 RWL11 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL11 WWL11 VSS 0.8125f $ same
+C_RWL12 RWL12 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL12 WWL12 VSS 0.8125f $ same
+C_RWL13 RWL13 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL13 WWL13 VSS 0.8125f $ same
+C_RWL14 RWL14 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL14 WWL14 VSS 0.8125f $ same
+C_RWL15 RWL15 VSS 0.8125f $ a sixteenth of the row's estimate
+C_WWL15 WWL15 VSS 0.8125f $ same
 .ends column
