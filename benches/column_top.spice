@@ -64,51 +64,51 @@ XCOL WCLK RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3
 XLOAD WCLK WBEN WBSEL PRE_N PD EQ SAE ISO QLE REN VBREF RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 VDD VSS column_load
 
 * control wires
-C_PRE_N PRE_N VSS 23.5625f $ wire estimate, timing block to the first column, and the estimate for 15 columns
-C_PD PD VSS 23.5625f $ wire estimate, same, and the estimate for 15 columns
-C_EQ EQ VSS 23.5625f $ wire estimate, same, and the estimate for 15 columns
-C_SAE SAE VSS 23.5625f $ wire estimate, same, and the estimate for 15 columns
-C_ISO ISO VSS 23.5625f $ wire estimate, same, and the estimate for 15 columns
-C_REN REN VSS 28.4375f $ wire estimate, timing block to the first column and the reference column, and the estimate for 15 columns
-C_QLE QLE VSS 23.5625f $ wire estimate, timing block to the first column, and the estimate for 15 columns
-C_WBEN WBEN VSS 23.5625f $ wire estimate, same, and the estimate for 15 columns
-C_WBSEL WBSEL VSS 23.5625f $ wire estimate, same, and the estimate for 15 columns
-C_VBREF VBREF VSS 28.4375f $ wire estimate, reference column to the first column, and the estimate for 15 columns
+C_PRE_N PRE_N VSS 43.1f $ wire estimate, timing block to the first column, and the drawn wire of 15 columns
+C_PD PD VSS 53.15f $ wire estimate, same, and the drawn wire of 15 columns
+C_EQ EQ VSS 51.8f $ wire estimate, same, and the drawn wire of 15 columns
+C_SAE SAE VSS 39.5f $ wire estimate, same, and the drawn wire of 15 columns
+C_ISO ISO VSS 78.8f $ wire estimate, same, and the drawn wire of 15 columns
+C_REN REN VSS 73.55f $ wire estimate, timing block to the first column and the reference column, and the drawn wire of 15 columns
+C_QLE QLE VSS 79.85f $ wire estimate, timing block to the first column, and the drawn wire of 15 columns
+C_WBEN WBEN VSS 62.15f $ wire estimate, same, and the drawn wire of 15 columns
+C_WBSEL WBSEL VSS 66.65f $ wire estimate, same, and the drawn wire of 15 columns
+C_VBREF VBREF VSS 205.85f $ wire estimate, reference column to the first column, and the drawn wire of 15 columns
 C_RWW RWW VSS 5f $ wire estimate, timing block to the reference column
-C_WCLK WCLK VSS 28.25f $ wire estimate, timing block to the first column, and the estimate for 15 columns
+C_WCLK WCLK VSS 58.7f $ wire estimate, timing block to the first column, and the drawn wire of 15 columns
 C_CLK CLK VSS 5f $ wire estimate, pin to the timing block
 
 * row wires
-C_RWL0 RWL0 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL0 WWL0 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL1 RWL1 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL1 WWL1 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL2 RWL2 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL2 WWL2 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL3 RWL3 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL3 WWL3 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL4 RWL4 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL4 WWL4 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL5 RWL5 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL5 WWL5 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL6 RWL6 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL6 WWL6 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL7 RWL7 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL7 WWL7 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL8 RWL8 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL8 WWL8 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL9 RWL9 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL9 WWL9 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL10 RWL10 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL10 WWL10 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL11 RWL11 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL11 WWL11 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL12 RWL12 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL12 WWL12 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL13 RWL13 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL13 WWL13 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL14 RWL14 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL14 WWL14 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
-C_RWL15 RWL15 VSS 14.1875f $ wire estimate, row driver to the first column, and the estimate for 15 columns
-C_WWL15 WWL15 VSS 14.1875f $ wire estimate, same, and the estimate for 15 columns
+C_RWL0 RWL0 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL0 WWL0 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL1 RWL1 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL1 WWL1 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL2 RWL2 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL2 WWL2 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL3 RWL3 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL3 WWL3 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL4 RWL4 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL4 WWL4 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL5 RWL5 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL5 WWL5 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL6 RWL6 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL6 WWL6 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL7 RWL7 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL7 WWL7 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL8 RWL8 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL8 WWL8 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL9 RWL9 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL9 WWL9 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL10 RWL10 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL10 WWL10 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL11 RWL11 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL11 WWL11 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL12 RWL12 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL12 WWL12 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL13 RWL13 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL13 WWL13 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL14 RWL14 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL14 WWL14 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
+C_RWL15 RWL15 VSS 44.6f $ wire estimate, row driver to the first column, and the drawn wire of 15 columns
+C_WWL15 WWL15 VSS 46.1f $ wire estimate, same, and the drawn wire of 15 columns
 .ends column_top

@@ -7,6 +7,9 @@ from benches import measure, probes, stimulus
 from benches.stimulus import ROOT
 
 HOLD_STEP = 100e-9
+# corners of 0.5 ns cost 40 % more CPU time than 2 ns in read_energy and moved its figures by
+# under 1 %; with no guard one cycle's energy moved by 4 %
+GUARD_STEP = 2e-9
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 TRIM_HOLD = 25e-6
@@ -103,8 +106,8 @@ def cell_node(top, row, bit):
     return probes.node("xdut.xcol", f"xc{row}.sn")
 
 
-def step_guard(program, spacing=0.5e-9):
-    """A source with a corner every half nanosecond through each clock cycle.
+def step_guard(program, spacing=GUARD_STEP):
+    """A source with a corner every GUARD_STEP through each clock cycle.
 
     ngspice must land on every corner, so a step taken at the end of a long hold can not
     carry over a clock edge and the self-timed sequence behind it. Without it, holds

@@ -178,14 +178,17 @@ def controls(program, vdd, timing):
 
 
 def vbref_load(path=ROOT / "benches" / "column_top.spice"):
-    """The VBREF gate load of the other fifteen columns, as column_top places it."""
-    lines = [line for line in path.read_text().splitlines() if line.split()[:1] == ["XLVBN"]]
-    if len(lines) != 1:
-        raise measure.MeasureError(f"{path.name}: no single XLVBN load on VBREF")
-    tokens = lines[0].split("$")[0].split()
+    """The VBREF gate load and wire of the other fifteen columns, as column_top places them."""
+    lines = path.read_text().splitlines()
+    gates = [line for line in lines if line.split()[:1] == ["XLVBN"]]
+    wires = [line for line in lines if line.split()[:1] == ["C_VBREF"]]
+    if len(gates) != 1 or len(wires) != 1:
+        raise measure.MeasureError(f"{path.name}: no single XLVBN load and C_VBREF wire on VBREF")
+    tokens = gates[0].split("$")[0].split()
     if tokens[2].upper() != "VBREF":
         raise measure.MeasureError(f"{path.name}: XLVBN has its gate on {tokens[2]}, not VBREF")
-    return " ".join(["XLVBN", "0", "vbref", "0", "0"] + tokens[5:])
+    wire = wires[0].split("$")[0].split()
+    return [" ".join(["XLVBN", "0", "vbref", "0", "0"] + tokens[5:]), f"C_VBREF vbref 0 {wire[3]}"]
 
 
 def top(program, vdd, timing, nominal_reference=False):
@@ -210,6 +213,6 @@ def top(program, vdd, timing, nominal_reference=False):
     else:
         lines.append("XREF rww ren vbref vdd 0 ref_column")
     # the reference settles within each read against the whole VBREF load
-    lines.append(vbref_load())
+    lines += vbref_load()
     lines += decks.q_load("q0", "q0")
     return lines

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Figures here come from schematic simulation in ngspice on the SKY130 models, with junction
-areas on every device and the wire estimates of the netlists. Each names its run. "Cell
+Figures here come from simulation in ngspice on the SKY130 models, with junction areas on
+every device. Up to the Layout section they come from the schematic with the wire estimates
+of the first cut. From there on the macro benches simulate the extracted column, and each
+figure says which it comes from. Each names its run. "Cell
 probe" is one gc3t driven by ideal sources. "Column probe" is a column and the reference
 column driven by sources shaped like the timing block's edges at tt, 1.8 V and 27 C, at the
 corner named. "column_top" is the column with the real timing block, row driver and
@@ -34,7 +36,7 @@ Sense amplifier
 ---------------
 
 The latch is a pair of nfet_01v8_lvt 2/0.5 inverters on pfet 12/0.5 loads. Its tail is a
-current source of four DAC units on VBREF, a third of the replica current, behind a minimum
+current source of four DAC units on VBREF, 0.6 of the replica current, behind a minimum
 lvt switch on SAE, so the bias of the latch and its offset current follow the cell current
 from corner to corner and the SAE ramp drives only 16 minimum gates. The bitlines reach the
 latch nodes through a transmission-gate column path. Between reads the bitlines rest one
@@ -101,8 +103,10 @@ Reference
 The replica cell is written through its own write device by RWW, from a replica bitline
 that ref_column drives from RWW through a slow inverter pair. The replica node is therefore
 discharged for the first 0.3 ns of every RWW and then written, and never climbs from one
-read to the next. The replica read current feeds a pfet mirror of gain 4 into a diode of 36
-DAC units on VBREF, so a unit carries about a ninth of the replica current. The mirror
+read to the next. The replica read current feeds a pfet mirror of gain 6 into a diode of 40
+DAC units on VBREF, so a unit carries 3/20 of the replica current. The mirror had a gain of
+4 and a diode of 36 units, a ninth of the replica current a unit, until the drawn column's
+VBREF wire slowed the charging after power-up and its trim window grew (see Layout). The mirror
 devices are minimum pfets, because their mismatch sets the gain of every column alike and
 the trim removes it, and a small RPD lets the replica pull it down within a nanosecond at
 0 C. Between reads RPD and the mirror output are pulled to VDD and the diode's drain switch
@@ -157,8 +161,10 @@ ANDed with CLK, so WCLK pulses only in write cycles and does not glitch when WE 
 after the edge. WCLK rises 0.21 ns after CLK at tt and 0.29 ns at ss_cold, ahead of the
 change of D at 0.5 ns.
 
-Each edge comes from an inverter chain with one slow stage, and one weak pfet (0.5/0.5)
-sets the SAE slope, 0.31 V/ns at tt, 0.17 at ss and 1.62 V and 0.49 at ff and 1.98 V.
+Each edge comes from an inverter chain with one slow stage, and one pfet of l 0.5 sets the
+SAE slope. At w 0.5 it gave 0.31 V/ns at tt, 0.17 at ss and 1.62 V and 0.49 at ff and 1.98 V
+on the schematic with the first cut's wire estimates; it is 2/0.5 since the drawn column
+(see Layout).
 ISO, REN and RWLEN are taken from the EQ net itself, so that RWL and REN end at the
 decision and stay behind EQ at every corner. A read ends when QLE closes. The write chain
 runs only in a write and in a refresh, where it starts when QLE opens. The long delays
@@ -168,9 +174,9 @@ the least charge at that delay. In the first cut gate capacitors of 4 um2 set th
 delays, and the write chain ran in every read.
 
 The edge times below are in ns after the rising CLK edge, from the block bench
-timing_edges (``benches/blocks/timing_edges.sp``), which loads every output with the gates
-of sixteen columns, the reference column and the row driver and with the wire estimates of
-the netlists. WE changes 0.2 ns after each edge in that bench, and every cycle runs as
+timing_edges (``benches/blocks/timing_edges.sp``), which loaded every output with the gates
+of sixteen columns, the reference column and the row driver and with the first cut's wire
+estimates. It now carries the drawn wire of sixteen columns instead (see Layout). WE changes 0.2 ns after each edge in that bench, and every cycle runs as
 programmed, with WCLK under 4 mV outside writes and the sixteen column registers taking D
 only in writes.
 
@@ -388,15 +394,18 @@ from the first cut's column and reference, on which the bench was built. The pre
 circuit's figures are in Corners.
 
 sense_checks reads at code 7, which lies inside the trim window of every corner's process
-(2 to 12 at every process but sf, 2 to 13 there), and makes no trim search. Its figures concern the latch bias
+(on the extracted column 1 to 7 at sf and ff, 1 to 9 at tt and 1 to 12 at ss and fs), and
+makes no trim search. Its figures concern the latch bias
 and the reference rather than the decision, and the search cost more than the checks.
 It runs with ``trtol=1``, because the replica write is the most sensitive to the time
 step. Its eq_hold_mv compares the latch differential just before EQ falls in a read with
 1 uA drawn from one latch node and in the same read without it. A latch that splits
 before EQ falls reaches the rails in both, so the figure stays small. The planted fault
-``equalizer_gates_swapped``, which leaves the equalizer off while EQ is high, reads
-5.3 mV there at ss_cold and is caught by latch_conducting, which reads 0 uA with it
-(sense_checks at ss_cold on the patched copy).
+``equalizer_gates_swapped``, which left the equalizer off while EQ is high, read 5.3 mV
+there at ss_cold and was caught by latch_conducting, which read 0 uA with it (sense_checks
+at ss_cold on the patched schematic copy). It patched the sense amplifier's schematic, which
+the macro benches no longer simulate once they take the extracted column, so it was
+replaced by ``sae_slope_length_typo`` (see Layout).
 
 The reference column is held at its nominal devices through a wrapper that sets
 ``mismatch_factor=0``, which a two-instance probe showed to hold its devices nominal while
@@ -427,6 +436,22 @@ retention scan read no cycle at 100 us. Every deck now has a source with a corne
 
 Run times
 ---------
+
+With the column extracted, the whole run of both configurations through ``.ci/run`` took 46
+minutes on 8 cores and 309 CPU-minutes, as .ci/run printed, against the plan's 210. ngspice
+spent, summed from the CPU time that every run log ends with: macro_pattern 27.5 minutes a
+corner (1.8 of it in the trim search), sense_margin 44 s a sample, retention 5.6 minutes a
+supply, refresh_restore 2.4 and sense_checks 2.0 minutes a corner, read_access 4.6 and
+read_energy 4.3 minutes, the fault ``sae_slope_length_typo`` 5.0 minutes and the column's
+configuration 4.2 minutes. The step guard's corners were 0.5 ns apart until then. In the
+read_energy deck of the extracted macro (13 cycles, tt, run alone by ngspice) ngspice took
+278 s with corners 0.5 ns apart, 196 s with 2 ns and 153 s with no guard, and the cycle
+energies moved by under 1 % with 2 ns and by up to 4 % with none. ``method=gear`` took 339 s
+and ``reltol=2e-3`` 238 s. The guard is now 2 ns. Nearly all of the time is the model
+evaluation of about 3000 transistors: in the first 40 ns of that deck 31 of 40 s went to
+loading the matrix and 4 s to factoring it.
+
+The runs below come from before the column was extracted.
 
 The whole CI run of both configurations took 53 minutes on 8 cores, with eight simulations
 at once and one thread each, and one more simulation of this work beside it. ngspice spent
@@ -540,39 +565,156 @@ With the drawn column, the first extraction also misread a '0' in the macro at s
 (read_access, code 8), with 52 mV across the latch when QLE opened. After the three
 repairs column_access reads both values.
 
-The macro benches still simulate the column's schematic with the first cut's wire
-estimates (``spice/column_estimated.spice``), because the drawn wiring costs margin that the
-circuit has not been retuned for. With ``signoff/bogbean.toml`` given the layout, each run
-by ``signoff sim`` on the extracted column:
+The macro benches now simulate the extracted column, and the column netlist has lost its
+wire estimates. column_top loads each control with the drawn wire of the fifteen columns it
+stands in for, timing_edges loads the timing block with that of sixteen, and sense_margin's
+reduced deck adds the VBREF wire of fifteen columns to their gate load. The first runs on
+the extracted column, before any retuning, each by ``signoff sim``:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench, corner
-     - Extracted column
-     - Schematic, whole run
+     - Extracted column, first cut's tuning
+     - Schematic with estimates, whole run
    * - sense_checks, fs_cold
-     - latch_min 0.11 uA, priming 3.44 %, vbref_gap 0.91 %, replica_erase 0.53 %,
-       pmos_decision 2.81 uA
-     - 0.30 uA, 0.19 %, 0.45 %, 0.45 %, 4.5 uA
-   * - sense_margin, two samples
-     - trip 1.60 to 1.73 sixths at fs_cold, 2.70 to 3.20 at ss_cold, window 2 to 15
-     - mean 1.50 at fs_cold, window 2 to 12
+     - latch_min 0.11 uA, priming 3.44 %, vbref_gap 0.91 %, replica_erase 0.53 %
+     - 0.30 uA, 0.19 %, 0.45 %, 0.45 %
+   * - sense_checks, ss_cold
+     - latch_min 0.15 uA, vbref_gap 1.28 %, replica_erase 1.13 %
+     - 0.25 uA, 0.66 %, 0.63 %
    * - refresh_restore, fs_cold
      - a '0' preset near 0.1 V read as '1', no figure
      - 0.784 V
+   * - sense_margin, fs_cold, two samples
+     - trim window 2 to 15
+     - 2 to 12
    * - read_energy, tt
-     - 12.28 pJ a word (timing 3.57, columns 7.96, reference 0.44, row 0.31), 16.53 pJ a
-       refresh
+     - 12.28 pJ a word, 16.53 pJ a refresh
      - 9.87 pJ, 12.60 pJ
-   * - macro_pattern, tt
-     - 0 bit errors, trim window 1 to 11; 37 CPU-minutes of ngspice (41 minutes of wall
-       time beside the CI run); the first drawing had not finished after 40 minutes
-     - 0, window 2 to 12; 25 minutes
 
-The VBREF load grows by 16 times 13.4 fF of wire, so six reads leave it 3.4 % short at
-fs_cold, and the latch nodes and bitlines carry about 40 % more capacitance, so the latch
-develops more slowly. These are the next design step.
+Four changes retune the circuit for the drawn wiring. Each figure below comes from
+``signoff sim`` of sense_checks on the extracted column, unless another bench is named.
+
+* VBREF carries 16 times 13.4 fF of drawn wire beside 0.6 pF of gates. Six reads left it
+  3.4 % low at fs_cold and the DAC leg current 41 % low, so the latch bias of the first
+  reads (latch_min 0.11 uA) and the first reads of refresh_restore came from a reference
+  still charging. The mirror gain went from 4 to 6, with the diode from 36 to 54 units.
+  Priming is then 0.13 % at fs_cold. A gain of 8 with 72 units gave 0.014 %, and eight
+  priming reads with the gain of 4 gave 0.34 %.
+* The SAE slope pfet of 0.5/0.5 also drives 40 fF of drawn SAE wire, so the tail reached
+  its current only 0.7 ns before EQ fell at fs_cold, and the latch nfets carried 0.18 uA at
+  that moment with the reference charged. Widths of 0.75, 1, 1.5 and 2 gave latch_min 0.185,
+  0.189, 0.216 and 0.241 uA at fs_cold, and 0.24 (w 1), 0.27 and 0.29 uA at ss_cold. The
+  width is 2.
+* The PD driver, sized for 100 fF, drives about 150 fF. A bitline that had rested 25 us
+  ended the PD pulse 100 mV above one read back-to-back at ss_cold, and the data-side DAC
+  leg, whose drain follows the bitline, carried 1 % more current when EQ fell (vbref_gap
+  1.02 %, replica_erase 0.99 %). The driver is 1.5 times wider, which gave 0.47 % and
+  0.55 %. Widening the EQ, ISO and REN drivers as well gave 0.68 % and 0.53 %.
+* The shielded storage node leaves the aged '1' larger against the replica, so the trim
+  window at 1.8 V and 27 C ran from code 2 to 15 at the ss and fs processes, where code 15
+  passed and the upper failing edge lay outside the range (sense_margin's search with the
+  first three changes, three samples at ss_cold, four at fs_cold; 2 to 10 at tt). A diode of 40 units, so that a unit carries 3/20 of the replica current, gives
+  2 to 8 at tt, 2 to 11 at ss and fs and 2 to 7 at sf and ff. The tail's four units carry
+  35 % more current with it, and in ten paired mismatch samples at ss_cold the trip's sigma
+  rose from 0.51 to 0.55 sixth (sense_margin, ``--samples 10``).
+
+With all four, sense_checks gave latch_min 0.375 and 0.371 uA, vbref_gap 0.32 and 0.60 %,
+replica_erase 0.11 and 0.45 % and priming 0.055 % at fs_cold and ss_cold, refresh_restore
+0.775 V at fs_cold and read_access 9.17 ns at ss_cold. The planted fault
+``sae_slope_length_typo``, a channel length of 5 um typed for the SAE pfet's 0.5, reads
+latch_min 0 uA at fs_cold and is caught by latch_conducting (sense_checks on the patched
+copy). It replaces ``equalizer_gates_swapped``, whose patch of the sense amplifier's
+schematic no longer reaches the simulated column.
+
+The whole run of both configurations through ``.ci/run`` then gave, on the extracted
+column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (whole run, extracted column)
+     - tt
+     - ss_cold
+     - fs_cold
+     - sf_hot
+     - ff_hot
+   * - macro_pattern bit errors, trim window and code
+     - 0, 1 to 9, 5
+     - 0, 1 to 12, 6
+     - 0, 1 to 12, 6
+     - 0, 1 to 7, 4
+     - 0, 1 to 7, 4
+   * - trip_sixths mean, sigma (30 samples)
+     - 2.89, 0.54
+     - 2.34, 0.69
+     - 1.41, 0.70
+     - 2.39, 0.53
+     - 2.33, 0.42
+   * - latch_min (uA), vbref_gap (%), replica_erase (%)
+     - 2.10, 0.07, 0.08
+     - 0.371, 0.60, 0.45
+     - 0.375, 0.32, 0.11
+     - 1.47, 0.20, 0.23
+     - 4.37, 0.12, 0.09
+   * - refresh_restore (V), restore_fraction
+     - 0.977, 1.16
+     - 0.807, 1.16
+     - 0.775, 1.17
+     - 0.915, 1.06
+     - 1.162, 1.07
+   * - cycle_idle (ns)
+     - 11.58
+     - 18.22
+     - 15.62
+     - 14.81
+     - 8.59
+
+read_access is 9.17 ns at ss_cold (8.57 ns for a '1'), column_access the same in
+``signoff/column.toml``, retention at ff_hot 566 us at 1.62 V and 800 us at 1.98 V,
+priming 0.055 % at fs_cold and vbref_gaps_fs_hot 0.081 %. read_energy is 13.04 pJ a word
+(timing block 3.65, columns 8.49, reference 0.58, row 0.32 pJ) and a refresh 17.24 pJ at
+tt, against 9.87 and 12.60 pJ on the schematic with the first cut's estimates. The drawn
+control wires add about 1 pJ to the timing block's share and the longer bitlines and latch
+nodes about 1.9 pJ to the columns'. The trim window's lowest passing code is 1 on the column
+with the real timing block and 2 in sense_margin's reduced deck, which drives the column
+with the timing block's edges taken at the corner.
+
+trip_centred stays missed at fs_cold, where the trip sits low in its window after the trim
+at 1.8 V and 27 C. A '1' held at 0 C loses less than one held at 27 C, so at fs_cold the
+aged '1' is larger against the replica current than at the trim. The row was missed in
+each of three versions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - fs_cold mean, sigma
+     - Mean less 3 sigma
+     - Run
+   * - first trim span, pfets of 4/0.25 (schematic)
+     - 1.5 sixths
+     - -0.42
+     - whole run
+   * - pfets of 12/0.5, regeneration tail (schematic)
+     - 1.46, 0.59
+     - -0.31
+     - whole run
+   * - drawn column, mirror 1:6, diode of 40 units (extracted)
+     - 1.41, 0.70
+     - -0.68
+     - whole run
+
+The larger sigma of the last version follows the tail's 35 % more current. The drawn sense
+amplifier's remaining coupling asymmetry (DR-38) lowers the fs_cold trip too. In a scratch
+copy whose benches added the missing coupling to the extracted netlist (ISO to XB 0.12 fF,
+EQ to X 0.18 fF), ten paired samples at fs_cold moved from a mean of 1.43 and a sigma of
+0.60 sixth to 1.56 and 0.54, and the search found the window 3 to 12 instead of 2 to 11.
+With 1 fF more on RBL as well, so that both bitlines carry the same, they gave 1.59 and
+0.56, a mean less 3 sigma of -0.09 (sense_margin, ``--samples 10``). The extra bitline
+capacitance alone moved the mean by 0.01. Drawing the ISO and EQ inverters symmetrically is
+therefore the next attempt at this row.
 
 Energy
 ------
@@ -666,6 +808,49 @@ reference, whose mirror was held by switches, the crossing of slow nfets with 70
 1.55 % on vbref_gaps and 1.58 % on replica_erase, because the held nodes leaked. The reset
 reference mends it, and the case is kept as the project row vbref_gaps_fs_hot. The trim
 search gave the same window at each crossing as at its process corner.
+
+The row driver and write driver testbenches (``benches/blocks/row_driver_tb.sp`` and
+``write_driver_tb.sp``, each with its own loads) were run by ngspice at three crossings with
+the corner, temperature and supply changed in a scratch copy. Every line and every edge
+passed their own checks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Row driver, worst RWL on and off (ps)
+     - Worst idle word line (mV)
+     - Write driver, CLK to WBL rise and fall (ps)
+     - Write driver failed checks
+   * - fs, 1.62 V, 70 C
+     - 303, 314
+     - 0.9
+     - 482, 460
+     - 0
+   * - ff, 1.98 V, 0 C
+     - 195, 204
+     - 0.9
+     - 277, 274
+     - 0
+   * - ss, 1.62 V, 70 C
+     - 356, 368
+     - 0.8
+     - 578, 543
+     - 0
+   * - tt, 1.8 V, 27 C, for reference
+     - 254, 266
+     - 0.8
+     - 384, 373
+     - 0
+
+Neither block has a resistor or capacitor of the kit, so the MIM and wiring corners do not
+reach them.
+
+timing_edges, with the drawn wire of sixteen columns on every output, was run by ``signoff
+sim`` with ``--at temp`` at the same three crossings. cycle_idle was 15.15 ns at fs, 1.62 V
+and 70 C, 7.93 ns at ff, 1.98 V and 0 C and 18.37 ns at ss, 1.62 V and 70 C, against 18.22 ns
+at ss_cold, and WCLK clocked no register outside writes at any of them. The timing block has
+no resistor or capacitor of the kit either.
 
 Corners
 -------

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete
 cases through it and recomputed its budgets. A second reading of the plan against the
 specification added the cases R-1 to R-4, and a review of the first cut added DR-23 to
-DR-35. DR-36 to DR-39 were found in the extraction of the drawn column. The table keeps each failing case, its severity, what the design does about it and
+DR-35. DR-36 to DR-41 were found in the extraction of the drawn column and in retuning for it. The table keeps each failing case, its severity, what the design does about it and
 the test or run that covers it. Row names
 are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
 *pending* is on ``signoff/pending`` with its reason.
@@ -182,8 +182,8 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
    * - R-4
      - One read after power-up cannot charge VBREF at the slowest corner.
      - serious
-     - The reference mirror is 1:4 and the hold capacitor small, so six reads charge
-       VBREF. Every bench starts from power-up with VBREF at 0 V and makes exactly six
+     - The reference mirror is 1:6 and the hold capacitor small, so six reads charge
+       VBREF and its drawn wire. Every bench starts from power-up with VBREF at 0 V and makes exactly six
        priming reads, and sense_checks bounds VBREF at the first read after them.
      - priming (project row, fs_cold)
    * - DR-23
@@ -300,10 +300,25 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - layout_symmetry (*pending*)
    * - DR-39
      - The drawn column's wiring (bitlines 15 to 16 fF, VBREF 13.4 fF a column, latch nodes
-       10.4 fF) exceeds the estimates the circuit was tuned with. On the extracted column
-       priming, latch_conducting and refresh_restore miss at fs_cold and macro_pattern takes
-       37 CPU-minutes at tt against 12.
+       10.4 fF, controls 2.5 to 5.2 fF a column) exceeds the estimates the circuit was tuned
+       with. On the extracted column priming, latch_conducting and refresh_restore missed at
+       fs_cold, and vbref_gaps and replica_erase at ss_cold.
      - serious
-     - Not done yet: the macro benches keep the schematic with its estimates until the
-       reference and the latch bias are retuned.
-     - column_in_models (*pending*); column_access (signoff/column.toml)
+     - The macro benches simulate the extracted column. The reference mirror is 1:6, the SAE
+       slope pfet 2/0.5 and the PD driver 1.5 times wider (design notes, Layout).
+     - latch_conducting, priming, vbref_gaps, replica_erase, refresh_restore on the
+       extracted column; column_access (signoff/column.toml)
+   * - DR-40
+     - On the extracted column the trim window at 1.8 V and 27 C ran from code 2 to 15 at
+       the ss and fs processes, so the upper failing edge of DR-24 lay outside the range
+       and the trim search would raise its edge flag on a good die.
+     - serious
+     - The reference diode has 40 units, so a DAC unit carries 3/20 of the replica current.
+     - trim_low and trim_high of sense_margin, macro_pattern and refresh_restore at every
+       corner
+   * - DR-41
+     - The planted circuit fault patched the sense amplifier's schematic, which the macro
+       benches no longer simulate once the column is extracted, so it would pass unseen.
+     - moderate
+     - The circuit fault is now a slip in the timing block, which stays schematic.
+     - fault ``sae_slope_length_typo`` (faults of ``signoff/bogbean.toml``)

@@ -125,7 +125,7 @@ def trim_dac():
     ]
     out.append(device("XMRD", "BL", "REN", "N2_D", NFET, 0.42, "minimal read switch"))
     out.append(device("XMCD", "N2_D", "VBREF", "VSS", NFET, 0.84,
-                      "two units, about 2/9 of the replica current", length=0.5))
+                      "two units, 0.3 of the replica current", length=0.5))
     legs = [(str(bit), f"TRIM{bit}", 1 << bit, f"trim bit {bit}") for bit in range(4)]
     for name, select, units, label in legs:
         width = 0.42 * units
@@ -168,27 +168,6 @@ def column():
     return out
 
 
-def column_estimated():
-    """The column with the wire estimates of the first cut's 5 um pitch, which the macro benches simulate."""
-    out = column()
-    out[0] = f"* one bit column with wire estimates, for the macro benches until they take the drawn column, {STAMP}"
-    body = out.index(".ends column")
-    loads = [
-        "",
-        "* wire estimates",
-        "C_RBL RBL VSS 8f $ 16 cell pitches of metal 1",
-        "C_RBLR RBLR VSS 8f $ same route as RBL",
-        "C_WBL WBL VSS 8f $ same route as RBL",
-    ]
-    loads += [f"C_{net} {net} VSS {farads:.6g}f $ a sixteenth of the first cut's estimate across 16 columns"
-              for net, farads in ESTIMATE_FF.items() if net not in ("RWL", "WWL", "WCLK")]
-    loads.append(f"C_CLK CLK VSS {ESTIMATE_FF['WCLK']:.6g}f $ a sixteenth of the WCLK estimate")
-    for row in range(16):
-        loads.append(f"C_RWL{row} RWL{row} VSS {ESTIMATE_FF['RWL']:.6g}f $ a sixteenth of the row's estimate")
-        loads.append(f"C_WWL{row} WWL{row} VSS {ESTIMATE_FF['WWL']:.6g}f $ same")
-    return out[:body] + loads + out[body:]
-
-
 # top
 
 # feed from the timing block or the row driver to the first column, about 10 um of metal 3
@@ -209,14 +188,12 @@ CONTROL_FEEDS = [
     ("CLK", 5, "pin to the timing block"),
 ]
 
-# wire of one column on each of its ports in the first cut's estimate, which summed to 25 fF
-# across 16 columns of 5 um for a control (30 fF for REN, VBREF and WCLK) and 15 fF for a word
-# line, each less its feed; the drawn column carries its
-# own wire, extracted, and column_top adds this for the 15 columns it stands in for
-ESTIMATE_FF = {
-    "PRE_N": 1.4375, "PD": 1.4375, "EQ": 1.4375, "SAE": 1.4375, "ISO": 1.4375, "REN": 1.5625,
-    "QLE": 1.4375, "WBEN": 1.4375, "WBSEL": 1.4375, "VBREF": 1.5625, "WCLK": 1.75, "RWL": 0.8125,
-    "WWL": 0.8125,
+# wire that one drawn column adds to each control and word line, read from the extraction of
+# layout/column.tcl (build/extracted/column.spice); column_top adds it for the 15 columns it
+# stands in for, and the 16 columns of the top carry their own
+DRAWN_FF = {
+    "PRE_N": 2.74, "PD": 3.41, "EQ": 3.32, "SAE": 2.5, "ISO": 5.12, "REN": 4.57, "QLE": 5.19,
+    "WBEN": 4.01, "WBSEL": 4.31, "VBREF": 13.39, "WCLK": 3.78, "RWL": 2.84, "WWL": 2.94,
 }
 
 PERIPHERY = [
@@ -227,11 +204,11 @@ PERIPHERY = [
 
 
 def wires(others=0):
-    """Wire estimates of the feeds, and the columns' share of the estimate for those a netlist leaves out."""
+    """Wire estimates of the feeds, and the drawn wire of the columns a netlist leaves out."""
     def load(net, pitch_net, feed, why):
-        farads = feed + others * ESTIMATE_FF.get(pitch_net, 0)
-        if others and pitch_net in ESTIMATE_FF:
-            why = f"{why}, and the estimate for {others} columns"
+        farads = feed + others * DRAWN_FF.get(pitch_net, 0)
+        if others and pitch_net in DRAWN_FF:
+            why = f"{why}, and the drawn wire of {others} columns"
         return f"C_{net} {net} VSS {farads:.6g}f $ wire estimate, {why}"
 
     out = ["* control wires"]
@@ -313,7 +290,6 @@ def main():
         SPICE / "row_driver.spice": row_driver(),
         SPICE / "trim_dac.spice": trim_dac(),
         SPICE / "column.spice": column(),
-        SPICE / "column_estimated.spice": column_estimated(),
         SPICE / "bogbean_latch.spice": top(),
         ROOT / "benches" / "column_top.spice": column_top(),
     }

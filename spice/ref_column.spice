@@ -23,7 +23,7 @@ XMRD6 RENB3 REN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd
 XMRD7 REND RENB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMRD8 REND RENB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-* pfet mirror, 1:4
+* pfet mirror, 1:6
 * RPD and MO are pulled to VDD between reads, so every read starts the mirror from the same
 * state whatever the gap before it; minimum mirror devices keep RPD small, so the replica
 * pulls it down within a nanosecond at 0 C, and their mismatch sets the mirror gain of every
@@ -31,23 +31,24 @@ XMRD8 REND RENB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XMRS1 RPD REND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, resets RPD while idle
 XMP1 RPD RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds the replica drain near 0.9 V at tt
 XMRS2 MO REND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, resets MO while idle
-XMP2 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four matched outputs charge VBREF four times faster after power-up
+XMP2 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ six matched outputs charge VBREF and its 0.2 pF of drawn wire within six reads after power-up
 XMP3 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP4 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP5 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
-XMOS MO REND VBREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output switch on the drain side, w/l 8 keeps MO low enough for the outputs to stay saturated at 1.62 V, l 0.5 keeps its leakage near a pA at 70 C
+XMP6 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
+XMP7 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
+XMOS MO REND VBREF VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output switch on the drain side, w/l 12 keeps MO low enough for the outputs to stay saturated at 1.62 V, l 0.5 keeps its leakage near a pA at 70 C
 
-* nfet diode on VBREF, 36 units, so a dac unit carries about 1/9 of the replica current
-XMDS VBREF REND DD VSS sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drain switch, long so its off leakage holds VBREF over 25 us; its drop leaves the diodes in saturation
-XMD00 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 9 devices of four dac units
-XMD01 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
-XMD02 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
-XMD03 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
-XMD04 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
-XMD05 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
-XMD06 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
-XMD07 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
-XMD08 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four units
+* nfet diode on VBREF, 40 units, so a dac unit carries 3/20 of the replica current
+XMDS VBREF REND DD VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ drain switch, long so its off leakage holds VBREF over 25 us; its drop leaves the diodes in saturation
+XMD00 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ 8 devices of five dac units; with 54 units the trim window ran to code 15 at ss and fs
+XMD01 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
+XMD02 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
+XMD03 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
+XMD04 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
+XMD05 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
+XMD06 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
+XMD07 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
 
 * hold capacitor
 XCH VBREF VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF beside 0.5 pF of leg gates, small so six reads charge it after power-up

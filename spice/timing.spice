@@ -146,9 +146,9 @@ XMPPD1 pd_n read4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 
 XMPPD2 pd_n read5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ drives the PD driver
 XMNPD1 pd_n read4 pd_stack VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ series pair drives the PD driver
 XMNPD2 pd_stack read5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ series pair drives the PD driver
-XMPPD PD pd_n VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ drives 100 fF
-XMNPD PD pd_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ drives 100 fF
-XMPSAE SAE read5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.14 as=0.14 pd=1.58 ps=1.58 $ sets the SAE slope, about 0.3 V/ns into 80 fF
+XMPPD PD pd_n VDD VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ drives 16 drawn columns, about 150 fF; at w 4.2 a bitline that rested 25 us ended the pulse 100 mV above one read back-to-back at ss and 0 C
+XMNPD PD pd_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ half the pfet
+XMPSAE SAE read5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the SAE slope into the 16 drawn columns; at w 0.5 the tail reached its current only as EQ fell at fs and 0 C
 XMNSAE SAE read5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ fast SAE fall
 XMPEQ EQ read8 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ drives 100 fF
 XMNEQ EQ read8 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ drives 100 fF

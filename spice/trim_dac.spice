@@ -6,7 +6,7 @@
 * two units on the data bitline make codes 0 and 1 fail on a '0', so both edges of the trim
 * window lie inside the code range and the search finds the window's centre
 XMRD BL REN N2_D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimal read switch
-XMCD N2_D VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units, about 2/9 of the replica current
+XMCD N2_D VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two units, 0.3 of the replica current
 
 * trim bit 0, 1 unit
 XMS0 BLR TRIM0 N1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum trim switch on top, so an unused leg adds no charge sharing

@@ -207,12 +207,15 @@ def test_refine_rejects(triples, message):
 def test_vbref_load(tmp_path):
     top = tmp_path / "top.spice"
     top.write_text("XLRENN VSS REN VSS VSS nfet w=31.5 l=0.15\n"
-                   "XLVBN VSS VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=126 l=0.5 ad=36.54 $ loads\n")
-    assert light.vbref_load(top) == "XLVBN 0 vbref 0 0 sky130_fd_pr__nfet_01v8 w=126 l=0.5 ad=36.54"
+                   "XLVBN VSS VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=126 l=0.5 ad=36.54 $ loads\n"
+                   "C_VBREF VBREF VSS 205.85f $ wire\n")
+    assert light.vbref_load(top) == ["XLVBN 0 vbref 0 0 sky130_fd_pr__nfet_01v8 w=126 l=0.5 ad=36.54",
+                                     "C_VBREF vbref 0 205.85f"]
 
 
-@pytest.mark.parametrize("text", ["XLRENN VSS REN VSS VSS nfet w=1 l=1\n",
-                                  "XLVBN VSS REN VSS VSS nfet w=1 l=1\n"])
+@pytest.mark.parametrize("text", ["XLRENN VSS REN VSS VSS nfet w=1 l=1\nC_VBREF VBREF VSS 1f\n",
+                                  "XLVBN VSS REN VSS VSS nfet w=1 l=1\nC_VBREF VBREF VSS 1f\n",
+                                  "XLVBN VSS VBREF VSS VSS nfet w=1 l=1\n"])
 def test_vbref_load_rejects(tmp_path, text):
     top = tmp_path / "top.spice"
     top.write_text(text)

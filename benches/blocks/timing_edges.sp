@@ -42,27 +42,28 @@ XREG13 wclk d dq13 vload 0 dff
 XREG14 wclk d dq14 vload 0 dff
 XREG15 wclk d dq15 vload 0 dff
 
-* gate loads of sixteen columns, the reference column and the row driver, and the wire estimates
+* gate loads of sixteen columns, the reference column and the row driver, the drawn wire of
+* sixteen columns (extraction of layout/column.tcl) and the feed from the timing block
 XLPPRE vload pre_n vload vload sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.34 ps=54.34
-CPRE_N pre_n 0 25f
+CPRE_N pre_n 0 45.8f
 XLNPD 0 pd 0 0 sky130_fd_pr__nfet_01v8 w=47.04 l=0.15 ad=13.64 as=13.64 pd=94.66 ps=94.66
-CPD pd 0 25f
+CPD pd 0 56.6f
 XLNEQ 0 eq 0 0 sky130_fd_pr__nfet_01v8_lvt w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 XLNEQI 0 eq 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 XLPEQI vload eq vload vload sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-CEQ eq 0 25f
+CEQ eq 0 55.1f
 XLNSAE 0 sae 0 0 sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-CSAE sae 0 25f
+CSAE sae 0 42f
 XLNISO 0 iso 0 0 sky130_fd_pr__nfet_01v8 w=33.6 l=0.15 ad=9.74 as=9.74 pd=67.78 ps=67.78
 XLPISO vload iso vload vload sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
-CISO iso 0 25f
+CISO iso 0 83.9f
 XLNREN 0 ren 0 0 sky130_fd_pr__nfet_01v8 w=34.02 l=0.15 ad=9.87 as=9.87 pd=68.62 ps=68.62
 XLPREN vload ren vload vload sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-CREN ren 0 30f
+CREN ren 0 78.1f
 XLNQLE 0 qle 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 XLPQLE vload qle vload vload sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 XLNQLET 0 qle 0 0 sky130_fd_pr__nfet_01v8_lvt w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
-CQLE qle 0 25f
+CQLE qle 0 85f
 XLNRWW 0 rww 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLPRWW vload rww vload vload sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLNRWWS 0 rww 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -74,11 +75,11 @@ XLNWWLEN 0 wwlen 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 XLPWWLEN vload wwlen vload vload sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
 XLNWBEN 0 wben 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 XLPWBEN vload wben vload vload sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
-CWBEN wben 0 25f
+CWBEN wben 0 66.2f
 XLNWBSEL 0 wbsel 0 0 sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 ad=5.85 as=5.85 pd=40.9 ps=40.9
 XLPWBSEL vload wbsel vload vload sky130_fd_pr__pfet_01v8 w=33.6 l=0.15 ad=9.74 as=9.74 pd=67.78 ps=67.78
-CWBSEL wbsel 0 25f
-CWCLK wclk 0 30f
+CWBSEL wbsel 0 71f
+CWCLK wclk 0 62.5f
 CCLK clk 0 5f
 CAREG0 areg0 0 10f
 CAREG1 areg1 0 10f

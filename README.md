@@ -11,10 +11,11 @@ once in production at 1.8 V and 27 C. The macro runs from one supply of 1.62 to 
 
 Every block is a hand-written or script-typed SPICE subcircuit on nfet_01v8, pfet_01v8 and
 nfet_01v8_lvt, simulated at transistor level in ngspice. The whole macro writes and reads
-its patterns at every corner on the schematic. The column, the macro's core, is drawn by a
-Magic script from the kit's device generators, and its extraction passes DRC, LVS and read
-access at ss_cold. The macro benches still simulate the column's schematic with wire
-estimates. The model and the trim-search logic are not built yet.
+its patterns at every corner. The column, the macro's core, is drawn by a Magic script from
+the kit's device generators, and its extraction passes DRC, LVS and read access at ss_cold.
+Every macro bench simulates the sixteen columns as extracted, with the timing block, the row
+driver and the reference column as schematics. The model and the trim-search logic are not
+built yet.
 
 ## Block diagram
 
@@ -37,15 +38,16 @@ estimates. The model and the trim-search logic are not built yet.
 | trim_dac | spice/trim_dac.spice | a leg of 2 units on the data bitline, legs of 1, 2, 4 and 8 units on the reference bitline, each on VBREF under a REN switch and, on the reference side, a trim switch |
 | write_driver | spice/write_driver.spice | D register, mux of D and Q, WBL driver resting at 0 V |
 | column | spice/column.spice | the drawn core: 16 cells, both bitlines, precharge, sense_amp, trim_dac, write_driver |
-| column, wire estimates | spice/column_estimated.spice | the column with the first cut's wire estimates, which the macro benches simulate |
 | column layout | layout/column.tcl | Magic script of the drawn column, 12 by 83.6 um; `doc/plots/column_layout.png` |
-| ref_column | spice/ref_column.spice | replica cell with its own erase-then-write bitline, 1:4 mirror of minimum pfets reset between reads, diode of 36 units on VBREF under a drain switch, MIM hold capacitor |
+| ref_column | spice/ref_column.spice | replica cell with its own erase-then-write bitline, 1:6 mirror of minimum pfets reset between reads, diode of 40 units on VBREF under a drain switch, MIM hold capacitor |
 | row_driver | spice/row_driver.spice | 2+2 predecode, NAND decode, static wordline drivers |
 | timing | spice/timing.spice | registers for A, WE, RF, the self-timed read, refresh and write sequences, and WCLK, the column register clock gated to write cycles |
 | bogbean_latch | spice/bogbean_latch.spice | top level |
 
-`scripts/netlists.py` writes row_driver, trim_dac, column, column_estimated, bogbean_latch
-and the bench top `benches/column_top.spice`, and each of those files says so. The other blocks are written
+`scripts/netlists.py` writes row_driver, trim_dac, column, bogbean_latch and the bench top
+`benches/column_top.spice`, and each of those files says so. The top level's control wires
+are the feeds from the timing block, and column_top adds the drawn wire of the fifteen
+columns it stands in for, read from the column's extraction. The other blocks are written
 by hand.
 
 ## Pins and cycles
@@ -66,55 +68,57 @@ reads of any row must precede the first valid read or refresh.
 
 ## Results
 
-Every figure of `signoff/bogbean.toml` comes from the schematic, with the column's wire
-estimates, simulated by the bench named beside it in a whole `signoff run` through
-`.ci/run` on a clean clone. The row column_access of `signoff/column.toml` comes from the
-extracted column in the same CI run. The model is not built. A row that the specification
-holds on the extracted column or on the model is marked so.
+Every figure of `signoff/bogbean.toml` comes from a whole `signoff run` of both
+configurations through `.ci/run` on a clean copy of this version, simulated by the bench named
+beside it. macro_pattern, read_access and read_energy simulate sixteen extracted columns,
+and the other benches one extracted column with the gate load and drawn wire of fifteen
+more. The timing block, row driver and reference column are schematics. column_access comes from `signoff/column.toml` in the
+same run. The model is not built.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | pattern_typical | 0 bit errors | 0 | tt | macro_pattern | met |
 | pattern_corners | 0 bit errors | 0 at every corner | every corner | macro_pattern | met |
-| column_access | 10 ns at most | 9.35 ns, extracted column | ss_cold | column_access (signoff/column.toml) | met |
-| read_access | 10 ns at most | 8.43 ns | ss_cold | read_access (the row asks for the extracted column) | met on the schematic |
-| retention | 50 us at least | 367 us at 1.62 V, 519 us at 1.98 V | ff_hot | retention | met |
-| retention_stretch | 200 us at least | 367 us at 1.62 V, 519 us at 1.98 V | ff_hot | retention | met (stretch) |
-| sense_margin | sigma 1.0 sixth at most | 0.44 at tt, 0.73 at ss_cold, 0.59 at fs_cold, 0.49 at sf_hot, 0.35 at ff_hot | 30 samples a corner | sense_margin | met |
-| read_energy | 6 pJ at most | 9.87 pJ (timing 2.62, columns 6.62, reference 0.42, row 0.21) | tt | read_energy (the row asks for the extracted column) | not met |
+| column_access | 10 ns at most | 9.17 ns | ss_cold | column_access (signoff/column.toml) | met |
+| read_access | 10 ns at most | 9.17 ns (8.57 for a '1') | ss_cold | read_access | met |
+| retention | 50 us at least | 566 us at 1.62 V, 800 us at 1.98 V | ff_hot | retention | met |
+| retention_stretch | 200 us at least | 566 us at 1.62 V, 800 us at 1.98 V | ff_hot | retention | met (stretch) |
+| sense_margin | sigma 1.0 sixth at most | 0.54 at tt, 0.69 at ss_cold, 0.70 at fs_cold, 0.53 at sf_hot, 0.42 at ff_hot | 30 samples a corner | sense_margin | met |
+| read_energy | 6 pJ at most | 13.04 pJ (timing 3.65, columns 8.49, reference 0.58, row 0.32) | tt | read_energy | not met |
 | retention_power | 7 uW at most | none | tt | model, not built | not built |
 | retention_power_stretch | 3 uW at most | none | tt | model, not built | not built (stretch) |
 | model_access | 15 % at most | none | tt | model, not built | not built |
 | model_trim, model_records | converges; 5 records | none | | model, not built | not built |
 | logic_bench, logic_reset | 0 failures; 0 unknown outputs | none | | trim-search logic, not built | not built |
 | flow_routed, flow_setup, flow_hold | 0 violations; slack 0 ns or more | none | | trim-search logic, not built | not built |
-| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | -0.31 to 3.24 at fs_cold; 1.32 to 3.96 at tt, 0.75 to 5.13 at ss_cold, 1.76 to 4.69 at sf_hot, 2.00 to 4.08 at ff_hot | 30 samples a corner | sense_margin | not met at fs_cold |
+| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | -0.68 to 3.51 at fs_cold; 1.28 to 4.51 at tt, 0.27 to 4.41 at ss_cold, 0.81 to 3.97 at sf_hot, 1.08 to 3.58 at ff_hot | 30 samples a corner | sense_margin | not met at fs_cold |
 | sample_reads | 0 misreads | 0 | 30 samples a corner | sense_margin | met |
-| refresh_energy | 5.5 pJ at most | 12.61 pJ | tt | read_energy | not met |
-| latch_conducting (DR-3, DR-26) | 0.2 uA at least | 0.30 uA at fs_cold, 0.25 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
-| pmos_decision (DR-18) | 10 uA at most | 4.5 uA at fs_cold, 5.1 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
-| eq_holds (DR-13) | 100 mV at most | 4.6 mV at fs_cold, 2.0 mV at best | every corner | sense_checks | met |
-| vbref_gaps (DR-17) | 1 % at most | 0.66 % at ss_cold, 0.07 % at best | every corner | sense_checks | met |
-| vbref_gaps_fs_hot (crossing) | 1 % at most | 0.054 % | fs, 1.62 V, 70 C | sense_checks | met |
-| priming (DR-26) | 1 % at most after six reads | 0.19 % | fs_cold | sense_checks | met |
-| replica_erase | 1 % at most | 0.63 % at ss_cold, 0.02 % at best | every corner | sense_checks | met |
-| refresh_restore (DR-20, DR-23) | 0.70 V at least | 0.784 V at fs_cold, 0.810 V at ss_cold | fs_cold, ss_cold | refresh_restore | met |
-| restore_fraction (DR-34) | 0.9 at least | 1.08 at ff_hot, 1.16 at best | every corner | refresh_restore | met |
-| cycle_idle (DR-29) | 20 ns at most | 17.8 ns at ss_cold | every corner | timing_edges | met |
+| refresh_energy | 5.5 pJ at most | 17.24 pJ | tt | read_energy | not met |
+| latch_conducting (DR-3, DR-26) | 0.2 uA at least | 0.375 uA at fs_cold, 0.371 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
+| pmos_decision (DR-18) | 10 uA at most | 4.4 uA at fs_cold, 5.1 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
+| eq_holds (DR-13) | 100 mV at most | 5.5 mV at fs_cold, 2.4 mV at best | every corner | sense_checks | met |
+| vbref_gaps (DR-17) | 1 % at most | 0.60 % at ss_cold, 0.07 % at best | every corner | sense_checks | met |
+| vbref_gaps_fs_hot (crossing) | 1 % at most | 0.081 % | fs, 1.62 V, 70 C | sense_checks | met |
+| priming (DR-26) | 1 % at most after six reads | 0.055 % | fs_cold | sense_checks | met |
+| replica_erase | 1 % at most | 0.45 % at ss_cold, 0.08 % at best | every corner | sense_checks | met |
+| refresh_restore (DR-20, DR-23) | 0.70 V at least | 0.775 V at fs_cold, 0.807 V at ss_cold | fs_cold, ss_cold | refresh_restore | met |
+| restore_fraction (DR-34) | 0.9 at least | 1.06 at sf_hot, 1.17 at best | every corner | refresh_restore | met |
+| cycle_idle (DR-29) | 20 ns at most | 18.2 ns at ss_cold | every corner | timing_edges | met |
 | write_clock_gated | 0 registers | 0 | every corner | timing_edges | met |
 
-The trim search finds the window 2 to 12 at the tt, ss, fs and ff processes and 2 to 13
-at sf, with code 7 at each, at 1.8 V and 27 C. The planted fault `equalizer_gates_swapped` turns the
-equalizer off while EQ is high and is caught by latch_conducting. The planted layout fault
-`cross_coupling_via_missing` leaves out one via of the latch's cross-coupling and is caught
-by LVS of the column. Crossings of the specification's ranges, run outside CI, are recorded in
-`doc/design_notes.rst`.
+At 1.8 V and 27 C the trim search on the column with the real timing block finds the window
+1 to 9 at the tt process, 1 to 12 at ss and fs and 1 to 7 at sf and ff, with codes 5, 6 and
+4. The planted fault `sae_slope_length_typo` types a channel length of 5 um for the SAE
+slope pfet's 0.5, so the latch tail is off when EQ falls, and is caught by latch_conducting.
+The planted layout fault `cross_coupling_via_missing` leaves out one via of the latch's
+cross-coupling and is caught by LVS of the column. Crossings of the specification's ranges,
+run outside CI, are recorded in `doc/design_notes.rst`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole macro's checkerboard and inverse patterns at the typical corner (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`) and prints its figures; it took 25 CPU-minutes at tt in the whole run, beside seven other simulations |
+| `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 27.5 CPU-minutes at tt in the whole run, beside seven other simulations |
 | `make test` | what CI runs: the pytest suite, then `signoff run` of `signoff/column.toml` and `signoff/bogbean.toml`, each whole |
 | `make layout` | draws the column with Magic into `build/gds/column.gds` |
 | `make layout_png` | draws `doc/plots/column_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
@@ -128,23 +132,18 @@ has every failing item on `signoff/pending`, which CI prints with the CPU time i
 
 ## Not met or not built
 
-The read energy is 9.87 pJ a word against 6 and a refresh costs 12.61 pJ against 5.5. The
-latch pfets, which carry the cell, reference and tail currents through the sensing window
-and whose 6 um2 gates swing in every read, take most of the columns' share, and about
-1.6 pJ of the timing block's share is the charge of the control wires and column gates it
+A read costs 13.04 pJ a word against 6, and a refresh 17.24 pJ against 5.5. The latch
+pfets, which carry the cell, reference and tail currents through the sensing window and
+whose 6 um2 gates swing in every read, take most of the columns' share, and the timing
+block's share is mostly the charge of the drawn control wires and the column gates it
 drives. The pfets' area is what the offset current needs, so the energy rows and the sense
 margin pull against each other in this sense amplifier. trip_centred is missed at fs_cold,
-where the trip sits at 1.46 sixths after the trim at 1.8 V and 27 C.
+where the trip sits at 1.41 sixths after the trim at 1.8 V and 27 C.
 
-The drawn column passes its own configuration, but the macro benches still simulate its
-schematic with the first cut's wire estimates: on the extracted column, VBREF carries 13.4
-fF of wire a column and the bitlines and latch nodes about 40 % more capacitance, so
-priming and latch_conducting at fs_cold, refresh_restore at fs_cold and the run time of
-macro_pattern miss, as `doc/design_notes.rst` (Layout) records. The model, the
-trim-search logic with its reset test and flow, the datasheet and two of the four planted
-faults are not built yet. The whole CI run of both configurations took 48 minutes on 8 cores and
-324 CPU-minutes against the 210 budgeted. `signoff/pending` lists each of these with its figure,
-and CI prints it.
+The model, the trim-search logic with its reset test and flow, the datasheet and two of the
+four planted faults are not built yet. The whole run of both configurations took 46 minutes
+on 8 cores and 309 CPU-minutes against the 210 budgeted. `signoff/pending` lists each of
+these with its figure, and CI prints it.
 
 The design decisions, the failures met on the way, the crossings and the bench run times
 are in `doc/design_notes.rst`. The findings of the design review and the runs that cover
