@@ -437,13 +437,13 @@ retention scan read no cycle at 100 us. Every deck now has a source with a corne
 Run times
 ---------
 
-With the column extracted, the whole run of both configurations through ``.ci/run`` took 46
-minutes on 8 cores and 309 CPU-minutes, as .ci/run printed, against the plan's 210. ngspice
-spent, summed from the CPU time that every run log ends with: macro_pattern 27.5 minutes a
-corner (1.8 of it in the trim search), sense_margin 44 s a sample, retention 5.6 minutes a
-supply, refresh_restore 2.4 and sense_checks 2.0 minutes a corner, read_access 4.6 and
-read_energy 4.3 minutes, the fault ``sae_slope_length_typo`` 5.0 minutes and the column's
-configuration 4.2 minutes. The step guard's corners were 0.5 ns apart until then. In the
+With the column extracted, the whole CI run of both configurations on a clean clone took
+44.8 minutes on 8 cores and 307.5 CPU-minutes, as .ci/run printed, against the plan's 210. ngspice
+spent, summed from the CPU time that every run log ends with: macro_pattern 26.8 minutes a
+corner (about 1.8 of it in the trim search), sense_margin 44 s a sample, retention 4.1
+minutes a supply, refresh_restore 2.9 and sense_checks 2.5 minutes a corner, read_access 3.9
+and read_energy 4.8 minutes, the fault ``sae_slope_length_typo`` 5.1 minutes and the column's
+configuration 3.9 minutes. The step guard's corners were 0.5 ns apart until then. In the
 read_energy deck of the extracted macro (13 cycles, tt, run alone by ngspice) ngspice took
 278 s with corners 0.5 ns apart, 196 s with 2 ns and 153 s with no guard, and the cycle
 energies moved by under 1 % with 2 ns and by up to 4 % with none. ``method=gear`` took 339 s
@@ -715,6 +715,33 @@ With 1 fF more on RBL as well, so that both bitlines carry the same, they gave 1
 0.56, a mean less 3 sigma of -0.09 (sense_margin, ``--samples 10``). The extra bitline
 capacitance alone moved the mean by 0.01. Drawing the ISO and EQ inverters symmetrically is
 therefore the next attempt at this row.
+
+Trim-search logic and model
+---------------------------
+
+rtl/trim_search.sv issues one macro command in every cycle, because every rising CLK edge
+starts a cycle. Priming and the 25 us waits are reads of row 0, which leave the stored data
+to age. Its outputs to the macro come from registers on the falling edge, half a cycle from
+the rising edge that registers them in the macro. A rising-edge launch would have left only
+the flip-flop's clock-to-output delay against the macro's 0.2 ns hold on WE. Q is compared
+at the rising edge after each read, since the macro holds it until the next read. Yosys
+(read_slang, synth) maps it to 73 flip-flops and about 320 gates.
+
+rtl/bogbean_latch_model.sv holds each storage level as a real number. A level decays by
+dV/dt = -I_LEAK0 exp(V / V_LEAK) / C_SN, solved in closed form from the last write to each
+read. The read current is I_SPEC ln(1 + exp((V - V_TH) / (2 n U_T)))^2, the reference is
+UNIT_RATIO of the replica's current for each DAC unit, and a bit reads '1' when the cell
+current and the data-side units exceed the code's units and the column's offset current
+G_MN v_osn + G_MP v_osp. Q follows after T_EQ + T_BIAS + (C_X / G_M) ln(V_SWING / split),
+where split is the latch differential that the current difference leaves on C_X in
+T_BIAS. Its parameters are defaults near tt (a 12.5 uA '1', a window of codes 3 to 9)
+until the model bench takes them from block simulations at each corner.
+
+logic_bench passes its six cases (``signoff sim`` of logic_bench). With the planted fault
+``search_halves_not_swapped`` the weak '1' in row 12 is never written, the search returns
+code 6 instead of 5, and logic_bench counts one failure. An earlier version of the weak
+cell leaked 60 times more than the others and failed every code, which tested the fail flag
+rather than the swapped sweep, so it leaks 4 times more.
 
 Energy
 ------

@@ -92,8 +92,9 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
    * - DR-12
      - The trim window can touch code 0 or 15, and a counter that steps past 15 wraps.
      - minor
-     - The bench sweep takes 0 and 15 as ends. The trim-search logic is not built yet.
-     - pytest ``test_trim_window``; logic_bench (*pending*)
+     - The bench sweep takes 0 and 15 as ends. The trim-search logic stops its code counter
+       at 15.
+     - pytest ``test_trim_window``; logic_bench, cases touches_code_0 and touches_code_15
    * - DR-13
      - A minimum equalizer can be weaker than the biased latch, which then regenerates
        before EQ falls.
@@ -169,9 +170,9 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - A trim search that tests rows 0 to 7 only as '1' and rows 8 to 15 only as '0'
        reports a code at which a weak cell fails.
      - serious
-     - The trim-search logic is not built yet. Its description requires a second sweep
-       with the halves swapped and a code to pass both.
-     - logic_bench (*pending*)
+     - The trim-search logic makes a second sweep with the halves swapped, and a code must
+       pass both.
+     - logic_bench, case weak_one_in_upper_rows; fault ``search_halves_not_swapped``
    * - R-3
      - The mismatch row bounds only the spread of the trip current, so an off-centre
        reference passes.
@@ -273,8 +274,8 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - A passing code 0 or 15 means an edge was not found, so the midpoint is off the
        window's centre.
      - minor
-     - Not done yet: the trim-search logic raises an edge flag.
-     - logic_bench (*pending*)
+     - The trim-search logic raises an edge flag.
+     - logic_bench, cases touches_code_0 and touches_code_15
    * - DR-36
      - The storage node of the first drawn cell ran beside the WBL trunk and under its WWL
        strip, so WBL falling after a write and WWL falling took 65 mV more of a '1' than

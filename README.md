@@ -14,8 +14,9 @@ nfet_01v8_lvt, simulated at transistor level in ngspice. The whole macro writes 
 its patterns at every corner. The column, the macro's core, is drawn by a Magic script from
 the kit's device generators, and its extraction passes DRC, LVS and read access at ss_cold.
 Every macro bench simulates the sixteen columns as extracted, with the timing block, the row
-driver and the reference column as schematics. The model and the trim-search logic are not
-built yet.
+driver and the reference column as schematics. The trim-search logic passes its reset test
+and its self-checking bench around a first real-number model of the macro. The model's
+parameter bench and the logic's flow are not built yet.
 
 ## Block diagram
 
@@ -43,12 +44,49 @@ built yet.
 | row_driver | spice/row_driver.spice | 2+2 predecode, NAND decode, static wordline drivers |
 | timing | spice/timing.spice | registers for A, WE, RF, the self-timed read, refresh and write sequences, and WCLK, the column register clock gated to write cycles |
 | bogbean_latch | spice/bogbean_latch.spice | top level |
+| trim_search | rtl/trim_search.sv | synthesisable production trim search (see below) |
+| model | rtl/bogbean_latch_model.sv | real-number model of the macro with the top level's logic pins: storage decay, cell current, reference, latch offset current, access time |
 
 `scripts/netlists.py` writes row_driver, trim_dac, column, bogbean_latch and the bench top
 `benches/column_top.spice`, and each of those files says so. The top level's control wires
 are the feeds from the timing block, and column_top adds the drawn wire of the fifteen
 columns it stands in for, read from the column's extraction. The other blocks are written
 by hand.
+
+## Trim-search logic
+
+`rtl/trim_search.sv` runs the production trim at 1.8 V and 27 C. After six priming reads it
+writes all-1 into rows 0 to 7 and all-0 into rows 8 to 15, waits 25 us (1250 cycles of
+20 ns), and reads every row at each code from 0 to 15. It then does the same with the two
+halves swapped. A code passes when every bit reads back in both sweeps. The lowest and
+highest passing codes are recorded as they are found, and the code counter stops at 15.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | the macro's CLK; asynchronous reset, active low |
+| start | input | starts a search |
+| q[15:0] | input | the macro's Q |
+| we, rf, a[3:0], d[15:0], trim[3:0] | output | the macro's inputs, one command every cycle |
+| busy, done | output | search running; result valid |
+| code[3:0] | output | midpoint of the passing codes, rounded down |
+| fail | output | no code passed |
+| edge_found | output | code 0 or code 15 passed, so the window's edge lies outside the range |
+
+The macro's inputs are launched on the falling clock edge, half a cycle from the edge that
+registers them, so they meet the macro's 0.2 ns hold on WE with margin. Q is compared at
+the rising edge after each read. Reads of row 0 fill the priming and the waits, because
+every clock edge starts a macro cycle and a read leaves the stored data as it ages. The
+reset test (`benches/logic/trim_search_reset_tb.sv`, bench logic_reset) starts with every
+input unknown and counts the outputs that are X or Z on both clock edges through reset and
+one whole search.
+
+logic_bench (`benches/logic/logic_bench_tb.sv`) runs the search around the real-number model
+`rtl/bogbean_latch_model.sv` in six cases: the model's default window in the middle, windows
+that touch code 0 and code 15 (edge flag expected), no passing code (fail flag expected), a
+leaky '1' in row 12 that only the swapped sweep reads as a '1', and one column with a latch
+offset. For each case the bench works out the passing codes from the model's own equations
+at the shortest and the longest age a read can have, refuses a case where the two differ,
+and compares the code and both flags.
 
 ## Pins and cycles
 
@@ -69,7 +107,7 @@ reads of any row must precede the first valid read or refresh.
 ## Results
 
 Every figure of `signoff/bogbean.toml` comes from a whole `signoff run` of both
-configurations through `.ci/run` on a clean copy of this version, simulated by the bench named
+configurations through `.ci/run` on a clean clone, simulated by the bench named
 beside it. macro_pattern, read_access and read_energy simulate sixteen extracted columns,
 and the other benches one extracted column with the gate load and drawn wire of fifteen
 more. The timing block, row driver and reference column are schematics. column_access comes from `signoff/column.toml` in the
@@ -89,8 +127,9 @@ same run. The model is not built.
 | retention_power_stretch | 3 uW at most | none | tt | model, not built | not built (stretch) |
 | model_access | 15 % at most | none | tt | model, not built | not built |
 | model_trim, model_records | converges; 5 records | none | | model, not built | not built |
-| logic_bench, logic_reset | 0 failures; 0 unknown outputs | none | | trim-search logic, not built | not built |
-| flow_routed, flow_setup, flow_hold | 0 violations; slack 0 ns or more | none | | trim-search logic, not built | not built |
+| logic_bench | 0 failures | 0 of 6 cases | Icarus, no corners | logic_bench | met |
+| logic_reset | 0 unknown outputs | 0 of 1216 samples | Icarus, no corners | logic_reset | met |
+| flow_routed, flow_setup, flow_hold | 0 violations; slack 0 ns or more | none | | logic_flow, not built | not built |
 | trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | -0.68 to 3.51 at fs_cold; 1.28 to 4.51 at tt, 0.27 to 4.41 at ss_cold, 0.81 to 3.97 at sf_hot, 1.08 to 3.58 at ff_hot | 30 samples a corner | sense_margin | not met at fs_cold |
 | sample_reads | 0 misreads | 0 | 30 samples a corner | sense_margin | met |
 | refresh_energy | 5.5 pJ at most | 17.24 pJ | tt | read_energy | not met |
@@ -111,7 +150,9 @@ At 1.8 V and 27 C the trim search on the column with the real timing block finds
 4. The planted fault `sae_slope_length_typo` types a channel length of 5 um for the SAE
 slope pfet's 0.5, so the latch tail is off when EQ falls, and is caught by latch_conducting.
 The planted layout fault `cross_coupling_via_missing` leaves out one via of the latch's
-cross-coupling and is caught by LVS of the column. Crossings of the specification's ranges,
+cross-coupling and is caught by LVS of the column. The planted logic fault
+`search_halves_not_swapped` writes the same halves in both sweeps and is caught by
+logic_bench, whose weak '1' in row 12 then goes unseen. Crossings of the specification's ranges,
 run outside CI, are recorded in `doc/design_notes.rst`.
 
 ## Use
@@ -125,8 +166,8 @@ run outside CI, are recorded in `doc/design_notes.rst`.
 | `make netlists` | types the regular netlists again from `scripts/netlists.py` |
 
 The project needs `signoff`, the sign-off command of this workplace, together with
-ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and
-pytest; the layout picture needs KLayout's Python module.
+ngspice, Magic, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
+scipy, and pytest; the layout picture needs KLayout's Python module.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN`
 has every failing item on `signoff/pending`, which CI prints with the CPU time it used.
 
@@ -140,9 +181,9 @@ drives. The pfets' area is what the offset current needs, so the energy rows and
 margin pull against each other in this sense amplifier. trip_centred is missed at fs_cold,
 where the trip sits at 1.41 sixths after the trim at 1.8 V and 27 C.
 
-The model, the trim-search logic with its reset test and flow, the datasheet and two of the
-four planted faults are not built yet. The whole run of both configurations took 46 minutes
-on 8 cores and 309 CPU-minutes against the 210 budgeted. `signoff/pending` lists each of
+The model's parameter bench and its rows, the trim-search logic's flow, the datasheet and
+the circuit fault that must move a figure of the model are not built yet. The whole run of both configurations took 44.8
+minutes on 8 cores and 307.5 CPU-minutes against the 210 budgeted. `signoff/pending` lists each of
 these with its figure, and CI prints it.
 
 The design decisions, the failures met on the way, the crossings and the bench run times
