@@ -737,6 +737,13 @@ where split is the latch differential that the current difference leaves on C_X 
 T_BIAS. Its parameters are defaults near tt (a 12.5 uA '1', a window of codes 3 to 9)
 until the model bench takes them from block simulations at each corner.
 
+The stock OpenROAD flow routes it on sky130hd with no violation (``signoff sim`` of
+logic_flow, 2.5 minutes on one core). With the slow and fast cell libraries as its corners
+and 5 % derates, the worst setup slack is 3.89 ns at the slow corner and the worst hold
+slack 0.29 ns at the fast corner. The constraints
+take Q 12 ns after the edge, behind the close of QLE at 10.6 ns at ss_cold, and ask the
+outputs to be valid 2 ns before the macro's edge and held 0.2 ns after it.
+
 logic_bench passes its six cases (``signoff sim`` of logic_bench). With the planted fault
 ``search_halves_not_swapped`` the weak '1' in row 12 is never written, the search returns
 code 6 instead of 5, and logic_bench counts one failure. An earlier version of the weak

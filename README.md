@@ -14,9 +14,9 @@ nfet_01v8_lvt, simulated at transistor level in ngspice. The whole macro writes 
 its patterns at every corner. The column, the macro's core, is drawn by a Magic script from
 the kit's device generators, and its extraction passes DRC, LVS and read access at ss_cold.
 Every macro bench simulates the sixteen columns as extracted, with the timing block, the row
-driver and the reference column as schematics. The trim-search logic passes its reset test
-and its self-checking bench around a first real-number model of the macro. The model's
-parameter bench and the logic's flow are not built yet.
+driver and the reference column as schematics. The trim-search logic passes its reset test,
+its self-checking bench around a first real-number model of the macro and the stock
+OpenROAD flow. The model's parameter bench is not built yet.
 
 ## Block diagram
 
@@ -80,6 +80,12 @@ reset test (`benches/logic/trim_search_reset_tb.sv`, bench logic_reset) starts w
 input unknown and counts the outputs that are X or Z on both clock edges through reset and
 one whole search.
 
+logic_flow (`benches/logic_flow.py`) takes the logic through the stock OpenROAD flow for
+sky130hd in `$FLOW_HOME`, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+cell libraries of the kit as its two corners and the constraints of `rtl/trim_search.sdc`,
+a 20 ns clock with 5 % early and late derates. It prints the detailed router's violations
+and the worst setup and hold slack over both corners.
+
 logic_bench (`benches/logic/logic_bench_tb.sv`) runs the search around the real-number model
 `rtl/bogbean_latch_model.sv` in six cases: the model's default window in the middle, windows
 that touch code 0 and code 15 (edge flag expected), no passing code (fail flag expected), a
@@ -110,8 +116,9 @@ Every figure of `signoff/bogbean.toml` comes from a whole `signoff run` of both
 configurations through `.ci/run` on a clean clone, simulated by the bench named
 beside it. macro_pattern, read_access and read_energy simulate sixteen extracted columns,
 and the other benches one extracted column with the gate load and drawn wire of fifteen
-more. The timing block, row driver and reference column are schematics. column_access comes from `signoff/column.toml` in the
-same run. The model is not built.
+more. The timing block, row driver and reference column are schematics. column_access comes
+from `signoff/column.toml` in the same run. The logic rows come from Icarus and the OpenROAD
+flow in the same run, and the model's rows wait for its parameter bench.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -129,7 +136,8 @@ same run. The model is not built.
 | model_trim, model_records | converges; 5 records | none | | model, not built | not built |
 | logic_bench | 0 failures | 0 of 6 cases | Icarus, no corners | logic_bench | met |
 | logic_reset | 0 unknown outputs | 0 of 1216 samples | Icarus, no corners | logic_reset | met |
-| flow_routed, flow_setup, flow_hold | 0 violations; slack 0 ns or more | none | | logic_flow, not built | not built |
+| flow_routed | 0 route violations | 0 | OpenROAD flow, sky130hd | logic_flow | met |
+| flow_setup, flow_hold | slack 0 ns or more, 5 % derate | setup 3.89 ns at the slow corner, hold 0.29 ns at the fast corner | ss 100 C 1.60 V and ff -40 C 1.95 V cells | logic_flow | met |
 | trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | -0.68 to 3.51 at fs_cold; 1.28 to 4.51 at tt, 0.27 to 4.41 at ss_cold, 0.81 to 3.97 at sf_hot, 1.08 to 3.58 at ff_hot | 30 samples a corner | sense_margin | not met at fs_cold |
 | sample_reads | 0 misreads | 0 | 30 samples a corner | sense_margin | met |
 | refresh_energy | 5.5 pJ at most | 17.24 pJ | tt | read_energy | not met |
@@ -181,8 +189,8 @@ drives. The pfets' area is what the offset current needs, so the energy rows and
 margin pull against each other in this sense amplifier. trip_centred is missed at fs_cold,
 where the trip sits at 1.41 sixths after the trim at 1.8 V and 27 C.
 
-The model's parameter bench and its rows, the trim-search logic's flow, the datasheet and
-the circuit fault that must move a figure of the model are not built yet. The whole run of both configurations took 44.8
+The model's parameter bench and its rows, the datasheet and the circuit fault that must
+move a figure of the model are not built yet. The whole run of both configurations took 44.8
 minutes on 8 cores and 307.5 CPU-minutes against the 210 budgeted. `signoff/pending` lists each of
 these with its figure, and CI prints it.
 
