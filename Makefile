@@ -4,7 +4,7 @@ CONFIG := signoff/bogbean.toml
 COLUMN_CONFIG := signoff/column.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all pattern test pytest signoff layout layout_png netlists clean
+.PHONY: all pattern test pytest signoff layout layout_png plots netlists clean
 
 all: pattern
 
@@ -28,6 +28,10 @@ build/gds/column.gds: layout/column.tcl
 # the datasheet's picture of the drawn column
 layout_png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py
+
+# the datasheet's plots from build/signoff/bogbean, or from the run folder RUN names
+plots:
+	$(PYTHON) scripts/plots.py $(if $(RUN),--run $(RUN)) $(PLOTS)
 
 netlists:
 	$(PYTHON) scripts/netlists.py

@@ -62,12 +62,12 @@ def q_load(net, name):
 SUPPLIES = {"XTIM": "VDD_TIMING", "XROW": "VDD_ROW", "XREF": "VDD_REF", "XCOL": "VDD_COLUMNS"}
 
 
-def split_supplies(text):
+def split_supplies(text, top="bogbean_latch"):
     """The top with one supply net for each block, so each block's energy is its own source's."""
     lines = []
     for line in text.splitlines():
         tokens = line.split()
-        if tokens and tokens[0].lower() == ".subckt" and tokens[1] == "bogbean_latch":
+        if tokens and tokens[0].lower() == ".subckt" and tokens[1] == top:
             line = line + " " + " ".join(SUPPLIES.values())
         for prefix, net in SUPPLIES.items():
             if tokens and tokens[0].startswith(prefix):

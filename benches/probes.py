@@ -87,18 +87,18 @@ def terminals(path):
     raise measure.MeasureError(f"no device {path}")
 
 
-def currents(column, path):
-    """Vectors whose sum is the drain current of the schematic device at path."""
+def currents(column, path, quantity="id"):
+    """Vectors whose sum is the drain current (or another additive quantity, such as gm) of the schematic device at path."""
     model, (drain, gate, source) = terminals(path)
     if not extracted():
-        return [f"@m.{column}.{path}.m{model}[id]"]
+        return [f"@m.{column}.{path}.m{model}[{quantity}]"]
     found = []
     for tokens in supplied()["column"][1]:
         nets = [token.lower() for token in tokens[1:] if "=" not in token]
         if len(nets) < 5 or nets[-1] != model or nets[1] != gate:
             continue
         if {nets[0], nets[2]} == {drain, source}:
-            found.append(f"@m.{column}.{tokens[0].lower()}.m{model}[id]")
+            found.append(f"@m.{column}.{tokens[0].lower()}.m{model}[{quantity}]")
     if not found:
         raise measure.MeasureError(f"no device of {path} ({model} {drain} {gate} {source}) in the extracted column")
     return found

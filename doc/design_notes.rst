@@ -729,13 +729,113 @@ at the rising edge after each read, since the macro holds it until the next read
 
 rtl/bogbean_latch_model.sv holds each storage level as a real number. A level decays by
 dV/dt = -I_LEAK0 exp(V / V_LEAK) / C_SN, solved in closed form from the last write to each
-read. The read current is I_SPEC ln(1 + exp((V - V_TH) / (2 n U_T)))^2, the reference is
+read. During a read the storage node rises with the read device's source as RWL opens, by
+V_BOOST_ZERO at 0 V and V_BOOST_ONE at the written '1', taken linearly between. The read
+current at that level is I_SPEC ln(1 + exp((V - V_TH) / (2 n U_T)))^2, the reference is
 UNIT_RATIO of the replica's current for each DAC unit, and a bit reads '1' when the cell
 current and the data-side units exceed the code's units and the column's offset current
-G_MN v_osn + G_MP v_osp. Q follows after T_EQ + T_BIAS + (C_X / G_M) ln(V_SWING / split),
-where split is the latch differential that the current difference leaves on C_X in
-T_BIAS. Its parameters are defaults near tt (a 12.5 uA '1', a window of codes 3 to 9)
-until the model bench takes them from block simulations at each corner.
+G_MN v_osn + G_MP v_osp. From EQ's fall the current difference I grows the latch split as
+(I / G_M)(exp(t / tau) - 1), with tau = (C_X + C_BL) / G_M while the column path is closed
+and C_X / G_M once ISO falls. Q follows the later of the decision (a split of VDD / 2) and
+QLE's rise, after the output stage's delay. Every cycle adds its supply energy, a share for
+the timing block, row driver and reference column and one for each column by its bit, and
+leakage adds P_LEAK over time.
+
+The model bench (``benches/model.py``, bench model) takes every parameter from simulations at
+the corner, through the corner's header and the supplied netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Simulation
+   * - T_RWL, T_EQ, T_ISO, T_QLE, V_ONE, V_REPLICA, V_BOOST_ZERO and V_BOOST_ONE, UNIT_RATIO,
+       G_MN, G_MP, the cycle energies and P_LEAK
+     - column_top with the real timing block, row driver and reference column and its supplies
+       split by block: six priming reads, a write of each data, reads of each data after the
+       other at code 7, a refresh of each, and 1.2 us idle. Values at 50 ps before EQ falls in
+       the read of the '1'. Energies of the macro are the other blocks' share once and the
+       column's sixteen times
+   * - I_SPEC, V_TH, N_SLOPE
+     - the extracted column, static, with the first cell's storage node swept by a source, RWL
+       high and RBL held at its level when EQ falls; a fit in the logarithm of the current
+   * - I_LEAK0, V_LEAK
+     - the same with RWL low and the precharge on, the leakage out of the node
+   * - C_SN, C_X, C_BL
+     - the same, AC at 100 MHz with the node held at its written or trip level, the latch node
+       with the column path open and closed
+   * - sigma of v_osn and v_osp
+     - 32 instances each of the latch nfet and pfet, diode-connected at the latch current with
+       mismatch switched on, times the square root of two for a pair
+   * - T_OUT_ONE, T_OUT_ZERO
+     - the output latch and Q buffer (the schematic sense amplifier, because the drawn column is
+       flat) from QLE's rise to Q under the pin load, with the latch nodes already split
+
+The model then runs in Icarus (``benches/model/model_tb.sv``) with column offsets drawn
+from those sigmas with a fixed seed. It reads a '0' after a '1' and a '1' after a '0' at
+code 7 for its access time, runs the trim search of rtl/trim_search.sv, refreshes all sixteen
+rows every 25 us for four intervals, all '1' and checkerboard, and prints the first misread
+time with refresh intervals doubling from 25 us to 6.4 ms. The bench takes about 45 CPU-seconds
+a corner, 30 of them in the column_top run.
+
+The first version read the cell's current at its stored level. At tt the window of the
+model's own equations then ran from code 3 to 6, against 1 to 9 on column_top, and at
+ff_hot the model misread a fresh '1' at code 7, which column_top read. The storage node
+sits 0.125 V above its stored level when EQ falls at tt (0.171 V at ff_hot), because it
+follows the read device's source up through the gate capacitance as RWL opens, so a '1'
+drew 12.4 uA, not 7.7. With the rise taken from the same column_top run the window is 4 to 8
+at tt and the model's access time is within 5.4 % of column_top's (model bench, ``signoff
+sim`` at tt, extracted column).
+
+Figures of the model bench by corner (``signoff sim signoff/bogbean.toml model``, each
+corner alone, extracted column and the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Access, column_top / model (ns)
+     - Trim code, window
+     - Model retention (us)
+     - Retention power (uW)
+   * - tt
+     - 5.38 / 5.09
+     - 6, 4 to 8
+     - 5906
+     - 11.49
+   * - ss_cold
+     - 8.96 / 7.99
+     - 8, 4 to 12
+     - 50161
+     - 7.53
+   * - ff_hot
+     - 3.89 / 3.69
+     - 5, 3 to 7
+     - 456
+     - 31.10
+   * - sf_hot
+     - 7.39 / 7.05
+     - 5, 3 to 7
+     - 162
+     - 10.15
+   * - fs_cold
+     - 7.52 / 6.98
+     - 9, 5 to 13
+     - 100056
+     - 7.55
+
+The trim search on the model runs at the corner's own supply and temperature, not at 1.8 V
+and 27 C, and every column carries its own offset, so its codes differ from those of the
+transistor benches' nominal search. The retention power at tt, 11.49 uW against the
+specification's 7 uW, is sixteen refreshes of 17.7 pJ every 25 us and 0.17 uW of leakage, so
+it follows refresh_energy. The model's retention at ff_hot and 1.98 V, 456 us, lies under
+the 800 us of the retention bench, since the model decides from the current when EQ falls
+without the latch's own systematic offset.
+
+The model fault ``replica_write_length_typo`` types the replica's write device 5 um long
+instead of 0.5 um. The replica is then written to 0.48 V rather than 1.03 V at tt, a DAC unit
+carries 0.91 uA rather than 1.92 uA, the model's window runs from code 5 to 15, the search
+raises its edge flag and model_trim fails (``signoff sim`` at tt in a patched copy).
 
 The stock OpenROAD flow routes it on sky130hd with no violation (``signoff sim`` of
 logic_flow, 2.5 minutes on one core). With the slow and fast cell libraries as its corners

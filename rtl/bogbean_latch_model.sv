@@ -2,7 +2,7 @@
 
 // real-number model of the macro: stored levels decay by their own leakage, a read compares the
 // cell's current with the trimmed share of the replica current against each column's offset
-// current, and Q follows after the access time of integration and regeneration
+// current, Q follows after integration and regeneration, and every cycle adds its energy
 module bogbean_latch_model #(
     // supply and storage
     parameter real VDD = 1.8,
@@ -16,17 +16,38 @@ module bogbean_latch_model #(
     parameter real V_TH = 0.45,
     parameter real N_SLOPE = 1.4,
     parameter real U_T = 0.0257,
-    // reference: a DAC unit carries UNIT_RATIO of the replica current
+    // the storage node rises with the read device's source as RWL opens, by V_BOOST_ZERO at 0 V
+    // and V_BOOST_ONE at the written '1' (V)
+    parameter real V_BOOST_ZERO = 0.0,
+    parameter real V_BOOST_ONE = 0.0,
+    // reference: a DAC unit carries UNIT_RATIO of the replica current, read at its own level
     parameter real UNIT_RATIO = 0.15,
     parameter int  DATA_UNITS = 2,
-    // latch: offset current G_MN V_OSN + G_MP V_OSP, regeneration tau = C_X / G_M
+    // latch: offset current G_MN V_OSN + G_MP V_OSP, regeneration tau = C / G_M
     parameter real G_MN = 10.0e-6,
     parameter real G_MP = 30.0e-6,
-    parameter real C_X = 30.0e-15,
-    parameter real G_M = 20.0e-6,
-    parameter real T_BIAS = 1.5e-9,       // EQ fall to the start of regeneration (s)
-    parameter real T_EQ = 3.35e-9,        // CLK to EQ fall (s)
-    parameter real V_SWING = 0.9          // latch differential at which Q switches (V)
+    parameter real G_M = 40.0e-6,
+    parameter real C_X = 30.0e-15,        // latch node alone (F)
+    parameter real C_BL = 30.0e-15,       // bitline and column path, attached until ISO falls (F)
+    parameter real V_SWING = 0.9,         // latch differential that the output stage resolves (V)
+    // timing block edges after the rising CLK edge, and the output stage (s)
+    parameter real T_RWL = 0.6e-9,
+    parameter real T_EQ = 3.4e-9,
+    parameter real T_ISO = 3.9e-9,
+    parameter real T_QLE = 5.6e-9,
+    parameter real T_OUT_ONE = 0.5e-9,
+    parameter real T_OUT_ZERO = 0.5e-9,
+    // energy of a cycle: a share for the macro and one for each column by its bit (J), and leakage (W)
+    parameter real E_READ = 4.0e-12,
+    parameter real E_READ_ONE = 0.5e-12,
+    parameter real E_READ_ZERO = 0.5e-12,
+    parameter real E_REFRESH = 5.0e-12,
+    parameter real E_REFRESH_ONE = 0.7e-12,
+    parameter real E_REFRESH_ZERO = 0.5e-12,
+    parameter real E_WRITE = 3.0e-12,
+    parameter real E_WRITE_ONE = 0.3e-12,
+    parameter real E_WRITE_ZERO = 0.1e-12,
+    parameter real P_LEAK = 0.1e-6
 ) (
     input  logic        CLK,
     input  logic        WE,
@@ -42,7 +63,8 @@ module bogbean_latch_model #(
     real v_osn [16];         // each column's latch offsets (V)
     real v_osp [16];
     real leak_scale [16][16];
-    real last_access;        // access time of the latest read (s)
+    real last_access;        // RWL to Q of the latest read (s)
+    real cycle_energy;       // supply energy of every cycle so far (J)
 
     // the parameters a bench may change between runs
     real v_one = V_ONE;
@@ -63,6 +85,7 @@ module bogbean_latch_model #(
         end
         Q = '0;
         last_access = 0.0;
+        cycle_energy = 0.0;
     end
 
     function automatic real now_s();
@@ -82,6 +105,10 @@ module bogbean_latch_model #(
         return I_SPEC * s * s;
     endfunction
 
+    function automatic real read_level(input real v);
+        return v + V_BOOST_ZERO + (V_BOOST_ONE - V_BOOST_ZERO) * v / V_ONE;
+    endfunction
+
     function automatic real offset_current(input int bit_index);
         return G_MN * v_osn[bit_index] + G_MP * v_osp[bit_index];
     endfunction
@@ -90,20 +117,39 @@ module bogbean_latch_model #(
     function automatic real sense_current(input real level, input int code, input int bit_index);
         real unit;
         unit = unit_ratio * cell_current(V_REPLICA);
-        return cell_current(level) + data_units * unit - code * unit - offset_current(bit_index);
+        return cell_current(read_level(level)) + data_units * unit - code * unit - offset_current(bit_index);
     endfunction
 
-    // bias phase, then regeneration from the split the current difference left on C_X
+    // the current difference grows the split from EQ's fall with the bitlines attached, then on
+    // the latch nodes alone once ISO falls: v = (I / G_M)(exp(t / tau) - 1), tau = C / G_M
+    function automatic real decision_time(input real difference);
+        real current, tau_attached, tau_alone, split, attached;
+        current = (difference < 0.0) ? -difference : difference;
+        if (current < 1.0e-12) current = 1.0e-12;
+        tau_attached = (C_X + C_BL) / G_M;
+        tau_alone = C_X / G_M;
+        attached = T_ISO - T_EQ;
+        split = (attached > 0.0) ? (current / G_M) * ($exp(attached / tau_attached) - 1.0) : 0.0;
+        if (split < 1.0e-9) split = 1.0e-9;
+        if (split >= V_SWING)
+            return T_EQ + tau_attached * $ln(1.0 + V_SWING * G_M / current);
+        return T_ISO + tau_alone * $ln(V_SWING / split);
+    endfunction
+
+    // Q follows the decision through the output latch, which opens at QLE
     function automatic real access_time(input real difference);
-        real split;
-        split = (difference < 0.0 ? -difference : difference) * T_BIAS / C_X;
-        if (split < 1.0e-6) split = 1.0e-6;
-        if (split > V_SWING) split = V_SWING;
-        return T_EQ + T_BIAS + (C_X / G_M) * $ln(V_SWING / split);
+        real decided;
+        decided = decision_time(difference);
+        if (decided < T_QLE) decided = T_QLE;
+        return decided + ((difference > 0.0) ? T_OUT_ONE : T_OUT_ZERO) - T_RWL;
     endfunction
 
     function automatic real level(input int r, input int b);
         return decayed(sn[r][b], now_s() - updated[r][b], leak_scale[r][b]);
+    endfunction
+
+    function automatic real total_energy();
+        return cycle_energy + P_LEAK * now_s();
     endfunction
 
     task automatic store(input int r, input int b, input real v);
@@ -119,17 +165,24 @@ module bogbean_latch_model #(
         for (int b = 0; b < 16; b++) begin
             if (WE) begin
                 store(A, b, D[b] ? v_one : 0.0);
+                cycle_energy += D[b] ? E_WRITE_ONE : E_WRITE_ZERO;
             end else begin
                 real difference;
                 difference = sense_current(level(A, b), TRIM, b);
                 word[b] = difference > 0.0;
                 if (access_time(difference) > slowest) slowest = access_time(difference);
-                if (RF) store(A, b, word[b] ? v_one : 0.0);
+                if (RF) begin
+                    store(A, b, word[b] ? v_one : 0.0);
+                    cycle_energy += word[b] ? E_REFRESH_ONE : E_REFRESH_ZERO;
+                end else begin
+                    cycle_energy += word[b] ? E_READ_ONE : E_READ_ZERO;
+                end
             end
         end
+        cycle_energy += WE ? E_WRITE : (RF ? E_REFRESH : E_READ);
         if (!WE) begin
             last_access = slowest;
-            Q <= #(slowest * 1.0e9) word;
+            Q <= #((slowest + T_RWL) * 1.0e9) word;
         end
     end
 
