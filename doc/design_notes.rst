@@ -259,6 +259,68 @@ is one complex gate and an inverter behind the D register, so WBL rests at 0 V w
 WBEN is low, with 1.4 to 2.3 mV of coupling when its inputs switch
 (``benches/blocks/write_driver_tb.sp``).
 
+Both testbenches are plain decks that signoff runs at every corner (benches row_driver and
+write_driver, rows row_decode and write_driver). The write driver is listed as a cell of its
+own for its testbench, because the drawn column is extracted flat. A measure that finds no
+edge counts as a failed check rather than voiding the run, so a dead enable is printed as a
+failure (six failed checks with WBEN held low, in a scratch copy). In the last runs (``signoff
+sim``, each corner alone) enable to wordline was 0.36 ns on RWL and 0.37 ns on WWL at ss_cold,
+idle lines stayed at 1.1 mV or less, WBL edges took 0.23 ns at most and WBL at rest 2.3 mV or
+less, with no failed check at any corner.
+
+Setup and hold of the registered inputs come from two more decks. input_setup_hold moves the
+WE, RF or A edge against CLK in 50 ps steps, one offset after another, on a copy of the timing
+block's input stage: its six registers, both start latches, the write clock gate and the gates
+they drive, copied from ``spice/timing.spice`` with the self-timed chain cut off and a pulse
+through the block's own done gate ending each 3 ns cycle. The copy must be kept in step with
+the block, so the same deck runs the whole timing block at three of the offsets and counts
+where the two disagree (copy_mismatches, 0 at every corner). WE is judged on the whole cycle
+(read or write start, WCLK and the registered WE), because the start latches sample the pin.
+data_setup_hold moves D against CLK on the write driver's register, clocked by the WCLK that
+the whole timing block makes under the load of sixteen write drivers and 62.5 fF of wire.
+Setup is the latest edge that still captured and hold the earliest that kept the old value,
+so each errs by up to 50 ps on the safe side (``signoff sim``, each corner alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - WE setup, hold (ns)
+     - RF and A setup, hold (ns)
+     - D setup, hold (ns)
+   * - tt
+     - 0.25, 0.15
+     - 0.10, -0.05
+     - -0.20, 0.30
+   * - ss_cold
+     - 0.35, 0.20
+     - 0.10, -0.05
+     - -0.35, 0.40
+   * - ff_hot
+     - 0.20, 0.10
+     - 0.05, 0.00
+     - -0.15, 0.25
+   * - sf_hot
+     - 0.30, 0.15
+     - 0.10, -0.05
+     - -0.25, 0.30
+   * - fs_cold
+     - 0.25, 0.20
+     - 0.10, -0.05
+     - -0.25, 0.35
+
+D's hold of 0.40 ns at ss_cold leaves 0.1 ns against the benches' input change at 0.5 ns. A
+WE edge between 0.3 ns before and 0.15 ns after CLK at ss_cold gives either no cycle or a
+read with a WCLK pulse, which clocks the column registers outside a write.
+
+Four failures were met while building these decks. With its sequence cut off, the write start
+latch of the input-stage copy has a second stable state, so every test starts with a cycle that
+ends on the done pulse. A window end of 0.1 ns could hold no time point at the largest step of
+0.2 ns and passed by default, so it is 0.3 ns wide. ngspice's ``compose`` read a list of negative
+offsets as one subtraction, so the offsets are built arithmetically. The D deck spent 10 of its
+15 s finding its operating point by gmin stepping, which ``.option noopiter gminsteps=10`` ends
+with the same results.
+
 Benches
 -------
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who worked concrete
 cases through it and recomputed its budgets. A second reading of the plan against the
 specification added the cases R-1 to R-4, and a review of the first cut added DR-23 to
-DR-35. DR-36 to DR-41 were found in the extraction of the drawn column and in retuning for it. The table keeps each failing case, its severity, what the design does about it and
+DR-35. DR-36 to DR-41 were found in the extraction of the drawn column and in retuning for it,
+and DR-42 to DR-52 in a review of the drawn column's read and refresh energy. The table keeps each failing case, its severity, what the design does about it and
 the test or run that covers it. Row names
 are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
 *pending* is on ``signoff/pending`` with its reason.
@@ -63,8 +64,9 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - A full trim procedure in every run costs hours of CPU.
      - serious
      - Benches sweep the 16 codes on one column in one run, with aged levels from one
-       25 us hold, and set TMAX. The full procedure belongs to the model.
-     - recorded bench times in the design notes
+       25 us hold, and set TMAX. The full procedure runs on the model, with the parameters
+       of each corner.
+     - model_trim (every corner); recorded bench times in the design notes
    * - DR-8
      - ngspice's GMIN adds more leakage than the write transistor has, so retention is
        set by GMIN.
@@ -235,10 +237,10 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
    * - DR-29
      - The block testbenches name the kit's path and run outside CI.
      - moderate
-     - The timing block's testbench is now timing_edges, a plain deck run by signoff
-       under the column's gate loads, which prints the idle time. The row driver and
-       write driver testbenches still name the kit's path and run outside CI.
-     - cycle_idle (project row, every corner); block_benches (*pending*)
+     - The block testbenches are plain decks run by signoff at every corner: timing_edges
+       under the column's gate loads, which prints the idle time, and the row driver and
+       write driver testbenches.
+     - cycle_idle, row_decode and write_driver (project rows, every corner)
    * - DR-30
      - sense_margin resolved the trip only to half a sixth.
      - moderate
@@ -248,8 +250,9 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
    * - DR-31
      - WE is sampled in a window after the CLK edge that its register does not cover.
      - minor
-     - Not done yet: setup and hold of every input go into the datasheet.
-     - datasheet (*pending*)
+     - Setup and hold of WE, RF, A and D are measured at every corner and stated in the
+       datasheet. The trim-search logic launches its outputs on the falling edge.
+     - input_setup_hold, data_setup_hold; logic_flow
    * - DR-32
      - The run-time table summed over its own totals, and a sample with the real timing
        block costs about 52 s.
@@ -323,3 +326,74 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - moderate
      - The circuit fault is now a slip in the timing block, which stays schematic.
      - fault ``sae_slope_length_typo`` (faults of ``signoff/bogbean.toml``)
+   * - DR-42
+     - The bias window is sized for the slow corners and runs as long at tt, where the
+       latch carries about 30 uA a column for 2.4 ns before EQ falls, 2.49 pJ of the
+       13.04 pJ read.
+     - serious
+     - Not built yet: EQ is to fall at the later of a replica of the read current and a
+       replica of the tail.
+     - read_energy; replica_timing (*pending*)
+   * - DR-43
+     - Bitlines and latch nodes rest at VDD - Vt, PD takes them to 0.65 V in every read
+       and the followers bring them back, 0.49 pJ a read with nothing gained.
+     - serious
+     - Not built yet: the nodes are to rest a little below the trip level, set by one
+       source.
+     - read_energy; resting_level (*pending*)
+   * - DR-44
+     - After EQ falls the latch draws 2.89 pJ a read, because the rising node carries
+       about 76 fF from the trip level to VDD and the tail conducts through the QLE
+       pulse.
+     - serious
+     - Not built yet: about 35 fF a node, and the tail off once the decision is held.
+     - read_energy, sense_margin; latch_node (*pending*)
+   * - DR-45
+     - The timing block with its lines draws 3.66 pJ a read and the columns' local
+       inverters 0.94 pJ.
+     - serious
+     - Not built yet: fewer lines, narrow spaced strips, the lightest gates.
+     - read_energy; control_energy (*pending*)
+   * - DR-46
+     - In a refresh the output latches and Q switch as in a read, which costs 1.9 pJ and
+       replaces the word last read.
+     - moderate
+     - Not built yet: Q is to change only in a read. The datasheet states that a refresh
+       updates Q, as the circuit does now.
+     - macro_pattern; q_held (*pending*)
+   * - DR-47
+     - The trim at 1.8 V and 27 C leaves the fs_cold trip at 1.41 sixths with a sigma of
+       0.70, so about one column in 45 reads a '0' as '1' there.
+     - serious
+     - Not mended yet.
+     - trip_centred (*pending*)
+   * - DR-48
+     - Charge sharing at the end of a cycle leaves the latch nodes 0.11 to 0.17 V above
+       the trip level, so the pfets are off at the start of the window.
+     - serious
+     - Not built yet: the resting level is to lie below the trip level at every corner.
+     - latch_conducting; resting_level (*pending*)
+   * - DR-49
+     - Timed by the replica alone, EQ would fall before the tail is on at tt and ff_hot.
+     - serious
+     - Not built yet: EQ is to fall at the later of the replica mark and a tail-ready
+       mark.
+     - replica_timing (*pending*)
+   * - DR-50
+     - With a short window VBREF's sample closes before RWW falls, so the reference
+       misses the replica's write turn-off step at 27 C.
+     - serious
+     - Not built yet: the sample is to close a set delay after RWW falls.
+     - replica_erase, trip_centred; replica_timing (*pending*)
+   * - DR-51
+     - The energy lines of the timing block, the bias window and the regeneration lie
+       under their floors, so the plan's circuit reads for 6.6 to 7.0 pJ.
+     - serious
+     - The plan's lines are restated and the read row is at risk.
+     - read_energy (*pending*)
+   * - DR-52
+     - Charge sharing after back-to-back reads and a held source after a gap both set
+       the resting level, so trip and access time would depend on the gap.
+     - moderate
+     - Not built yet: one source is to set the level.
+     - resting_level (*pending*)

@@ -1,58 +1,48 @@
-* write_driver testbench, data writes, write-back from Q and data through the register
+* write_driver data writes, write-back from Q and data through the register
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsup=1.8
-.option seed=1
-
-.include ../../spice/write_driver.spice
-
-VDD VDD 0 {vsup}
+VDD vdd 0 {vdd}
 
 * register clock, rising at 5 ns in every 10 ns cycle
-VCK CLKS 0 PULSE(0 {vsup} 5n 150p 150p 4.85n 10n)
-RCK CLKS CLK 100
+VCK clk_src 0 pulse(0 {vdd} 5n 150p 150p 4.85n 10n)
+RCK clk_src clk 100
 
 * D per cycle 1 0 0 1 1 0 1
-VD DS 0 PWL(0 {vsup} 11n {vsup} 11.15n 0 31n 0 31.15n {vsup} 51n {vsup} 51.15n 0 61n 0 61.15n {vsup})
-RD DS D 100
+VD d_src 0 pwl(0 {vdd} 11n {vdd} 11.15n 0 31n 0 31.15n {vdd} 51n {vdd} 51.15n 0 61n 0 61.15n {vdd})
+RD d_src d 100
 
 * Q per cycle 0 1 1 0, then a pulse inside the cycle 4 write
-VQ QS 0 PWL(0 0 11n 0 11.15n {vsup} 31n {vsup} 31.15n 0 47n 0 47.15n {vsup} 48.5n {vsup} 48.65n 0)
-RQ QS Q 100
+VQ q_src 0 pwl(0 0 11n 0 11.15n {vdd} 31n {vdd} 31.15n 0 47n 0 47.15n {vdd} 48.5n {vdd} 48.65n 0)
+RQ q_src q 100
 
 * Q is selected in cycles 2 to 4
-VSEL SELS 0 PWL(0 0 21n 0 21.15n {vsup} 50.5n {vsup} 50.65n 0)
-RSEL SELS WBSEL 100
+VSEL wbsel_src 0 pwl(0 0 21n 0 21.15n {vdd} 50.5n {vdd} 50.65n 0)
+RSEL wbsel_src wbsel 100
 
 * write pulses in cycles 0 to 4, then held on across the cycle 5 and 6 clock edges
-VEN ENS 0 PWL(0 0 7n 0 7.15n {vsup} 9.5n {vsup} 9.65n 0
-+ 17n 0 17.15n {vsup} 19.5n {vsup} 19.65n 0
-+ 27n 0 27.15n {vsup} 29.5n {vsup} 29.65n 0
-+ 37n 0 37.15n {vsup} 39.5n {vsup} 39.65n 0
-+ 46n 0 46.15n {vsup} 50n {vsup} 50.15n 0
-+ 51.5n 0 51.65n {vsup} 69n {vsup} 69.15n 0)
-REN ENS WBEN 100
+VEN wben_src 0 pwl(0 0 7n 0 7.15n {vdd} 9.5n {vdd} 9.65n 0
++ 17n 0 17.15n {vdd} 19.5n {vdd} 19.65n 0
++ 27n 0 27.15n {vdd} 29.5n {vdd} 29.65n 0
++ 37n 0 37.15n {vdd} 39.5n {vdd} 39.65n 0
++ 46n 0 46.15n {vdd} 50n {vdd} 50.15n 0
++ 51.5n 0 51.65n {vdd} 69n {vdd} 69.15n 0)
+REN wben_src wben 100
 
-XDUT CLK D Q WBEN WBSEL WBL VDD 0 write_driver
-CWBL WBL 0 20f
-
-.tran 2p 72n 0 10p
+XDUT clk d q wben wbsel wbl vdd 0 write_driver
+CWBL wbl 0 20f
 
 .control
 set num_threads=1
-run
+tran 2p 72n 0 10p
 
 let vsup = v(vdd)[0]
 let vmid = 0.5*vsup
 let vlow = 0.1*vsup
 let vhigh = 0.9*vsup
+let failures = 0
 
 * levels in the middle of each write, then at rest between writes
 compose sample values 8.5e-9 18.5e-9 28.5e-9 38.5e-9 47.9e-9 49.5e-9 54e-9 60e-9 68e-9 6.5e-9 16.5e-9 26.5e-9 36.5e-9 45.5e-9
 compose expect values 1 0 1 0 1 0 1 0 1 0 0 0 0 0
-let failures = 0
 echo "time_ns  wbl_from  expected_v  wbl_v"
 let i = 0
 while i lt 14
@@ -83,13 +73,22 @@ let idle = idle or ((time gt 20.5e-9) and (time lt 27e-9))
 let idle = idle or ((time gt 30.5e-9) and (time lt 37e-9))
 let idle = idle or ((time gt 40.5e-9) and (time lt 46e-9))
 let idle_peak = vecmax(abs(v(wbl))*idle)
-let idle_mv = floor(idle_peak*1e4+0.5)/10
-echo "WBL peak while WBEN is low: $&idle_mv mV"
+let wbl_idle_mv = floor(idle_peak*1e4+0.5)/10
 if idle_peak gt 0.005
   let failures = failures + 1
 end
 
-* delays
+* delays and edges, a measure that finds no edge leaves its sentinel
+let en_rise_d = -1
+let en_fall_d = -1
+let en_rise_q = -1
+let en_fall_q = -1
+let q_rise = -1
+let q_fall = -1
+let clk_rise = -1
+let clk_fall = -1
+let edge_rise = -1
+let edge_fall = -1
 meas tran en_rise_d trig v(wben) val=$&vmid rise=1 targ v(wbl) val=$&vmid rise=1
 meas tran en_fall_d trig v(wben) val=$&vmid fall=1 targ v(wbl) val=$&vmid fall=1
 meas tran en_rise_q trig v(wben) val=$&vmid rise=3 targ v(wbl) val=$&vmid rise=2
@@ -101,27 +100,38 @@ meas tran clk_rise trig v(clk) val=$&vmid rise=7 targ v(wbl) val=$&vmid rise=5
 meas tran edge_rise trig v(wbl) val=$&vlow rise=1 targ v(wbl) val=$&vhigh rise=1
 meas tran edge_fall trig v(wbl) val=$&vhigh fall=1 targ v(wbl) val=$&vlow fall=1
 
-let ps = 1e12
-let p1 = floor(en_rise_d*ps+0.5)
-let p2 = floor(en_fall_d*ps+0.5)
-let p3 = floor(en_rise_q*ps+0.5)
-let p4 = floor(en_fall_q*ps+0.5)
-let p5 = floor(q_rise*ps+0.5)
-let p6 = floor(q_fall*ps+0.5)
-let p7 = floor(clk_rise*ps+0.5)
-let p8 = floor(clk_fall*ps+0.5)
-let p9 = floor(edge_rise*ps+0.5)
-let p10 = floor(edge_fall*ps+0.5)
-echo "WBEN to WBL, D_REG selected: rise $&p1 ps  fall $&p2 ps"
-echo "WBEN to WBL, Q selected: rise $&p3 ps  fall $&p4 ps"
-echo "Q to WBL: rise $&p5 ps  fall $&p6 ps"
-echo "CLK to WBL: rise $&p7 ps  fall $&p8 ps"
-echo "WBL 10-90 edges: rise $&p9 ps  fall $&p10 ps"
-if (edge_rise gt 0.3e-9) or (edge_fall gt 0.3e-9)
-  echo "WBL edges within 0.3 ns: no"
-else
-  echo "WBL edges within 0.3 ns: yes"
+let delays = vector(10)
+let delays[0] = en_rise_d
+let delays[1] = en_fall_d
+let delays[2] = en_rise_q
+let delays[3] = en_fall_q
+let delays[4] = q_rise
+let delays[5] = q_fall
+let delays[6] = clk_rise
+let delays[7] = clk_fall
+let delays[8] = edge_rise
+let delays[9] = edge_fall
+if vecmin(delays) lt 0
+  let failures = failures + 1
 end
-echo "failed checks: $&failures"
+if (edge_rise gt 0.3e-9) or (edge_fall gt 0.3e-9)
+  let failures = failures + 1
+end
+
+let wben_wbl_d_rise_ps = floor(en_rise_d*1e12+0.5)
+let wben_wbl_d_fall_ps = floor(en_fall_d*1e12+0.5)
+let wben_wbl_q_rise_ps = floor(en_rise_q*1e12+0.5)
+let wben_wbl_q_fall_ps = floor(en_fall_q*1e12+0.5)
+let q_wbl_rise_ps = floor(q_rise*1e12+0.5)
+let q_wbl_fall_ps = floor(q_fall*1e12+0.5)
+let clk_wbl_rise_ps = floor(clk_rise*1e12+0.5)
+let clk_wbl_fall_ps = floor(clk_fall*1e12+0.5)
+let wbl_rise_ps = floor(edge_rise*1e12+0.5)
+let wbl_fall_ps = floor(edge_fall*1e12+0.5)
+let failed_checks = failures
+print wben_wbl_d_rise_ps wben_wbl_d_fall_ps wben_wbl_q_rise_ps wben_wbl_q_fall_ps
+print q_wbl_rise_ps q_wbl_fall_ps clk_wbl_rise_ps clk_wbl_fall_ps
+print wbl_rise_ps wbl_fall_ps wbl_idle_mv failed_checks
 .endc
+
 .end
