@@ -8,9 +8,9 @@ spread, and a deck of the output stage its delay. The model then runs in Icarus 
 parameters. It never takes the transistors' access time or decisions.
 """
 import math
-import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -137,13 +137,18 @@ def transient(corner):
         "g_mp": (abs(at_decision("mp1_gm", one)) + abs(at_decision("mp2_gm", one))) / 2,
     }
 
-    # transistors' read access, RWL 50% at the cell to Q 50%, each read after the other data
-    q_rise = measure.crossing(time, signals["q"], vdd / 2, "rise", after=one.start)
-    q_fall = measure.crossing(time, signals["q"], vdd / 2, "fall", after=zero.start)
-    if q_rise > zero.start or q_fall > zero.start + stimulus.PERIOD:
-        raise measure.MeasureError("Q did not settle within its own cycle at the model's code")
-    result["access_one"] = q_rise - (edge("rwl0", "rise", one))
-    result["access_zero"] = q_fall - (edge("rwl1", "rise", zero))
+    # transistors' read access, RWL 50% at the cell to Q 50%, each read after the other data; a
+    # read that does not settle in its cycle leaves the access unmeasured, which fails model_access
+    try:
+        q_rise = measure.crossing(time, signals["q"], vdd / 2, "rise", after=one.start)
+        q_fall = measure.crossing(time, signals["q"], vdd / 2, "fall", after=zero.start)
+        if q_rise > zero.start or q_fall > zero.start + stimulus.PERIOD:
+            raise measure.MeasureError("Q did not settle within its own cycle")
+        result["access_one"] = q_rise - (edge("rwl0", "rise", one))
+        result["access_zero"] = q_fall - (edge("rwl1", "rise", zero))
+    except measure.MeasureError as error:
+        print(f"model: column_top's reads at code {CODE} give no access time: {error}", file=sys.stderr)
+        result["access_one"] = result["access_zero"] = None
 
     # cycle energies: the timing block, row driver and reference once, the column once a bit
     energies = {name: cycle_energy(data, supplies, cycle.start, vdd) for name, cycle in cycles.items()}
@@ -432,8 +437,8 @@ def main():
     output_text = run_model(folder, parameters, CODE, sigma_n, sigma_p)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", output_text, flags=re.M))
     records = parse_records(output_text)
-    wanted = ("model_access_ns", "model_access_one_ns", "model_access_zero_ns", "trim_code", "trim_window_low", "trim_window_high", "trim_fail", "trim_edge",
-              "trim_converged", "run_code",
+    wanted = ("model_access_ns", "model_access_one_ns", "model_access_zero_ns", "trim_code", "trim_window_low",
+              "trim_window_high", "trim_fail", "trim_edge", "trim_converged", "run_code",
               "model_retention_us", "retention_power_ones_uw", "retention_power_checkerboard_uw",
               "retention_misreads", "retention_power_uw", "refresh_records")
     missing = [name for name in wanted if name not in figures]
@@ -443,10 +448,13 @@ def main():
         raise measure.MeasureError("the model's record count differs from its records")
     write_records(folder / "records.csv", records)
 
-    transistor = max(cycles["access_one"], cycles["access_zero"]) * 1e9
-    if float(figures["model_access_one_ns"]) < 0 or float(figures["model_access_zero_ns"]) < 0:
-        raise measure.MeasureError(f"the model misread a fresh word at code {CODE}, which the transistors read")
+    transistor = None
+    if cycles["access_one"] is not None:
+        transistor = max(cycles["access_one"], cycles["access_zero"]) * 1e9
     model = float(figures["model_access_ns"])
+    if float(figures["model_access_one_ns"]) < 0 or float(figures["model_access_zero_ns"]) < 0:
+        print(f"model: the model misread a fresh word at code {CODE}, so it gives no access time", file=sys.stderr)
+        model = None
 
     print(f"code = {CODE}")
     for name in ("v_one", "v_replica", "v_trip", "v_rbl_read"):
@@ -477,10 +485,15 @@ def main():
         word = cycles[f"e_{kind}"] + COLUMNS * max(cycles[f"e_{kind}_one"], cycles[f"e_{kind}_zero"])
         print(f"e_{kind}_word_pj = {word * 1e12:.4f}")
     print(f"p_leak_uw = {cycles['p_leak'] * 1e6:.4f}")
-    print(f"transistor_access_ns = {transistor:.4f}")
-    print(f"model_access_ns = {model:.4f}")
-    print(f"access_error_pct = {abs(model - transistor) / transistor * 100:.4f}")
-    for name in wanted[1:]:
+    print(f"transistor_reads_settled = {int(transistor is not None)}")
+    print(f"model_reads_settled = {int(model is not None)}")
+    if transistor is not None:
+        print(f"transistor_access_ns = {transistor:.4f}")
+    if model is not None:
+        print(f"model_access_ns = {model:.4f}")
+    if transistor is not None and model is not None:
+        print(f"access_error_pct = {abs(model - transistor) / transistor * 100:.4f}")
+    for name in wanted[3:]:
         print(f"{name} = {figures[name]}")
 
 
