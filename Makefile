@@ -29,9 +29,9 @@ build/gds/column.gds: layout/column.tcl
 layout_png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py
 
-# the datasheet's plots from build/signoff/bogbean, or from the run folder RUN names
+# the datasheet's plots from build/signoff/bogbean, or from the run folder RUN names, captioned LABEL
 plots:
-	$(PYTHON) scripts/plots.py $(if $(RUN),--run $(RUN)) $(PLOTS)
+	$(PYTHON) scripts/plots.py $(if $(RUN),--run $(RUN)) $(if $(LABEL),--label "$(LABEL)") $(PLOTS)
 
 netlists:
 	$(PYTHON) scripts/netlists.py

@@ -309,7 +309,9 @@ so each errs by up to 50 ps on the safe side (``signoff sim``, each corner alone
      - 0.10, -0.05
      - -0.25, 0.35
 
-D's hold of 0.40 ns at ss_cold leaves 0.1 ns against the benches' input change at 0.5 ns. A
+The project rows input_hold and data_hold hold the largest hold against the 0.5 ns after the
+edge from which inputs may change, and input_stage_copy holds the copy to the block. D's hold
+of 0.40 ns at ss_cold leaves 0.1 ns against that input change. A
 WE edge between 0.3 ns before and 0.15 ns after CLK at ss_cold gives either no cycle or a
 read with a WCLK pulse, which clocks the column registers outside a write.
 
@@ -498,6 +500,29 @@ retention scan read no cycle at 100 us. Every deck now has a source with a corne
 
 Run times
 ---------
+
+With the model bench, its fault and the block testbenches added, the whole run of both
+configurations through .ci/run on a clean clone of 17c5f94 took 342.5 CPU-minutes and 64.9
+minutes on 8 cores, as .ci/run printed, with two more macro_pattern simulations of other work
+running beside it. macro_pattern at ff_hot then passed signoff's 40 minutes and gave no
+figure, so its time-out is now 60 minutes. ngspice spent, summed from the run logs:
+macro_pattern 28.8 to 30.8 minutes a corner, sense_margin 49 s a sample, retention 6.1
+minutes a supply, refresh_restore 3.9 and sense_checks 3.5 minutes a corner, read_energy 5.7
+and read_access 4.8 minutes, and the model bench 55 s a corner. The load beside the run
+raises every figure, so these are upper bounds for a run alone.
+
+Three ways to cut macro_pattern were measured on 8 cores with other runs beside them
+(``signoff sim`` in a scratch copy, and a shortened program of six priming reads, four writes,
+four refreshes and four reads run directly by ngspice). Device bypass with 1 us steps in the
+holds cut the whole bench from 30.5 to 25.2 CPU-minutes at fs_cold with the baseline beside it
+(24.7 against 27.3 at tt on a busier machine), with 0 bit errors, the same trim windows and Q
+levels within 0.67 mV. The same runs put one priming read's output a read later at fs_cold,
+where no check counts it. trtol of 14 with bypass gave 1.57 times on the short program but moved
+the stored '1' by 3.5 mV and a read's supply charge by 1.3 %, and reltol of 3e-3 gave 1.48 times
+but moved the stored '1' by 11 mV and flipped the power-up read. No setting reached twofold with
+the read charge within 1 %: 72 % of the time is the model evaluation of about 3630 transistors
+at about five Newton iterations a step, and only bypass lowers the cost of each. The bypass
+change is not in the bench yet, because it was measured after the last whole run had started.
 
 With the column extracted, the whole CI run of both configurations on a clean clone took
 44.8 minutes on 8 cores and 307.5 CPU-minutes, as .ci/run printed, against the plan's 210. ngspice

@@ -252,7 +252,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - minor
      - Setup and hold of WE, RF, A and D are measured at every corner and stated in the
        datasheet. The trim-search logic launches its outputs on the falling edge.
-     - input_setup_hold, data_setup_hold; logic_flow
+     - input_hold, input_stage_copy and data_hold (project rows, every corner); logic_flow
    * - DR-32
      - The run-time table summed over its own totals, and a sample with the real timing
        block costs about 52 s.

@@ -35,10 +35,11 @@ class MissingInput(Exception):
 
 
 class Run:
-    def __init__(self, folder, config):
+    def __init__(self, folder, config, label=None):
         if not folder.is_dir():
             raise MissingInput(f"run folder {show(folder)} is missing")
         self.folder = folder
+        self.label = label
         self.report = {}
         if (folder / "report.json").is_file():
             self.report = json.loads((folder / "report.json").read_text())
@@ -49,7 +50,7 @@ class Run:
 
     def caption(self, source):
         name = self.report.get("name") or self.config.stem
-        parts = [f"Run {name} in {show(self.folder)}"]
+        parts = [f"Run {name}, {self.label}" if self.label else f"Run {name} in {show(self.folder)}"]
         report = self.folder / "report.json"
         if report.is_file():
             written = datetime.date.fromtimestamp(report.stat().st_mtime)
@@ -301,6 +302,7 @@ def main():
                         help="output folder of the signoff run")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "bogbean.toml",
                         help="configuration that gives the limits")
+    parser.add_argument("--label", help="names the run in each caption in place of its folder")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots", help="folder for the PNG files")
     parser.add_argument("plots", nargs="*", metavar="PLOT", help=f"some of {', '.join(PLOTS)}; all when none is named")
     args = parser.parse_args()
@@ -309,7 +311,7 @@ def main():
         parser.error(f"no plot {', '.join(unknown)}; there are {', '.join(PLOTS)}")
 
     try:
-        run = Run(args.run, args.config)
+        run = Run(args.run, args.config, args.label)
     except MissingInput as error:
         sys.exit(f"plots.py: {error}")
 

@@ -474,6 +474,10 @@ print setup_we_rise_ns setup_we_fall_ns hold_we_rise_ns hold_we_fall_ns
 print setup_rf_rise_ns setup_rf_fall_ns hold_rf_rise_ns hold_rf_fall_ns
 print setup_a_rise_ns setup_a_fall_ns hold_a_rise_ns hold_a_fall_ns
 print grid_misses copy_mismatches
+
+* the macro's inputs may change 0.5 ns after the edge
+let hold_inputs_ns = max(hold_we_ns, max(hold_rf_ns, hold_a_ns))
+print hold_inputs_ns
 .endc
 
 .end

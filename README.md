@@ -14,9 +14,11 @@ nfet_01v8_lvt, simulated at transistor level in ngspice. The whole macro writes 
 its patterns at every corner. The column, the macro's core, is drawn by a Magic script from
 the kit's device generators, and its extraction passes DRC, LVS and read access at ss_cold.
 Every macro bench simulates the sixteen columns as extracted, with the timing block, the row
-driver and the reference column as schematics. The trim-search logic passes its reset test,
-its self-checking bench around a first real-number model of the macro and the stock
-OpenROAD flow. The model's parameter bench is not built yet.
+driver and the reference column as schematics. A real-number SystemVerilog model of the macro
+takes its parameters from block simulations at each corner, runs the trim search, and gives
+the retention-mode power and the retention-versus-refresh records. The trim-search logic
+passes its reset test, its self-checking bench around the model and the stock OpenROAD flow.
+The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -45,7 +47,7 @@ OpenROAD flow. The model's parameter bench is not built yet.
 | timing | spice/timing.spice | registers for A, WE, RF, the self-timed read, refresh and write sequences, and WCLK, the column register clock gated to write cycles |
 | bogbean_latch | spice/bogbean_latch.spice | top level |
 | trim_search | rtl/trim_search.sv | synthesisable production trim search (see below) |
-| model | rtl/bogbean_latch_model.sv | real-number model of the macro with the top level's logic pins: storage decay, cell current, reference, latch offset current, access time |
+| model | rtl/bogbean_latch_model.sv | real-number model of the macro with the top level's logic pins: storage decay, read current with the read-time rise of the storage node, reference, latch offset current, access time from integration and regeneration, cycle energy and leakage |
 
 `scripts/netlists.py` writes row_driver, trim_dac, column, bogbean_latch and the bench top
 `benches/column_top.spice`, and each of those files says so. The top level's control wires
@@ -86,6 +88,23 @@ cell libraries of the kit as its two corners and the constraints of `rtl/trim_se
 a 20 ns clock with 5 % early and late derates. It prints the detailed router's violations
 and the worst setup and hold slack over both corners.
 
+## Model
+
+The model bench (`benches/model.py`, bench model) simulates the blocks at the corner through
+the corner's header and the supplied netlist, and then runs the model in Icarus with what they
+gave. A run of column_top, the column with the real timing block, row driver and reference
+column and its supplies split by block, gives the timing edges, the written and replica levels,
+the storage node's rise during a read, the DAC unit's share of the replica current, the latch
+transconductances when EQ falls, the energy of each cycle type and the idle leakage. Static
+decks of the extracted column give the read current and the leakage against the stored level
+and the storage and latch node capacitances. 32 repeated latch devices with mismatch on give
+the offset spread, and the schematic output stage its QLE-to-Q delay. The model reads a '1'
+after a '0' and a '0' after a '1' for its access time, which is compared with column_top's
+own, runs rtl/trim_search.sv, refreshes all sixteen rows every 25 us, and prints the first
+misread with refresh intervals from 25 us to 6.4 ms (`records.csv` in the bench's run folder).
+It never takes the transistors' access time or decisions. The bench takes about 45
+CPU-seconds a corner.
+
 logic_bench (`benches/logic/logic_bench_tb.sv`) runs the search around the real-number model
 `rtl/bogbean_latch_model.sv` in six cases: the model's default window in the middle, windows
 that touch code 0 and code 15 (edge flag expected), no passing code (fail flag expected), a
@@ -107,8 +126,9 @@ and compares the code and both flags.
 | Q[15:0] | output | read data, held until the next read or refresh |
 
 A, WE, RF and D are registered at the rising CLK edge. The benches change them 0.5 ns
-after the edge, and WE must be held 0.2 ns after it. VBREF is empty after power-up: six
-reads of any row must precede the first valid read or refresh.
+after the edge. The setup and hold times of every input are in the datasheet (WE 0.35 and
+0.20 ns, D -0.15 and 0.40 ns at the worst corner). VBREF is empty after power-up: six reads of
+any row must precede the first valid read or refresh.
 
 ## Results
 
@@ -118,7 +138,9 @@ beside it. macro_pattern, read_access and read_energy simulate sixteen extracted
 and the other benches one extracted column with the gate load and drawn wire of fifteen
 more. The timing block, row driver and reference column are schematics. column_access comes
 from `signoff/column.toml` in the same run. The logic rows come from Icarus and the OpenROAD
-flow in the same run, and the model's rows wait for its parameter bench.
+flow in the same run, and the model's rows from the model with the parameters that its bench
+took at the same corner. The run is that of commit 17c5f94, and the three hold rows come from
+`signoff sim` of their benches at every corner.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -130,10 +152,11 @@ flow in the same run, and the model's rows wait for its parameter bench.
 | retention_stretch | 200 us at least | 566 us at 1.62 V, 800 us at 1.98 V | ff_hot | retention | met (stretch) |
 | sense_margin | sigma 1.0 sixth at most | 0.54 at tt, 0.69 at ss_cold, 0.70 at fs_cold, 0.53 at sf_hot, 0.42 at ff_hot | 30 samples a corner | sense_margin | met |
 | read_energy | 6 pJ at most | 13.04 pJ (timing 3.65, columns 8.49, reference 0.58, row 0.32) | tt | read_energy | not met |
-| retention_power | 7 uW at most | none | tt | model, not built | not built |
-| retention_power_stretch | 3 uW at most | none | tt | model, not built | not built (stretch) |
-| model_access | 15 % at most | none | tt | model, not built | not built |
-| model_trim, model_records | converges; 5 records | none | | model, not built | not built |
+| retention_power | 7 uW at most | 11.49 uW (refreshes 11.32, leakage 0.17) | tt | model | not met |
+| retention_power_stretch | 3 uW at most | 11.49 uW | tt | model | not met (stretch) |
+| model_access | 15 % at most | 5.4 % (model 5.09 ns, column_top 5.38 ns) | tt | model | met |
+| model_trim | converges | codes 6, 8, 5, 5, 9 (tt, ss_cold, ff_hot, sf_hot, fs_cold) | every corner | model | met |
+| model_records | 5 records at least | 9, refresh intervals 25 us to 6.4 ms | tt | model | met |
 | logic_bench | 0 failures | 0 of 6 cases | Icarus, no corners | logic_bench | met |
 | logic_reset | 0 unknown outputs | 0 of 1216 samples | Icarus, no corners | logic_reset | met |
 | flow_routed | 0 route violations | 0 | OpenROAD flow, sky130hd | logic_flow | met |
@@ -152,6 +175,11 @@ flow in the same run, and the model's rows wait for its parameter bench.
 | restore_fraction (DR-34) | 0.9 at least | 1.06 at sf_hot, 1.17 at best | every corner | refresh_restore | met |
 | cycle_idle (DR-29) | 20 ns at most | 18.2 ns at ss_cold | every corner | timing_edges | met |
 | write_clock_gated | 0 registers | 0 | every corner | timing_edges | met |
+| row_decode | 0 failed checks | 0 | every corner | row_driver | met |
+| write_driver | 0 failed checks | 0 | every corner | write_driver | met |
+| input_hold (DR-31) | 0.5 ns at most | 0.20 ns (WE at ss_cold and fs_cold) | every corner | input_setup_hold | met |
+| input_stage_copy | 0 offsets | 0 | every corner | input_setup_hold | met |
+| data_hold (DR-31) | 0.5 ns at most | 0.40 ns at ss_cold | every corner | data_setup_hold | met |
 
 At 1.8 V and 27 C the trim search on the column with the real timing block finds the window
 1 to 9 at the tt process, 1 to 12 at ss and fs and 1 to 7 at sf and ff, with codes 5, 6 and
@@ -160,22 +188,27 @@ slope pfet's 0.5, so the latch tail is off when EQ falls, and is caught by latch
 The planted layout fault `cross_coupling_via_missing` leaves out one via of the latch's
 cross-coupling and is caught by LVS of the column. The planted logic fault
 `search_halves_not_swapped` writes the same halves in both sweeps and is caught by
-logic_bench, whose weak '1' in row 12 then goes unseen. Crossings of the specification's ranges,
+logic_bench, whose weak '1' in row 12 then goes unseen. The planted model fault
+`replica_write_length_typo` types the replica's write device 5 um long, so the replica is
+written to about 0.48 V, a DAC unit carries half its current, and the trim search on the
+model raises its edge flag, which model_trim catches. Crossings of the specification's ranges,
 run outside CI, are recorded in `doc/design_notes.rst`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 27.5 CPU-minutes at tt in the whole run, beside seven other simulations |
+| `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 30.5 CPU-minutes at tt in the whole run, beside seven other simulations |
 | `make test` | what CI runs: the pytest suite, then `signoff run` of `signoff/column.toml` and `signoff/bogbean.toml`, each whole |
 | `make layout` | draws the column with Magic into `build/gds/column.gds` |
 | `make layout_png` | draws `doc/plots/column_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
+| `make plots` | draws the datasheet's curves into `doc/plots/` from the folder of a whole `signoff run` (`build/signoff/bogbean`, or `RUN=folder`, with `LABEL=` naming the run in each caption) |
 | `make netlists` | types the regular netlists again from `scripts/netlists.py` |
 
 The project needs `signoff`, the sign-off command of this workplace, together with
-ngspice, Magic, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and
-scipy, and pytest; the layout picture needs KLayout's Python module.
+ngspice, Magic, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy,
+scipy and pytest, and matplotlib for the plots; the layout picture needs KLayout's Python
+module.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN`
 has every failing item on `signoff/pending`, which CI prints with the CPU time it used.
 
@@ -189,10 +222,12 @@ drives. The pfets' area is what the offset current needs, so the energy rows and
 margin pull against each other in this sense amplifier. trip_centred is missed at fs_cold,
 where the trip sits at 1.41 sixths after the trim at 1.8 V and 27 C.
 
-The model's parameter bench and its rows, the datasheet and the circuit fault that must
-move a figure of the model are not built yet. The whole run of both configurations took 44.8
-minutes on 8 cores and 307.5 CPU-minutes against the 210 budgeted. `signoff/pending` lists each of
-these with its figure, and CI prints it.
+Retention-mode power follows the refresh energy: sixteen refreshes of 17.7 pJ every 25 us
+and 0.17 uW of leakage give 11.5 uW at tt on the model against 7 uW. The replica-timed
+sensing, the resting level below the trip, the smaller latch node, the lighter control lines
+and Q held through refreshes that the energy rows need are not built yet. The whole run of both configurations took 342.5 CPU-minutes and 64.9 minutes on 8 cores,
+with other simulations beside it, against the 240 and 40 budgeted.
+`signoff/pending` lists each of these with its figure, and CI prints it.
 
 The design decisions, the failures met on the way, the crossings and the bench run times
 are in `doc/design_notes.rst`. The findings of the design review and the runs that cover
