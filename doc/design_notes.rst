@@ -919,6 +919,13 @@ it follows refresh_energy. The model's retention at ff_hot and 1.98 V, 456 us, l
 the 800 us of the retention bench, since the model decides from the current when EQ falls
 without the latch's own systematic offset.
 
+Retention-mode power is sixteen refreshes every 25 us and the idle leakage, so it moves with
+refresh_energy alone, at 0.64 uW a pJ. The five earlier versions whose refresh energy
+read_energy measured on the schematic (14.8, 12.90, 13.53, 11.46 and 12.60 pJ) would give
+9.6, 8.4, 8.8, 7.5 and 8.2 uW with the 0.17 uW of leakage measured now. These are arithmetic
+on those figures, not model runs, and none reaches 7 uW. The drawn column's 17.24 pJ gives
+11.2 uW by the same sum, against the model's 11.49 uW from column_top's 17.68 pJ.
+
 The model fault ``replica_write_length_typo`` types the replica's write device 5 um long
 instead of 0.5 um. The replica is then written to 0.48 V rather than 1.03 V at tt, a DAC unit
 carries 0.91 uA rather than 1.92 uA, the model's window runs from code 5 to 15, the search
