@@ -1,12 +1,4 @@
-"""Parameters of the real-number model from block simulations at the corner, then the model's own figures.
-
-A column_top run with the real timing block, row driver and reference column gives the timing
-edges, the latch bias, the reference currents, the cycle energies and the idle leakage, and the
-transistors' read access. Static decks of the column give read current and leakage against the
-stored level and the node capacitances, a deck of repeated latch devices gives their threshold
-spread, and a deck of the output stage its delay. The model then runs in Icarus with those
-parameters. It never takes the transistors' access time or decisions.
-"""
+"""Parameters of the real-number model from block simulations at the corner, then the model's own figures."""
 import math
 import re
 import subprocess

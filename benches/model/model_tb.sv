@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
 
-// the model at one corner, with its parameters set by defparam from the block simulations:
-// access time of a '1' after a '0' and a '0' after a '1', the trim search, retention-mode
-// power and the retention-versus-refresh records
+// the model at one corner, its parameters set by defparam from the block simulations
 module model_tb;
 
     parameter int  CODE = 7;
