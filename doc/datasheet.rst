@@ -260,7 +260,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from the whole run of both configurations through ``.ci/run`` on a
-clean clone of commit 17c5f94, with the column drawn and extracted, except where a row says
+clean clone of commit 823f742, with the column drawn and extracted, except where a row says
 otherwise. "Extracted columns" means the sixteen drawn columns as Magic extracts them, with the
 timing block, the row driver and the reference column as schematics. "Extracted column" means
 one such column with the gate load and drawn wire of fifteen more. The model's rows run the
@@ -287,7 +287,7 @@ none. Three rows and the power row are not met yet, as marked.
      - macro_pattern
    * - pattern_corners
      - 0 bit errors
-     - 0 at tt, ss_cold, sf_hot and fs_cold; ff_hot passed signoff's time-out in that run
+     - 0 at every corner
      - every corner
      - transistors, extracted columns
      - macro_pattern

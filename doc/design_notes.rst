@@ -502,14 +502,14 @@ Run times
 ---------
 
 With the model bench, its fault and the block testbenches added, the whole run of both
-configurations through .ci/run on a clean clone of 17c5f94 took 342.5 CPU-minutes and 64.9
-minutes on 8 cores, as .ci/run printed, with two more macro_pattern simulations of other work
-running beside it. macro_pattern at ff_hot then passed signoff's 40 minutes and gave no
-figure, so its time-out is now 60 minutes. ngspice spent, summed from the run logs:
-macro_pattern 28.8 to 30.8 minutes a corner, sense_margin 49 s a sample, retention 6.1
-minutes a supply, refresh_restore 3.9 and sense_checks 3.5 minutes a corner, read_energy 5.7
-and read_access 4.8 minutes, and the model bench 55 s a corner. The load beside the run
-raises every figure, so these are upper bounds for a run alone.
+configurations through .ci/run on a clean clone of 823f742 took 325.5 CPU-minutes and 46.1
+minutes on 8 cores, as .ci/run printed. ngspice spent, summed from the run logs: macro_pattern
+28.2 minutes a corner (1.8 of it in the trim search), sense_margin 40 s a sample, retention
+5.7 minutes a supply, refresh_restore 3.7 and sense_checks 2.7 minutes a corner, read_energy
+4.9 and read_access 4.8 minutes, and the model bench 44 s a corner. The run before it, of
+17c5f94, had two more macro_pattern simulations of other work beside it and took 342.5
+CPU-minutes and 64.9 minutes. There macro_pattern at ff_hot passed signoff's 40 minutes and
+gave no figure, so its time-out is now 60 minutes.
 
 Three ways to cut macro_pattern were measured on 8 cores with other runs beside them
 (``signoff sim`` in a scratch copy, and a shortened program of six priming reads, four writes,

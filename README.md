@@ -139,7 +139,7 @@ and the other benches one extracted column with the gate load and drawn wire of 
 more. The timing block, row driver and reference column are schematics. column_access comes
 from `signoff/column.toml` in the same run. The logic rows come from Icarus and the OpenROAD
 flow in the same run, and the model's rows from the model with the parameters that its bench
-took at the same corner. The run is that of commit 17c5f94, and the three hold rows come from
+took at the same corner. The run is that of commit 823f742, and the three hold rows come from
 `signoff sim` of their benches at every corner.
 
 | Row | Limit | Figure | Where | Bench | Status |
@@ -198,7 +198,7 @@ run outside CI, are recorded in `doc/design_notes.rst`.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 30.5 CPU-minutes at tt in the whole run, beside seven other simulations |
+| `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 27.9 CPU-minutes at tt in the whole run, beside seven other simulations |
 | `make test` | what CI runs: the pytest suite, then `signoff run` of `signoff/column.toml` and `signoff/bogbean.toml`, each whole |
 | `make layout` | draws the column with Magic into `build/gds/column.gds` |
 | `make layout_png` | draws `doc/plots/column_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
@@ -225,8 +225,8 @@ where the trip sits at 1.41 sixths after the trim at 1.8 V and 27 C.
 Retention-mode power follows the refresh energy: sixteen refreshes of 17.7 pJ every 25 us
 and 0.17 uW of leakage give 11.5 uW at tt on the model against 7 uW. The replica-timed
 sensing, the resting level below the trip, the smaller latch node, the lighter control lines
-and Q held through refreshes that the energy rows need are not built yet. The whole run of both configurations took 342.5 CPU-minutes and 64.9 minutes on 8 cores,
-with other simulations beside it, against the 240 and 40 budgeted.
+and Q held through refreshes that the energy rows need are not built yet. The whole run of both configurations took 325.5 CPU-minutes and 46.1 minutes on 8 cores,
+against the 240 and 40 budgeted.
 `signoff/pending` lists each of these with its figure, and CI prints it.
 
 The design decisions, the failures met on the way, the crossings and the bench run times
