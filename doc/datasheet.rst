@@ -157,7 +157,8 @@ Q settles within the cycle. The read access from the rising RWL at the cell to Q
 
 These come from the model bench's column_top run (one extracted column with the timing block,
 row driver and reference column as schematics and the gate load and drawn wire of fifteen
-more columns, ``signoff sim signoff/bogbean.toml model`` at each corner). The slower of a '1'
+more columns) in the whole run of both configurations through ``.ci/run`` on a clean clone of
+commit 823f742. The slower of a '1'
 read after a '0' and a '0' read after a '1' is given.
 
 Power-up
@@ -205,7 +206,7 @@ energies and leakage of the extracted column at each corner (row retention_power
 
 The refresh energy here is the larger of a '1' and a '0' refresh of a column, times sixteen,
 with the timing block, row driver and reference column once, from the model bench's column_top
-run. The read_energy bench, which simulates all sixteen columns, gives 17.24 pJ at tt. The
+run in the whole run of 823f742. The read_energy bench, which simulates all sixteen columns, gives 17.24 pJ at tt. The
 specification's 7 uW at tt is not met yet.
 
 Trim procedure
@@ -265,7 +266,7 @@ otherwise. "Extracted columns" means the sixteen drawn columns as Magic extracts
 timing block, the row driver and the reference column as schematics. "Extracted column" means
 one such column with the gate load and drawn wire of fifteen more. The model's rows run the
 real-number model with the parameters that the model bench took from those simulations at the
-same corner. The three hold rows come from ``signoff sim`` of their benches at every corner.
+same corner. The hold and grid rows come from ``signoff sim`` of their benches at every corner.
 Every limit is the specification's, or a row of the project where the specification gives
 none. Three rows and the power row are not met yet, as marked.
 
@@ -471,6 +472,12 @@ none. Three rows and the power row are not met yet, as marked.
      - every corner
      - schematic timing block and write driver
      - data_setup_hold
+   * - input_grid, data_grid
+     - 0 edges off the grid
+     - 0
+     - every corner
+     - schematic timing block and write driver
+     - input_setup_hold, data_setup_hold
    * - logic_bench
      - 0 failures
      - 0 of 6 cases

@@ -310,7 +310,9 @@ so each errs by up to 50 ps on the safe side (``signoff sim``, each corner alone
      - -0.25, 0.35
 
 The project rows input_hold and data_hold hold the largest hold against the 0.5 ns after the
-edge from which inputs may change, and input_stage_copy holds the copy to the block. D's hold
+edge from which inputs may change, and input_stage_copy holds the copy to the block. An edge
+outside a deck's grid of offsets would leave the grid's end standing in for the figure, so
+input_grid and data_grid fail on any such edge. D's hold
 of 0.40 ns at ss_cold leaves 0.1 ns against that input change. A
 WE edge between 0.3 ns before and 0.15 ns after CLK at ss_cold gives either no cycle or a
 read with a WCLK pulse, which clocks the column registers outside a write.

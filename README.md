@@ -139,7 +139,7 @@ and the other benches one extracted column with the gate load and drawn wire of 
 more. The timing block, row driver and reference column are schematics. column_access comes
 from `signoff/column.toml` in the same run. The logic rows come from Icarus and the OpenROAD
 flow in the same run, and the model's rows from the model with the parameters that its bench
-took at the same corner. The run is that of commit 823f742, and the three hold rows come from
+took at the same corner. The run is that of commit 823f742, and the hold and grid rows come from
 `signoff sim` of their benches at every corner.
 
 | Row | Limit | Figure | Where | Bench | Status |
@@ -180,6 +180,7 @@ took at the same corner. The run is that of commit 823f742, and the three hold r
 | input_hold (DR-31) | 0.5 ns at most | 0.20 ns (WE at ss_cold and fs_cold) | every corner | input_setup_hold | met |
 | input_stage_copy | 0 offsets | 0 | every corner | input_setup_hold | met |
 | data_hold (DR-31) | 0.5 ns at most | 0.40 ns at ss_cold | every corner | data_setup_hold | met |
+| input_grid, data_grid | 0 edges off the grid | 0 | every corner | input_setup_hold, data_setup_hold | met |
 
 At 1.8 V and 27 C the trim search on the column with the real timing block finds the window
 1 to 9 at the tt process, 1 to 12 at ss and fs and 1 to 7 at sf and ff, with codes 5, 6 and
