@@ -10,7 +10,7 @@ HOLD_STEP = 100e-9
 # corners of 0.5 ns cost 40 % more CPU time than 2 ns in read_energy and moved its figures by
 # under 1 %; with no guard one cycle's energy moved by 4 %
 GUARD_STEP = 2e-9
-TRIM_VDD = 1.8
+TRIM_VDD = 1.62
 TRIM_TEMP = 27
 TRIM_HOLD = 25e-6
 PRIMING_READS = 6
@@ -184,7 +184,7 @@ def bits_after(data, program, nets, vdd, delay=15e-9):
 
 
 def trim_search(folder):
-    """Trim window of one column at 1.8 V and 27 C, mismatch off, and its midpoint code.
+    """Trim window of one column at 1.62 V and 27 C, mismatch off, and its midpoint code.
 
     A '1' in row 0 and a '0' in row 1 are held 25 us with the write bitline at 0 V,
     then both are read at every code from 0 to 15 in one run. A read leaves the cells intact.

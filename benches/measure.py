@@ -408,7 +408,7 @@ def settled(values, tolerance):
 
 
 def trim_window(passes):
-    """Lowest, highest and middle passing code (rounded down) of a 16-code sweep."""
+    """Lowest, highest and middle passing code (rounded up) of a 16-code sweep."""
     passes = list(passes)
     if len(passes) != 16:
         raise MeasureError(f"need 16 trim results, got {len(passes)}")
@@ -421,7 +421,7 @@ def trim_window(passes):
     lowest, highest = codes[0], codes[-1]
     if codes != list(range(lowest, highest + 1)):
         raise MeasureError(f"passing trim codes are not contiguous: {codes}")
-    return lowest, highest, (lowest + highest) // 2
+    return lowest, highest, (lowest + highest + 1) // 2
 
 
 # derived figures

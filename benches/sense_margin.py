@@ -10,7 +10,7 @@ ONE_ROW = 0
 ZERO_ROW = 1
 EMPTY_ROW = 15
 SETTLE_READS = 6
-TRIM_SETTLE_READS = 3
+TRIM_SETTLE_READS = decks.PRIMING_READS
 VBREF_SETTLED = 2e-4
 COARSE_SIXTHS = (0.75, 1.5, 2.25, 3.0)
 OPEN_LEVELS = 3
@@ -143,15 +143,17 @@ def replay(folder, name, vdd, temp, timing, code, reads, levels, state, sampled=
 
 
 def search(folder, timing, curve=False):
-    """Trim window and code of the nominal column at 1.8 V and 27 C.
+    """Trim window and code of the nominal column at 1.62 V and 27 C.
 
     The '1' reads correctly up to some code and the '0' from some code on, so the first run
     reads the '1' at code 15 and the '0' at code 0, and later runs, from the same aged levels
     and reference state, read a few codes inside whichever edge is still open.
     """
     vdd, temp = decks.TRIM_VDD, decks.TRIM_TEMP
+    # the settling reads run at code 15, because a code change before the first read kicked
+    # VBREF by 6 mV at the end of the last settling read, where the settled value is taken
     first = nominal(folder, "search", vdd, temp, timing, TRIM_SETTLE_READS, [(ONE_ROW, 15), (ZERO_ROW, 0)],
-                    curve=curve)
+                    code=15, curve=curve)
     one = {15: first["bits"][0] == 1}
     # the '0' edge is searched on codes counted down from 15
     zero = {15: first["bits"][1] == 0}

@@ -56,9 +56,10 @@ module trim_search #(
         return ((r < 4'd8) ^ swapped) ? 16'hffff : 16'h0000;
     endfunction
 
+    // rounded up, because away from the trim condition the trip moves toward the '0'
     function automatic logic [3:0] middle(input logic [3:0] x, input logic [3:0] y);
         logic [4:0] sum;
-        sum = {1'b0, x} + {1'b0, y};
+        sum = {1'b0, x} + {1'b0, y} + 5'd1;
         return sum[4:1];
     endfunction
 

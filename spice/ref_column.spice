@@ -37,18 +37,53 @@ XMP4 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMP5 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP6 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP7 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
-XMOS MO REND VBREF VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output switch on the drain side, w/l 12 keeps MO low enough for the outputs to stay saturated at 1.62 V, l 0.5 keeps its leakage near a pA at 70 C
+XMOS MO REND VBREF VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output switch on the drain side, lvt so that MO stays low enough for the outputs to stay saturated at 1.62 V and 0 C; with nfet_01v8 MO rose to 1.19 V at fs, 1.62 V and 0 C, and the mirror gain fell 13 % from its value at 27 C; held off with its gate 0.7 V under VBREF, it leaks no more than the nfet_01v8
 
 * nfet diode on VBREF, 40 units, so a dac unit carries 3/20 of the replica current
+* every unit repeats the dac's own 0.42/0.5 device, because the kit scales a device's threshold shift
+* by its width and length, and a diode of wider devices let the legs' share move with process and
+* temperature, which the trim at one temperature can not remove
 XMDS VBREF REND DD VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ drain switch, long so its off leakage holds VBREF over 25 us; its drop leaves the diodes in saturation
-XMD00 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ 8 devices of five dac units; with 54 units the trim window ran to code 15 at ss and fs
-XMD01 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
-XMD02 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
-XMD03 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
-XMD04 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
-XMD05 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
-XMD06 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
-XMD07 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ five units
+XMD00 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD01 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD02 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD03 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD04 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD05 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD06 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD07 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD08 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD09 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD10 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD11 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD12 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD13 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD14 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD15 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD16 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD17 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD18 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD19 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD20 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD21 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD22 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD23 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD24 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD25 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD26 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD27 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD28 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD29 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD30 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD31 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD32 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD33 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD34 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD35 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD36 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD37 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD38 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
+XMD39 DD VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dac unit
 
 * hold capacitor
 XCH VBREF VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF beside 0.5 pF of leg gates, small so six reads charge it after power-up

@@ -201,9 +201,10 @@ def test_bisect_level_rejects(low, high, message):
 
 @pytest.mark.parametrize("codes, expected", [
     (range(5, 10), (5, 9, 7)),
-    (range(16), (0, 15, 7)),
+    (range(5, 11), (5, 10, 8)),
+    (range(16), (0, 15, 8)),
     ([15], (15, 15, 15)),
-    ([0, 1], (0, 1, 0)),
+    ([0, 1], (0, 1, 1)),
 ])
 def test_trim_window(codes, expected):
     passes = [code in codes for code in range(16)]

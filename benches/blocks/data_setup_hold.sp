@@ -1,4 +1,4 @@
-* setup and hold of D, captured by the write driver's register on the column clock of write cycles
+* setup and hold of D, captured by the drawn column's register on the column clock of write cycles
 
 VDD vdd 0 {vdd}
 
@@ -28,86 +28,84 @@ CAREG2 areg2 0 10f
 CAREG1 areg1 0 10f
 CAREG0 areg0 0 10f
 
-* drawn wire of the column clock across sixteen columns, from the column extraction
-CWCLK wclk 0 62.5f
 
-* sixteen idle write drivers. D rises at the first edge, is held across the second and falls at the third,
+* sixteen idle columns, each with the drawn register and clock wire. D rises at the first edge, is held across the second and falls at the third,
 * at an offset of its own in each driver
 VD0 d0_src 0 pwl(0 0 1.825n 0 1.975n {vdd} 41.825n {vdd} 41.975n 0)
 RD0 d0_src d0 150
-XW0 wclk d0 0 0 0 wbl0 vdd 0 write_driver
-CWBL0 wbl0 0 20f
+XW0 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d0 q0 0 0 0 0 vdd 0 column
+CQ0 q0 0 10f
 VD1 d1_src 0 pwl(0 0 1.875n 0 2.025n {vdd} 41.875n {vdd} 42.025n 0)
 RD1 d1_src d1 150
-XW1 wclk d1 0 0 0 wbl1 vdd 0 write_driver
-CWBL1 wbl1 0 20f
+XW1 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d1 q1 0 0 0 0 vdd 0 column
+CQ1 q1 0 10f
 VD2 d2_src 0 pwl(0 0 1.925n 0 2.075n {vdd} 41.925n {vdd} 42.075n 0)
 RD2 d2_src d2 150
-XW2 wclk d2 0 0 0 wbl2 vdd 0 write_driver
-CWBL2 wbl2 0 20f
+XW2 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d2 q2 0 0 0 0 vdd 0 column
+CQ2 q2 0 10f
 VD3 d3_src 0 pwl(0 0 1.975n 0 2.125n {vdd} 41.975n {vdd} 42.125n 0)
 RD3 d3_src d3 150
-XW3 wclk d3 0 0 0 wbl3 vdd 0 write_driver
-CWBL3 wbl3 0 20f
+XW3 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d3 q3 0 0 0 0 vdd 0 column
+CQ3 q3 0 10f
 VD4 d4_src 0 pwl(0 0 2.025n 0 2.175n {vdd} 42.025n {vdd} 42.175n 0)
 RD4 d4_src d4 150
-XW4 wclk d4 0 0 0 wbl4 vdd 0 write_driver
-CWBL4 wbl4 0 20f
+XW4 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d4 q4 0 0 0 0 vdd 0 column
+CQ4 q4 0 10f
 VD5 d5_src 0 pwl(0 0 2.075n 0 2.225n {vdd} 42.075n {vdd} 42.225n 0)
 RD5 d5_src d5 150
-XW5 wclk d5 0 0 0 wbl5 vdd 0 write_driver
-CWBL5 wbl5 0 20f
+XW5 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d5 q5 0 0 0 0 vdd 0 column
+CQ5 q5 0 10f
 VD6 d6_src 0 pwl(0 0 2.125n 0 2.275n {vdd} 42.125n {vdd} 42.275n 0)
 RD6 d6_src d6 150
-XW6 wclk d6 0 0 0 wbl6 vdd 0 write_driver
-CWBL6 wbl6 0 20f
+XW6 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d6 q6 0 0 0 0 vdd 0 column
+CQ6 q6 0 10f
 VD7 d7_src 0 pwl(0 0 2.175n 0 2.325n {vdd} 42.175n {vdd} 42.325n 0)
 RD7 d7_src d7 150
-XW7 wclk d7 0 0 0 wbl7 vdd 0 write_driver
-CWBL7 wbl7 0 20f
+XW7 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d7 q7 0 0 0 0 vdd 0 column
+CQ7 q7 0 10f
 VD8 d8_src 0 pwl(0 0 2.225n 0 2.375n {vdd} 42.225n {vdd} 42.375n 0)
 RD8 d8_src d8 150
-XW8 wclk d8 0 0 0 wbl8 vdd 0 write_driver
-CWBL8 wbl8 0 20f
+XW8 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d8 q8 0 0 0 0 vdd 0 column
+CQ8 q8 0 10f
 VD9 d9_src 0 pwl(0 0 2.275n 0 2.425n {vdd} 42.275n {vdd} 42.425n 0)
 RD9 d9_src d9 150
-XW9 wclk d9 0 0 0 wbl9 vdd 0 write_driver
-CWBL9 wbl9 0 20f
+XW9 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d9 q9 0 0 0 0 vdd 0 column
+CQ9 q9 0 10f
 VD10 d10_src 0 pwl(0 0 2.325n 0 2.475n {vdd} 42.325n {vdd} 42.475n 0)
 RD10 d10_src d10 150
-XW10 wclk d10 0 0 0 wbl10 vdd 0 write_driver
-CWBL10 wbl10 0 20f
+XW10 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d10 q10 0 0 0 0 vdd 0 column
+CQ10 q10 0 10f
 VD11 d11_src 0 pwl(0 0 2.375n 0 2.525n {vdd} 42.375n {vdd} 42.525n 0)
 RD11 d11_src d11 150
-XW11 wclk d11 0 0 0 wbl11 vdd 0 write_driver
-CWBL11 wbl11 0 20f
+XW11 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d11 q11 0 0 0 0 vdd 0 column
+CQ11 q11 0 10f
 VD12 d12_src 0 pwl(0 0 2.425n 0 2.575n {vdd} 42.425n {vdd} 42.575n 0)
 RD12 d12_src d12 150
-XW12 wclk d12 0 0 0 wbl12 vdd 0 write_driver
-CWBL12 wbl12 0 20f
+XW12 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d12 q12 0 0 0 0 vdd 0 column
+CQ12 q12 0 10f
 VD13 d13_src 0 pwl(0 0 2.475n 0 2.625n {vdd} 42.475n {vdd} 42.625n 0)
 RD13 d13_src d13 150
-XW13 wclk d13 0 0 0 wbl13 vdd 0 write_driver
-CWBL13 wbl13 0 20f
+XW13 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d13 q13 0 0 0 0 vdd 0 column
+CQ13 q13 0 10f
 VD14 d14_src 0 pwl(0 0 2.525n 0 2.675n {vdd} 42.525n {vdd} 42.675n 0)
 RD14 d14_src d14 150
-XW14 wclk d14 0 0 0 wbl14 vdd 0 write_driver
-CWBL14 wbl14 0 20f
+XW14 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d14 q14 0 0 0 0 vdd 0 column
+CQ14 q14 0 10f
 VD15 d15_src 0 pwl(0 0 2.575n 0 2.725n {vdd} 42.575n {vdd} 42.725n 0)
 RD15 d15_src d15 150
-XW15 wclk d15 0 0 0 wbl15 vdd 0 write_driver
-CWBL15 wbl15 0 20f
+XW15 wclk 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 d15 q15 0 0 0 0 vdd 0 column
+CQ15 q15 0 10f
 
 * the first edge is a test, so every register starts at 0
-.ic v(xw0.xreg.s)=0 v(xw1.xreg.s)=0 v(xw2.xreg.s)=0 v(xw3.xreg.s)=0
-.ic v(xw4.xreg.s)=0 v(xw5.xreg.s)=0 v(xw6.xreg.s)=0 v(xw7.xreg.s)=0
-.ic v(xw8.xreg.s)=0 v(xw9.xreg.s)=0 v(xw10.xreg.s)=0 v(xw11.xreg.s)=0
-.ic v(xw12.xreg.s)=0 v(xw13.xreg.s)=0 v(xw14.xreg.s)=0 v(xw15.xreg.s)=0
+.ic v(xw0.xwd.xreg.s)=0 v(xw1.xwd.xreg.s)=0 v(xw2.xwd.xreg.s)=0 v(xw3.xwd.xreg.s)=0
+.ic v(xw4.xwd.xreg.s)=0 v(xw5.xwd.xreg.s)=0 v(xw6.xwd.xreg.s)=0 v(xw7.xwd.xreg.s)=0
+.ic v(xw8.xwd.xreg.s)=0 v(xw9.xwd.xreg.s)=0 v(xw10.xwd.xreg.s)=0 v(xw11.xwd.xreg.s)=0
+.ic v(xw12.xwd.xreg.s)=0 v(xw13.xwd.xreg.s)=0 v(xw14.xwd.xreg.s)=0 v(xw15.xwd.xreg.s)=0
 
 .control
 set num_threads=1
-save v(vdd) v(wclk) v(xw0.d_reg) v(xw1.d_reg) v(xw2.d_reg) v(xw3.d_reg) v(xw4.d_reg) v(xw5.d_reg) v(xw6.d_reg)
-save v(xw7.d_reg) v(xw8.d_reg) v(xw9.d_reg) v(xw10.d_reg) v(xw11.d_reg) v(xw12.d_reg) v(xw13.d_reg) v(xw14.d_reg) v(xw15.d_reg)
+save v(vdd) v(wclk) v(xw0.xwd.d_reg) v(xw1.xwd.d_reg) v(xw2.xwd.d_reg) v(xw3.xwd.d_reg) v(xw4.xwd.d_reg) v(xw5.xwd.d_reg) v(xw6.xwd.d_reg)
+save v(xw7.xwd.d_reg) v(xw8.xwd.d_reg) v(xw9.xwd.d_reg) v(xw10.xwd.d_reg) v(xw11.xwd.d_reg) v(xw12.xwd.d_reg) v(xw13.xwd.d_reg) v(xw14.xwd.d_reg) v(xw15.xwd.d_reg)
 tran 10p 43.8n 0 200p
 
 let vsup = v(vdd)[0]
@@ -127,14 +125,32 @@ let d_new_fall = vector(16)*0
 let d_old_rise = vector(16)*0
 let d_old_fall = vector(16)*0
 
+* each register's state, by literal names, which signoff maps onto the drawn column's nets
+let dreg0 = v(xw0.xwd.d_reg)
+let dreg1 = v(xw1.xwd.d_reg)
+let dreg2 = v(xw2.xwd.d_reg)
+let dreg3 = v(xw3.xwd.d_reg)
+let dreg4 = v(xw4.xwd.d_reg)
+let dreg5 = v(xw5.xwd.d_reg)
+let dreg6 = v(xw6.xwd.d_reg)
+let dreg7 = v(xw7.xwd.d_reg)
+let dreg8 = v(xw8.xwd.d_reg)
+let dreg9 = v(xw9.xwd.d_reg)
+let dreg10 = v(xw10.xwd.d_reg)
+let dreg11 = v(xw11.xwd.d_reg)
+let dreg12 = v(xw12.xwd.d_reg)
+let dreg13 = v(xw13.xwd.d_reg)
+let dreg14 = v(xw14.xwd.d_reg)
+let dreg15 = v(xw15.xwd.d_reg)
+
 * a register captured the new level when it ends the window there, and the old level when it holds it all through
 let j = 0
 while j lt 16
-  set at = "xw$&j"
-  let d_new_rise[j] = vecmax(abs(v({$at}.d_reg) - vsup)*tail_rise) lt low
-  let d_old_rise[j] = vecmax(abs(v({$at}.d_reg))*in_rise) lt low
-  let d_new_fall[j] = vecmax(abs(v({$at}.d_reg))*tail_fall) lt low
-  let d_old_fall[j] = vecmax(abs(v({$at}.d_reg) - vsup)*in_fall) lt low
+  set at = "dreg$&j"
+  let d_new_rise[j] = vecmax(abs({$at} - vsup)*tail_rise) lt low
+  let d_old_rise[j] = vecmax(abs({$at})*in_rise) lt low
+  let d_new_fall[j] = vecmax(abs({$at})*tail_fall) lt low
+  let d_old_fall[j] = vecmax(abs({$at} - vsup)*in_fall) lt low
   let j = j + 1
 end
 

@@ -70,7 +70,7 @@ module logic_bench_tb;
         end
         want_fail = !found;
         want_edge = found && (low == 0 || high == 15);
-        want_code = found ? (low + high) / 2 : 0;
+        want_code = found ? (low + high + 1) / 2 : 0;
 
         @(posedge clk);
         #1 start = 1'b1;
