@@ -2,9 +2,13 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/bogbean.toml
 COLUMN_CONFIG := signoff/column.toml
+MISMATCH_CONFIG := sweeps/macro_mismatch.toml
+MISMATCH_RUN := build/signoff/macro_mismatch
+MISMATCH_RECORD := doc/records/macro_mismatch.txt
+MISMATCH_JOBS ?= 2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all pattern test pytest signoff layout layout_png plots netlists clean
+.PHONY: all pattern test pytest signoff mismatch layout layout_png plots netlists clean
 
 all: pattern
 
@@ -19,6 +23,13 @@ pytest:
 # both configurations run even when the first fails
 signoff: layout
 	status=0; signoff run $(COLUMN_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
+
+# the mismatch sweep of the whole macro, too long for CI; the record is written whatever the
+# verdict, and the target then exits with signoff's status
+mismatch: layout
+	status=0; signoff run $(MISMATCH_CONFIG) --out $(MISMATCH_RUN) -j $(MISMATCH_JOBS) || status=$$?; \
+	$(PYTHON) scripts/record_sweep.py $(MISMATCH_RUN) --target mismatch --out $(MISMATCH_RECORD) || exit 1; \
+	exit $$status
 
 layout: build/gds/column.gds
 

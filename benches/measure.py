@@ -436,6 +436,45 @@ def trip_sixths(i_trip, i_zero, i_one):
     return 6 * (i_trip - i_zero) / (i_one - i_zero)
 
 
+def read_errors(reads):
+    """Wrong bits of (column, expected, read) triples, where a read of None is undecided and counts as wrong.
+
+    Returns the number of wrong bits, of '0' read as '1', of '1' read as '0' and of undecided
+    reads, and the columns with at least one wrong bit.
+    """
+    reads = list(reads)
+    if not reads:
+        raise MeasureError("no reads to check")
+    counts = {"bit_errors": 0, "zero_as_one": 0, "one_as_zero": 0, "undecided": 0}
+    failing = set()
+    for column, expected, read in reads:
+        if isinstance(column, (bool, np.bool_)) or not isinstance(column, (int, np.integer)) or column < 0:
+            raise MeasureError(f"column {column!r} is not an index")
+        if not _is_bit(expected):
+            raise MeasureError(f"expected {expected!r} in column {column} is not a bit")
+        if read is None:
+            kind = "undecided"
+        elif not _is_bit(read):
+            raise MeasureError(f"read {read!r} in column {column} is not a bit")
+        elif read == expected:
+            continue
+        else:
+            kind = "zero_as_one" if expected == 0 else "one_as_zero"
+        counts[kind] += 1
+        counts["bit_errors"] += 1
+        failing.add(int(column))
+    counts["failing_columns"] = sorted(failing)
+    return counts
+
+
+def die_spread(values):
+    """Mean, standard deviation about that mean (with n - 1), lowest and highest of one die's figures."""
+    values = _vector(values, "values")
+    if len(values) < 2:
+        raise MeasureError(f"need at least 2 values for a spread, got {len(values)}")
+    return float(np.mean(values)), float(np.std(values, ddof=1)), float(values.min()), float(values.max())
+
+
 def read_bracket(levels, bits):
     """Highest storage level read as '0' and lowest read as '1', in any order of the reads.
 
