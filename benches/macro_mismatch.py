@@ -261,12 +261,14 @@ def trips(folder, code, vdd, temp):
     reads = {column: entry["reads"] for column, entry in columns.items()}
 
     for run in range(REFINE_RUNS + 1):
-        limits = {}
+        limits, open_ends = {}, []
         for column in sorted(reads):
             try:
                 limits[column] = bracket(reads[column], windows[column])
             except measure.MeasureError as error:
-                raise measure.MeasureError(f"trip of column {column} not bracketed: {error}") from None
+                open_ends.append(f"column {column} {error}")
+        if open_ends:
+            raise measure.MeasureError("trip not bracketed: " + "; ".join(open_ends))
         wide = [column for column, (low, high, crossed) in limits.items()
                 if not crossed and 6 * (high - low) / (windows[column][1] - windows[column][0]) > RESOLUTION_SIXTHS]
         if not wide:

@@ -1197,3 +1197,86 @@ trip_centred is missed at fs_cold. The search centres the code in the window at 
 27 C, and at 1.62 V and 0 C the fs trip sits at 1.5 sixths, so the mean less three sigma
 reaches -0.42.
 
+
+Mismatch sweep
+--------------
+
+``sweeps/macro_mismatch.toml`` holds the whole macro's checkerboard and inverse patterns to
+0 bit errors on single dies with mismatch, four samples at ss_cold and four at fs_cold (row
+macro_mismatch). A sample costs about an hour of CPU time, so CI does not run the
+configuration. ``make mismatch`` runs it and writes ``doc/records/macro_mismatch.txt``,
+failures included. Every figure of the sweep comes from the sixteen extracted columns on
+transistors with mismatch, with the timing block, row driver and reference column as
+schematics.
+
+A sample is one die. Every deck of the bench includes the sample's header and the supplied
+netlist with its instances in the order that ``decks.macro_top`` gives, so every deck draws
+the same mismatch. In two decks of one die that differed only in their ladder levels, the
+aged '1' of every column read within 0.2 % of the same current and the far smaller aged '0'
+within 1 %. The bench,
+``benches/macro_mismatch.py``, takes three steps on the die.
+
+1. The production trim: the whole macro at the corner's process, 1.8 V and 27 C writes
+   0xFFFF into row 0 and 0x0000 into row 1, makes six priming reads, holds 25 us with WBL
+   at 0 V and reads both rows at every code from 0 to 15 in one run. A code passes when all
+   sixteen bits of both rows read back. The window and its midpoint come as in the other
+   benches, and a sample in which no code passes gives no figure.
+2. The pattern: macro_pattern's program at the corner's supply and temperature with the
+   die's code. Every wrong bit of the two refresh passes and the two read passes counts,
+   and an output left between 30 % and 70 % of VDD counts as wrong.
+3. The trip of each column at the corner and code, in sixths of that column's own window
+   from its aged '0' current to its aged '1' current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - trim_low, trim_high, trim_code
+     - trim window of the die and its midpoint, rounded down
+   * - bit_errors
+     - wrong bits over the four passes of the pattern
+   * - zero_as_one, one_as_zero, undecided
+     - the same, by kind
+   * - failing_columns
+     - columns with at least one wrong bit (the list is in the sample's ``command.log``)
+   * - trip_mean_sixths, trip_sigma_sixths
+     - mean of the sixteen trips, and their standard deviation about that mean with n - 1
+   * - trip_lowest_sixths, trip_highest_sixths
+     - lowest and highest trip of the die
+   * - trip_bracket_sixths
+     - widest trip bracket of the die
+
+Each column's aged currents, trip, bracket and number of reads go to ``trips.csv`` in the
+sample's folder.
+
+The trip decks start from power-up with every storage node of rows 2 to 15 preset by
+``.ic``, each cell at a level of its own. Six priming reads, a write of 0xFFFF into row 0
+and of 0x0000 into row 1 and a 25 us hold with WBL at 0 V follow. Then row 1, row 0 and
+row 1 are read, which gives the '1' after a '0' and the '0' after a '1', and the ladder
+rows are read upward from row 2. The current of each read is that of the cell's read device
+50 ps before EQ falls, and the decision is that column's Q. The first read after the hold is
+left out. The coarse deck places the same ladder in every column: row 2 at 0.3 V under the
+nominal aged '0', rows 3 to 14 at 0.25 to 4.5 sixths of the nominal window and row 15 at
+VDD. The nominal window, the static current against storage level and the shift of the
+storage level at the read come from sense_margin's nominal light deck at the corner and
+code. A trip that no cell of the ladder brackets, such as a column that reads '1' with its
+cell near no current, stops the sample with the reason.
+
+The coarse rungs landed 0.1 to 0.3 sixth under their aims, and cells at one level differed
+by up to 0.3 sixth, so the finer decks place each cell by the offset that its own read
+showed. That offset is the cell's preset level less the nominal static level for the
+current that it gave, taken from reads between 0.25 and 6 sixths, and a cell without such
+a read takes the middle offset of its column. Thirteen rungs go evenly through each
+column's bracket, and row 2 stays at the lowest coarse level, so that every read near a
+trip follows a ladder read. Finer decks are run until every bracket is a quarter of a sixth
+or narrower, three at most.
+
+In the whole macro the decision is not strictly monotone in the current taken this way.
+At fs_cold sample 1, code 7, fourteen rungs placed within the coarse bracket crossed over
+in 13 of the 15 columns that had a bracket, by up to 0.27 sixth, and the same cells read
+again with a read of the all-'0' row before each of them crossed over alike. The rung read
+first after the aged rows read '1' up to 0.26 sixth under the highest '0' of the other rows
+in five columns, which is why row 2 now holds the lowest level. Reads that cross over within half a sixth are taken as the
+balanced latch, the bracket is then the band from the lowest '1' to the highest '0', and the
+trip is the middle of the bracket.

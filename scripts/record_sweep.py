@@ -98,10 +98,10 @@ def table(rows):
     return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
 
 
-def record(run, target, commit, date):
-    """Text of the record of the run folder run."""
+def record(run, source, commit, date):
+    """Text of the record of the run folder run, whose first line names the script and source, what ran."""
     run = Path(run)
-    lines = [f"Written by scripts/record_sweep.py through make {target}. Every run of that target replaces it.", ""]
+    lines = [f"Written by scripts/record_sweep.py {source}.", ""]
 
     report_path = run / "report.json"
     if report_path.is_file():
@@ -167,7 +167,9 @@ def record(run, target, commit, date):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder of signoff run")
-    parser.add_argument("--target", required=True, help="make target that ran the sweep")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--target", help="make target that ran the sweep")
+    source.add_argument("--command", help="command that ran the sweep, when it was not a make target")
     parser.add_argument("--out", required=True, help="record file to write")
     arguments = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
@@ -179,7 +181,11 @@ def main():
         commit += " with uncommitted changes"
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     try:
-        text = record(arguments.run, arguments.target, commit, date)
+        if arguments.target:
+            source = f"through make {arguments.target}, which replaces it at every run"
+        else:
+            source = f"from a run of {arguments.command}"
+        text = record(arguments.run, source, commit, date)
     except (RecordError, OSError) as error:
         print(f"record_sweep: {error}", file=sys.stderr)
         sys.exit(1)

@@ -23,9 +23,9 @@ def run(tmp_path):
 
 
 def test_record_keeps_every_sample_and_the_failure(run):
-    text = record_sweep.record(run, "mismatch", "abc123", "2026-01-02 03:04 UTC")
+    text = record_sweep.record(run, "through make mismatch", "abc123", "2026-01-02 03:04 UTC")
     lines = text.splitlines()
-    assert lines[0].startswith("Written by scripts/record_sweep.py through make mismatch.")
+    assert lines[0] == "Written by scripts/record_sweep.py through make mismatch."
     assert "Verdict: FAIL (spec fail); macro_mismatch: 3 bits (at most 0) at fs_cold sample 1" in text
     assert "Commit: abc123" in lines and "Date: 2026-01-02 03:04 UTC" in lines
     assert "extracted from the drawn layout" in text and "with mismatch" in text
@@ -44,7 +44,7 @@ def test_record_keeps_every_sample_and_the_failure(run):
 
 
 def test_record_of_a_run_that_wrote_nothing(tmp_path):
-    text = record_sweep.record(tmp_path, "mismatch", "abc123", "today")
+    text = record_sweep.record(tmp_path, "through make mismatch", "abc123", "today")
     assert "Verdict: none, because the run wrote no report.json" in text
     assert "Judged figures: none" in text and "Samples: none were run" in text
 
@@ -77,7 +77,7 @@ def test_samples_are_ordered_by_seed(run):
 def test_record_rejects_garbled_files(run, name, text, message):
     (run / name).write_text(text)
     with pytest.raises(record_sweep.RecordError, match=message):
-        record_sweep.record(run, "mismatch", "abc123", "today")
+        record_sweep.record(run, "through make mismatch", "abc123", "today")
 
 
 def test_script_writes_the_record(run, tmp_path):
@@ -85,8 +85,18 @@ def test_script_writes_the_record(run, tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(run), "--target", "mismatch", "--out", str(out)],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert out.read_text().startswith("Written by scripts/record_sweep.py through make mismatch.")
+    assert out.read_text().startswith("Written by scripts/record_sweep.py through make mismatch, which replaces it")
     assert "Commit: " in out.read_text()
+    done = subprocess.run([sys.executable, str(SCRIPT), str(run), "--command", "signoff sim", "--out", str(out)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert out.read_text().startswith("Written by scripts/record_sweep.py from a run of signoff sim.")
+
+
+def test_script_needs_its_source(run, tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(run), "--out", str(tmp_path / "sweep.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode == 2
 
 
 def test_script_fails_on_a_garbled_run(run, tmp_path):

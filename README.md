@@ -201,6 +201,7 @@ run outside CI, are recorded in `doc/design_notes.rst`.
 |---|---|
 | `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 27.9 CPU-minutes at tt in the whole run, beside seven other simulations |
 | `make test` | what CI runs: the pytest suite, then `signoff run` of `signoff/column.toml` and `signoff/bogbean.toml`, each whole |
+| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (four dies at ss_cold and at fs_cold, about an hour of CPU time each, two at a time by default, `MISMATCH_JOBS=`), which CI does not run, and writes its record, failures included, to `doc/records/macro_mismatch.txt`; it exits with signoff's status |
 | `make layout` | draws the column with Magic into `build/gds/column.gds` |
 | `make layout_png` | draws `doc/plots/column_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from the folder of a whole `signoff run` (`build/signoff/bogbean`, or `RUN=folder`, with `LABEL=` naming the run in each caption) |
