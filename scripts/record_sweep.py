@@ -93,6 +93,16 @@ def verdict(report):
     return f"{report['verdict']} ({', '.join(checks)}); " + "; ".join(items)
 
 
+def table_status(path):
+    """'Row: status' of every row of a spec/table.md, as signoff sim leaves it without a report.json."""
+    if not path.is_file():
+        return []
+    rows = [line.strip().strip("|").split("|") for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(rows) < 2 or rows[0][0].strip() != "Row" or rows[0][-1].strip() != "Status":
+        raise RecordError(f"{path}: not a table of rows with a status")
+    return [f"{cells[0].strip()}: {cells[-1].strip()}" for cells in rows[2:]]
+
+
 def table(rows):
     widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
     return ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
@@ -112,7 +122,11 @@ def record(run, source, commit, date):
             raise RecordError(f"{report_path}: not a signoff report ({error})") from None
         spec_seconds = report["checks"].get("spec", {}).get("seconds")
     else:
-        lines.append("Verdict: none, because the run wrote no report.json")
+        statuses = table_status(run / "spec" / "table.md")
+        if statuses:
+            lines.append("Verdict: none in a report.json; spec/table.md gives " + "; ".join(statuses))
+        else:
+            lines.append("Verdict: none, because the run wrote no report.json")
         spec_seconds = None
     lines += [f"Commit: {commit}", f"Date: {date}", ""]
     lines.append("Figures come from the whole macro on transistors with mismatch: sixteen columns as extracted from "
@@ -123,9 +137,12 @@ def record(run, source, commit, date):
     values_path = run / "spec" / "values.csv"
     if values_path.is_file():
         rows = read_values(values_path)
-        lines.append("Judged figures (spec/values.csv):")
-        lines += ["  " + line for line in table([["row", "where", "value", "unit"]] + [
-            [row["row"], row["where"], row["value"], row["unit"]] for row in rows])]
+        if rows:
+            lines.append("Judged figures (spec/values.csv):")
+            lines += ["  " + line for line in table([["row", "where", "value", "unit"]] + [
+                [row["row"], row["where"], row["value"], row["unit"]] for row in rows])]
+        else:
+            lines.append("Judged figures: none, because no sample gave a value (spec/values.csv)")
     else:
         lines.append("Judged figures: none, because the run wrote no spec/values.csv")
     lines.append("")
@@ -171,14 +188,18 @@ def main():
     source.add_argument("--target", help="make target that ran the sweep")
     source.add_argument("--command", help="command that ran the sweep, when it was not a make target")
     parser.add_argument("--out", required=True, help="record file to write")
+    parser.add_argument("--commit", help="commit that the run was made on, when it is not the work tree's")
     arguments = parser.parse_args()
-    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    if not commit:
-        commit = "unknown (not a git work tree)"
-    elif dirty:
-        commit += " with uncommitted changes"
+    if arguments.commit:
+        commit = arguments.commit
+    else:
+        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+        if not commit:
+            commit = "unknown (not a git work tree)"
+        elif dirty:
+            commit += " with uncommitted changes"
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     try:
         if arguments.target:

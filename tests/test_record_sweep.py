@@ -67,6 +67,22 @@ def test_samples_are_ordered_by_seed(run):
     assert [(corner, seed) for _, corner, seed, _ in found] == [("fs_cold", 1), ("fs_cold", 2), ("fs_cold", 10)]
 
 
+def test_record_of_a_sim_run_takes_the_status_from_its_table(run):
+    (run / "report.json").unlink()
+    (run / "spec" / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| patterns on one die | at most 0 | 3 | bits | fs_cold sample 1 | 3 | 3 | missed |\n")
+    text = record_sweep.record(run, "from a run of signoff sim", "abc123", "today")
+    assert "Verdict: none in a report.json; spec/table.md gives patterns on one die: missed" in text
+    assert "Wall time" not in text
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    text = record_sweep.record(run, "from a run of signoff sim", "abc123", "today")
+    assert "Judged figures: none, because no sample gave a value" in text
+    (run / "spec" / "table.md").write_text("| a | b |\n|---|---|\n| c | d |\n")
+    with pytest.raises(record_sweep.RecordError, match="not a table"):
+        record_sweep.record(run, "from a run of signoff sim", "abc123", "today")
+
+
 @pytest.mark.parametrize("name, text, message", [
     ("spec/values.csv", "row,where,value\nmacro_mismatch,fs_cold sample 1,3\n", "columns"),
     ("spec/values.csv", "row,where,value,unit,netlist\nmacro_mismatch,fs_cold sample 1,three,bits,schematic\n",
