@@ -1217,10 +1217,10 @@ within 1 %. The bench,
 ``benches/macro_mismatch.py``, takes three steps on the die.
 
 1. The production trim: the whole macro at the corner's process, 1.8 V and 27 C writes
-   0xFFFF into row 0 and 0x0000 into row 1, makes six priming reads, holds 25 us with WBL
-   at 0 V and reads both rows at every code from 0 to 15 in one run. A code passes when all
-   sixteen bits of both rows read back. The window and its midpoint come as in the other
-   benches, and a sample in which no code passes gives no figure.
+   0xFFFF into row 0, makes six priming reads, writes 0x0000 into row 1, holds 25 us with
+   WBL at 0 V and reads both rows at every code from 0 to 15 in one run. A code passes when
+   all sixteen bits of both rows read back. The window and its midpoint come as in the
+   other benches, and a sample in which no code passes gives no figure.
 2. The pattern: macro_pattern's program at the corner's supply and temperature with the
    die's code. Every wrong bit of the two refresh passes and the two read passes counts,
    and an output left between 30 % and 70 % of VDD counts as wrong.
@@ -1251,8 +1251,8 @@ Each column's aged currents, trip, bracket and number of reads go to ``trips.csv
 sample's folder.
 
 The trip decks start from power-up with every storage node of rows 2 to 15 preset by
-``.ic``, each cell at a level of its own. Six priming reads, a write of 0xFFFF into row 0
-and of 0x0000 into row 1 and a 25 us hold with WBL at 0 V follow. Then row 1, row 0 and
+``.ic``, each cell at a level of its own. A write of 0xFFFF into row 0, six priming reads, a
+write of 0x0000 into row 1 and a 25 us hold with WBL at 0 V follow. Then row 1, row 0 and
 row 1 are read, which gives the '1' after a '0' and the '0' after a '1', and the ladder
 rows are read upward from row 2. The current of each read is that of the cell's read device
 50 ps before EQ falls, and the decision is that column's Q. The first read after the hold is
@@ -1277,6 +1277,16 @@ At fs_cold sample 1, code 7, fourteen rungs placed within the coarse bracket cro
 in 13 of the 15 columns that had a bracket, by up to 0.27 sixth, and the same cells read
 again with a read of the all-'0' row before each of them crossed over alike. The rung read
 first after the aged rows read '1' up to 0.26 sixth under the highest '0' of the other rows
-in five columns, which is why row 2 now holds the lowest level. Reads that cross over within half a sixth are taken as the
-balanced latch, the bracket is then the band from the lowest '1' to the highest '0', and the
-trip is the middle of the bracket.
+in five columns, which is why row 2 now holds the lowest level. Reads that cross over
+within half a sixth are taken as the balanced latch, the bracket is then the band from the
+lowest '1' to the highest '0', and the trip is the middle of the bracket.
+
+The benches change D 0.5 ns after the rising CLK edge, and WCLK rises about 1 ns after it
+at ss_cold. With the two writes back to back, at ss_cold sample 2 the column registers of
+columns 0, 9 and 15 took the 0 of the second write into the all-1 row (D register and storage
+node of a short deck with the same writes), so their aged '1' read 0.06 uA. The priming
+reads therefore stand between the two writes, in the trim search as in the trip decks. The
+pattern keeps macro_pattern's writes, whose data also changes from each write to the next,
+and at ss_cold sample 2 it had no wrong bit in columns 0, 9 and 15, although D changes in
+every column between its first two writes. Why the race went the other way there has not
+been looked into.
