@@ -19,7 +19,7 @@ BALANCE_SIXTHS = 0.5
 REFINE_RUNS = 3
 BEFORE_EQ = 50e-12
 LOW_DROP = sense_margin.LOW_DROP
-# a read far below the window says little about a cell's own offset, and one far above it neither,
+# a read far below the window says little about a cell's offset, and one far above it neither,
 # because the bitline then droops before EQ falls
 OFFSET_SIXTHS = (0.25, 6.0)
 
@@ -227,26 +227,59 @@ def bracket(reads, window):
     return low, high, crossed
 
 
-def ladder_levels(reads, curve, window, limits, rows, lowest, highest):
+def offset(curve, level, amps):
+    """A cell's power-up level less the nominal static level for the current that it gave."""
+    return level - measure.invert_curve(curve["sweep"], curve["current"], [amps])[0]
+
+
+def offset_profile(columns, curve, rows):
+    """The die's middle offset against current in sixths, from the rows that the coarse deck set alike.
+
+    Returns increasing sixths and their offsets, one point for each of the rows whose middle read
+    lies inside OFFSET_SIXTHS. The offset grew by 45 mV from the window's foot to 4 sixths at
+    ss_cold, so a cell's own offset is kept relative to this profile.
+    """
+    points = []
+    for row in rows:
+        sixths, offsets = [], []
+        for entry in columns.values():
+            for read_row, level, amps, _ in entry["reads"]:
+                if read_row == row and level is not None:
+                    sixths.append(measure.trip_sixths(amps, entry["zero"], entry["one"]))
+                    offsets.append(offset(curve, level, amps))
+        if sixths and OFFSET_SIXTHS[0] <= np.median(sixths) <= OFFSET_SIXTHS[1]:
+            points.append((float(np.median(sixths)), float(np.median(offsets))))
+    if not points:
+        raise measure.MeasureError(f"no coarse row read from {OFFSET_SIXTHS[0]} to {OFFSET_SIXTHS[1]} sixths")
+    points.sort()
+    return np.array([point[0] for point in points]), np.array([point[1] for point in points])
+
+
+def ladder_levels(reads, curve, window, limits, rows, lowest, highest, profile):
     """Power-up storage levels of one column's ladder cells for its next deck, by row.
 
     Targets are evenly spaced inside the bracket limits, lowest on the first row. Each cell is
-    placed on the nominal curve moved by its own offset, the power-up level of its latest read
-    inside OFFSET_SIXTHS less the nominal level for the current that it gave. A cell with no
-    such read takes the middle offset of those that have one.
+    placed on the nominal curve, moved by the die's profile at the target and by its own
+    excess over the profile in its latest read inside OFFSET_SIXTHS. A cell with no such read
+    takes the middle excess of those that have one.
     """
     zero, one = window
     low, high = limits
-    offsets = {}
+    excess = {}
     for row, level, amps, _ in reads:
-        if level is not None and OFFSET_SIXTHS[0] <= measure.trip_sixths(amps, zero, one) <= OFFSET_SIXTHS[1]:
-            offsets[row] = level - measure.invert_curve(curve["sweep"], curve["current"], [amps])[0]
-    if not offsets:
+        sixths = measure.trip_sixths(amps, zero, one)
+        if level is not None and OFFSET_SIXTHS[0] <= sixths <= OFFSET_SIXTHS[1]:
+            excess[row] = offset(curve, level, amps) - float(np.interp(sixths, *profile))
+    if not excess:
         raise measure.MeasureError(f"no ladder cell read from {OFFSET_SIXTHS[0]} to {OFFSET_SIXTHS[1]} sixths")
-    typical = float(np.median(list(offsets.values())))
+    typical = float(np.median(list(excess.values())))
     targets = [low + (high - low) * (index + 1) / (len(rows) + 1) for index in range(len(rows))]
     levels = measure.invert_curve(curve["sweep"], curve["current"], targets)
-    return {row: min(max(level + offsets.get(row, typical), lowest), highest) for row, level in zip(rows, levels)}
+    placed = {}
+    for row, target, level in zip(rows, targets, levels):
+        level += float(np.interp(measure.trip_sixths(target, zero, one), *profile)) + excess.get(row, typical)
+        placed[row] = min(max(level, lowest), highest)
+    return placed
 
 
 def trips(folder, code, vdd, temp):
@@ -261,6 +294,7 @@ def trips(folder, code, vdd, temp):
     columns = by_column(trip_deck(folder / "trip", "coarse", code, vdd, temp, coarse))
     windows = {column: (entry["zero"], entry["one"]) for column, entry in columns.items()}
     reads = {column: entry["reads"] for column, entry in columns.items()}
+    profile = offset_profile(columns, curve, LADDER_ROWS[1:-1])
 
     for run in range(REFINE_RUNS + 1):
         limits, open_ends = {}, []
@@ -282,7 +316,7 @@ def trips(folder, code, vdd, temp):
         for column in sorted(reads):
             try:
                 placed = ladder_levels(reads[column], curve, windows[column], limits[column][:2], LADDER_ROWS[1:],
-                                       bottom(curve), vdd)
+                                       bottom(curve), vdd, profile)
             except measure.MeasureError as error:
                 raise measure.MeasureError(f"ladder of column {column}: {error}") from None
             levels[(column, LADDER_ROWS[0])] = coarse[(column, LADDER_ROWS[0])]

@@ -1264,13 +1264,18 @@ code. A trip that no cell of the ladder brackets, such as a column that reads '1
 cell near no current, stops the sample with the reason.
 
 The coarse rungs landed 0.1 to 0.3 sixth under their aims, and cells at one level differed
-by up to 0.3 sixth, so the finer decks place each cell by the offset that its own read
-showed. That offset is the cell's preset level less the nominal static level for the
-current that it gave, taken from reads between 0.25 and 6 sixths, and a cell without such
-a read takes the middle offset of its column. Thirteen rungs go evenly through each
-column's bracket, and row 2 stays at the lowest coarse level, so that every read near a
-trip follows a ladder read. Finer decks are run until every bracket is a quarter of a sixth
-or narrower, three at most.
+by up to 0.3 sixth, so the finer decks place each cell by what its own read showed. A
+cell's offset is its preset level less the nominal static level for the current that it
+gave. Its middle value over the sixteen cells of a coarse row grew with the current, from
+-47 mV at 0.4 sixth to -74 mV at 4 sixths (ss_cold sample 2, code 7), and the cells of one
+row spread by about 9 mV about it. The coarse rows read between 0.25 and 6 sixths give this
+profile, and each cell keeps its own excess over the profile from its latest read in that
+range, or the middle excess of its column without one. Thirteen rungs go evenly through each
+column's bracket, and row 2 stays at the lowest coarse level, so that every read near a trip
+follows a ladder read. Finer decks are run until every bracket is a quarter of a sixth or
+narrower, three at most. Cells placed by their own offsets alone, without the profile,
+bunched at the top of the bracket, and that sample needed two finer decks, where the
+profile closed 15 of its 16 brackets in one.
 
 In the whole macro the decision is not strictly monotone in the current taken this way.
 At fs_cold sample 1, code 7, fourteen rungs placed within the coarse bracket crossed over

@@ -8,6 +8,7 @@ from benches.measure import MeasureError
 CURVE = {"sweep": np.linspace(-0.6, 1.9, 26), "zero": 0.0, "one": 4e-6, "shift": -0.05, "aged_zero": -0.1}
 CURVE["current"] = np.clip(CURVE["sweep"] - 0.1, 0.0, None) * 6e-6
 WINDOW = (0.0, 6e-6)
+FLAT = (np.array([0.25, 6.0]), np.array([0.0, 0.0]))
 
 
 def test_read_errors():
@@ -142,7 +143,7 @@ def test_bracket_rejects(reads, message):
 
 def test_ladder_levels():
     reads = [(2, 0.9, 6e-6, 1), (2, 0.5, 2e-6, 1), (3, 0.3, 1.2e-6, 0), (4, 0.0, 1e-8, 0), (1, None, 3e-6, 1)]
-    levels = macro_mismatch.ladder_levels(reads, CURVE, WINDOW, (1e-6, 2.5e-6), (2, 3, 4), -0.4, 1.62)
+    levels = macro_mismatch.ladder_levels(reads, CURVE, WINDOW, (1e-6, 2.5e-6), (2, 3, 4), -0.4, 1.62, FLAT)
     # targets 1.375, 1.75 and 2.125 uA; offsets 0.5 - 0.4333 and 0.3 - 0.3, and their median for row 4
     assert levels[2] == pytest.approx(0.1 + 1.375 / 6 + 0.5 - (0.1 + 2 / 6), abs=1e-6)
     assert levels[3] == pytest.approx(0.1 + 1.75 / 6 + 0.3 - (0.1 + 1.2 / 6), abs=1e-6)
@@ -150,11 +151,34 @@ def test_ladder_levels():
     assert levels[2] < levels[4]
 
 
+def test_ladder_levels_follow_the_profile():
+    # the profile falls by 10 mV a sixth; the cell read 2 sixths at 0.5 V, 86.7 mV over the profile there
+    profile = (np.array([0.0, 6.0]), np.array([0.0, -0.06]))
+    reads = [(2, 0.5, 2e-6, 1)]
+    levels = macro_mismatch.ladder_levels(reads, CURVE, WINDOW, (1e-6, 2.5e-6), (2,), -0.4, 1.62, profile)
+    assert levels[2] == pytest.approx(0.1 + 1.75 / 6 - 0.0175 + (0.5 - (0.1 + 2 / 6) + 0.02), abs=1e-6)
+    flat = macro_mismatch.ladder_levels(reads, CURVE, WINDOW, (1e-6, 2.5e-6), (2,), -0.4, 1.62, FLAT)
+    assert flat[2] - levels[2] == pytest.approx(0.0175 - 0.02, abs=1e-6)
+
+
+def test_offset_profile():
+    columns = {
+        0: {"zero": 0.0, "one": 6e-6, "reads": [(3, 0.3, 1e-6, 0), (4, 0.6, 3e-6, 1), (5, -0.4, 1e-8, 0)]},
+        1: {"zero": 0.0, "one": 6e-6, "reads": [(3, 0.3, 1.2e-6, 0), (4, 0.6, 3.6e-6, 1), (5, -0.4, 1e-8, 0),
+                                                  (1, None, 1e-9, 0)]},
+    }
+    sixths, offsets = macro_mismatch.offset_profile(columns, CURVE, (5, 4, 3))
+    assert sixths == pytest.approx([1.1, 3.3])
+    assert offsets == pytest.approx([(0.3 - (0.1 + 1 / 6) + 0.0) / 2, (0.0 - 0.1) / 2])
+    with pytest.raises(MeasureError, match="no coarse row"):
+        macro_mismatch.offset_profile(columns, CURVE, (5, 1))
+
+
 def test_ladder_levels_are_held_to_the_limits():
     reads = [(2, 0.5, 2e-6, 1), (3, 1.5, 2e-6, 1)]
-    assert macro_mismatch.ladder_levels(reads, CURVE, WINDOW, (1e-6, 3e-6), (2, 3), 0.2, 1.62) == pytest.approx(
+    assert macro_mismatch.ladder_levels(reads, CURVE, WINDOW, (1e-6, 3e-6), (2, 3), 0.2, 1.62, FLAT) == pytest.approx(
         {2: 0.1 + 1 / 3 * 5 / 6 + 0.5 - (0.1 + 1 / 3), 3: 0.1 + 1 / 3 * 7 / 6 + 1.5 - (0.1 + 1 / 3)})
-    levels = macro_mismatch.ladder_levels(reads, CURVE, WINDOW, (1e-6, 3e-6), (2, 3), 0.5, 1.5)
+    levels = macro_mismatch.ladder_levels(reads, CURVE, WINDOW, (1e-6, 3e-6), (2, 3), 0.5, 1.5, FLAT)
     assert levels[2] == pytest.approx(0.5)
     assert levels[3] == pytest.approx(1.5)
 
@@ -162,7 +186,7 @@ def test_ladder_levels_are_held_to_the_limits():
 def test_ladder_levels_rejects_cells_without_a_read():
     reads = [(2, 0.0, 1e-8, 0), (1, None, 3e-6, 1)]
     with pytest.raises(MeasureError, match="no ladder cell"):
-        macro_mismatch.ladder_levels(reads, CURVE, WINDOW, (1e-6, 3e-6), (2, 3), -0.4, 1.62)
+        macro_mismatch.ladder_levels(reads, CURVE, WINDOW, (1e-6, 3e-6), (2, 3), -0.4, 1.62, FLAT)
 
 
 def test_write_trips(tmp_path):
