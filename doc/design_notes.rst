@@ -1295,3 +1295,44 @@ pattern keeps macro_pattern's writes, whose data also changes from each write to
 and at ss_cold sample 2 it had no wrong bit in columns 0, 9 and 15, although D changes in
 every column between its first two writes. Why the race went the other way there has not
 been looked into.
+
+Every sample run so far misread stored '0's as '1' and no '1' as '0'. The trim window was 3
+to 10 with code 6 on every die. The runs below were made outside CI, fs_cold samples 1 and 2
+through ``signoff sim`` of the sweep (``doc/records/macro_mismatch.txt``) and the others
+through the bench's own entry point with signoff's header and netlist of that sample.
+fs_cold sample 3 and the first run of ss_cold sample 2 had the two writes of the trim search
+back to back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - bit_errors
+     - Columns with a wrong bit
+     - Trip
+     - CPU time
+   * - fs_cold 1
+     - 138
+     - 0, 1, 3, 4, 5, 6, 8, 12, 13
+     - column 0 reads '1' down to 17 nA, so no figure
+     - 40.9 minutes
+   * - fs_cold 2
+     - 36
+     - 3, 5, 9
+     - column 3 reads '1' down to 5.6 nA, so no figure
+     - 42.8 minutes
+   * - fs_cold 3
+     - 84
+     - 0, 2, 3, 4, 6, 7, 9, 13
+     - columns 9 and 13 read '1' down to 5.4 and 21 nA, so no figure
+     - 44.5 minutes
+
+The coarse decks of these three dies place the misreads. Every column whose coarse trip (the
+middle of its coarse bracket) lay under 0.76 sixth misread a '0' in the pattern, every
+column above 1.02 sixths read every bit, and of the ten in between five misread. A '0' of
+the pattern is read after a '1' in its own column, while the ladder reads near a trip follow
+a lower rung, so a trip of about one sixth on the ladder is where the pattern's '0' after a
+'1' starts to fail.
+
+A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 in the trim
+search, 25 to 27 in the pattern and 6 in the coarse deck. Each finer deck adds about 7.
