@@ -1197,3 +1197,142 @@ trip_centred is missed at fs_cold. The search centres the code in the window at 
 27 C, and at 1.62 V and 0 C the fs trip sits at 1.5 sixths, so the mean less three sigma
 reaches -0.42.
 
+
+Mismatch sweep
+--------------
+
+``sweeps/macro_mismatch.toml`` holds the whole macro's checkerboard and inverse patterns to
+0 bit errors on single dies with mismatch, four samples at ss_cold and four at fs_cold (row
+macro_mismatch). A sample costs about an hour of CPU time, so CI does not run the
+configuration. ``make mismatch`` runs it and writes ``doc/records/macro_mismatch.txt``,
+failures included. Every figure of the sweep comes from the sixteen extracted columns on
+transistors with mismatch, with the timing block, row driver and reference column as
+schematics.
+
+A sample is one die. Every deck of the bench includes the sample's header and the supplied
+netlist with its instances in the order that ``decks.macro_top`` gives, so every deck draws
+the same mismatch. In two decks of one die that differed only in their ladder levels, the
+aged '1' of every column read within 0.2 % of the same current and the far smaller aged '0'
+within 1 %. The bench,
+``benches/macro_mismatch.py``, takes three steps on the die.
+
+1. The production trim: the whole macro at the corner's process, 1.8 V and 27 C writes
+   0xFFFF into row 0, makes six priming reads, writes 0x0000 into row 1, holds 25 us with
+   WBL at 0 V and reads both rows at every code from 0 to 15 in one run. A code passes when
+   all sixteen bits of both rows read back. The window and its midpoint come as in the
+   other benches, and a sample in which no code passes gives no figure.
+2. The pattern: macro_pattern's program at the corner's supply and temperature with the
+   die's code. Every wrong bit of the two refresh passes and the two read passes counts,
+   and an output left between 30 % and 70 % of VDD counts as wrong.
+3. The trip of each column at the corner and code, in sixths of that column's own window
+   from its aged '0' current to its aged '1' current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - trim_low, trim_high, trim_code
+     - trim window of the die and its midpoint, rounded down
+   * - bit_errors
+     - wrong bits over the four passes of the pattern
+   * - zero_as_one, one_as_zero, undecided
+     - the same, by kind
+   * - failing_columns
+     - columns with at least one wrong bit (the list is in the sample's ``command.log``)
+   * - trip_mean_sixths, trip_sigma_sixths
+     - mean of the sixteen trips, and their standard deviation about that mean with n - 1
+   * - trip_lowest_sixths, trip_highest_sixths
+     - lowest and highest trip of the die
+   * - trip_bracket_sixths
+     - widest trip bracket of the die
+
+Each column's aged currents, trip, bracket and number of reads go to ``trips.csv`` in the
+sample's folder.
+
+The trip decks start from power-up with every storage node of rows 2 to 15 preset by
+``.ic``, each cell at a level of its own. A write of 0xFFFF into row 0, six priming reads, a
+write of 0x0000 into row 1 and a 25 us hold with WBL at 0 V follow. Then row 1, row 0 and
+row 1 are read, which gives the '1' after a '0' and the '0' after a '1', and the ladder
+rows are read upward from row 2. The current of each read is that of the cell's read device
+50 ps before EQ falls, and the decision is that column's Q. The first read after the hold is
+left out. The coarse deck places the same ladder in every column: row 2 at 0.3 V under the
+nominal aged '0', rows 3 to 14 at 0.25 to 4.5 sixths of the nominal window and row 15 at
+VDD. The nominal window, the static current against storage level and the shift of the
+storage level at the read come from sense_margin's nominal light deck at the corner and
+code. A trip that no cell of the ladder brackets, such as a column that reads '1' with its
+cell near no current, stops the sample with the reason.
+
+The coarse rungs landed 0.1 to 0.3 sixth under their aims, and cells at one level differed
+by up to 0.3 sixth, so the finer decks place each cell by what its own read showed. A
+cell's offset is its preset level less the nominal static level for the current that it
+gave. Its middle value over the sixteen cells of a coarse row grew with the current, from
+-47 mV at 0.4 sixth to -74 mV at 4 sixths (ss_cold sample 2, code 7), and the cells of one
+row spread by about 9 mV about it. The coarse rows read between 0.25 and 6 sixths give this
+profile, and each cell keeps its own excess over the profile from its latest read in that
+range, or the middle excess of its column without one. Thirteen rungs go evenly through each
+column's bracket, and row 2 stays at the lowest coarse level, so that every read near a trip
+follows a ladder read. Finer decks are run until every bracket is a quarter of a sixth or
+narrower, three at most. Cells placed by their own offsets alone, without the profile,
+bunched at the top of the bracket, and that sample needed two finer decks, where the
+profile closed 15 of its 16 brackets in one.
+
+In the whole macro the decision is not strictly monotone in the current taken this way.
+At fs_cold sample 1, code 7, fourteen rungs placed within the coarse bracket crossed over
+in 13 of the 15 columns that had a bracket, by up to 0.27 sixth, and the same cells read
+again with a read of the all-'0' row before each of them crossed over alike. The rung read
+first after the aged rows read '1' up to 0.26 sixth under the highest '0' of the other rows
+in five columns, which is why row 2 now holds the lowest level. Reads that cross over
+within half a sixth are taken as the balanced latch, the bracket is then the band from the
+lowest '1' to the highest '0', and the trip is the middle of the bracket.
+
+The benches change D 0.5 ns after the rising CLK edge, and WCLK rises about 1 ns after it
+at ss_cold. With the two writes back to back, at ss_cold sample 2 the column registers of
+columns 0, 9 and 15 took the 0 of the second write into the all-1 row (D register and storage
+node of a short deck with the same writes), so their aged '1' read 0.06 uA. The priming
+reads therefore stand between the two writes, in the trim search as in the trip decks. The
+pattern keeps macro_pattern's writes, whose data also changes from each write to the next,
+and at ss_cold sample 2 it had no wrong bit in columns 0, 9 and 15, although D changes in
+every column between its first two writes. Why the race went the other way there has not
+been looked into.
+
+Every sample run so far misread stored '0's as '1' and no '1' as '0'. The trim window was 3
+to 10 with code 6 on every die. The runs below were made outside CI, fs_cold samples 1 and 2
+through ``signoff sim`` of the sweep (``doc/records/macro_mismatch.txt``) and the others
+through the bench's own entry point with signoff's header and netlist of that sample.
+fs_cold sample 3 and the first run of ss_cold sample 2 had the two writes of the trim search
+back to back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - bit_errors
+     - Columns with a wrong bit
+     - Trip
+     - CPU time
+   * - fs_cold 1
+     - 138
+     - 0, 1, 3, 4, 5, 6, 8, 12, 13
+     - column 0 reads '1' down to 17 nA, so no figure
+     - 40.9 minutes
+   * - fs_cold 2
+     - 36
+     - 3, 5, 9
+     - column 3 reads '1' down to 5.6 nA, so no figure
+     - 42.8 minutes
+   * - fs_cold 3
+     - 84
+     - 0, 2, 3, 4, 6, 7, 9, 13
+     - columns 9 and 13 read '1' down to 5.4 and 21 nA, so no figure
+     - 44.5 minutes
+
+The coarse decks of these three dies place the misreads. Every column whose coarse trip (the
+middle of its coarse bracket) lay under 0.76 sixth misread a '0' in the pattern, every
+column above 1.02 sixths read every bit, and of the ten in between five misread. A '0' of
+the pattern is read after a '1' in its own column, while the ladder reads near a trip follow
+a lower rung, so a trip of about one sixth on the ladder is where the pattern's '0' after a
+'1' starts to fail.
+
+A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 in the trim
+search, 25 to 27 in the pattern and 6 in the coarse deck. Each finer deck adds about 7.
