@@ -41,16 +41,14 @@ def word_reads(bits, first, rows, words):
     return reads
 
 
-# trim search at 1.8 V and 27 C
+# production trim search
 
 def search(folder):
-    # D changes 0.5 ns after the edge, and with mismatch at ss_cold some column registers took the next
-    # write's data, so the priming reads separate the two writes here and in the trip decks
     program = stimulus.Program(code=0)
     program.write(ONE_ROW, 0xFFFF)
+    program.write(ZERO_ROW, 0)
     for _ in range(decks.PRIMING_READS):
         program.read(PRIMING_ROW)
-    program.write(ZERO_ROW, 0)
     program.hold(decks.TRIM_HOLD)
     first = len(program.cycles)
     for code in range(16):
@@ -114,11 +112,11 @@ def nominal_curve(folder, code, vdd, temp):
 
 
 def trip_program(code):
-    """An all-1 and an all-0 row with the priming reads between them, aged 25 us, read in both orders, then the ladder upward."""
+    """Priming, an all-1 and an all-0 row aged 25 us, their reads in both orders, then the ladder upward."""
     program = stimulus.Program(code=code)
-    program.write(ONE_ROW, 0xFFFF)
     for _ in range(decks.PRIMING_READS):
-        program.read(ZERO_ROW)
+        program.read(ONE_ROW)
+    program.write(ONE_ROW, 0xFFFF)
     program.write(ZERO_ROW, 0)
     program.hold(decks.TRIM_HOLD)
     # the first read after the hold sets the history of the next and is not used

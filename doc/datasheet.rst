@@ -212,7 +212,7 @@ specification's 7 uW at tt is not met yet.
 Trim procedure
 --------------
 
-The trim is made once in production, at 1.8 V and 27 C, by the trim-search logic
+The trim is made once in production, at 1.62 V and 27 C, by the trim-search logic
 (``rtl/trim_search.sv``), which drives the macro's pins from the tester's clock:
 
 1. Six priming reads of row 0.
@@ -224,7 +224,7 @@ The trim is made once in production, at 1.8 V and 27 C, by the trim-search logic
 6. A code passes when every bit reads back in both sweeps. The lowest and highest passing codes
    are recorded, and the counter never wraps past 15.
 
-The result is the midpoint of the lowest and highest passing codes, rounded down. The fail flag
+The result is the midpoint of the lowest and highest passing codes, rounded up. The fail flag
 is raised when no code passes, and the edge flag when code 0 or code 15 passes, because on a
 good die both failing edges lie inside the code range, so a passing end means that an edge was
 not found. The tester applies the result on TRIM[3:0] for the life of the part.

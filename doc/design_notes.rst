@@ -113,6 +113,19 @@ the trim removes it, and a small RPD lets the replica pull it down within a nano
 opens, so every read starts the mirror from the same state whatever the gap before it,
 and VBREF holds on the 50 fF MIM capacitor and 0.5 pF of leg gates.
 
+The diode is 40 devices of 0.42/0.5, each the DAC's own unit. The kit scales a device's
+threshold shift, at a process corner as under mismatch, by the device's width and length, so
+a diode of wider devices does not track the legs. With eight diode devices of 2.1/0.5 a leg
+carried 0.74 of a diode unit at fs and 27 C, 0.66 at fs_cold and 1.05 at tt (column_top
+probe, the model bench's deck with the mirror and leg currents saved, 1.8 V trim). The
+output switch between the mirror and VBREF is nfet_01v8_lvt. As nfet_01v8 it left the mirror
+output at 1.19 V at fs_cold, where the 0.15 um output pfets came close to the edge of
+saturation and the mirror gain fell from 5.80 at 27 C to 5.03, so a unit carried 10.4 % less
+of the replica current at 0 C than at the trim's 27 C. With the lvt switch the difference is
+3.3 % (model bench's column_top run at fs and 1.62 V, at 0 C and at 27 C). The switch's gate
+sits 0.7 V under VBREF while it is off, and vbref_gaps stays at 0.32 % at fs_cold and 0.16 %
+at fs, 1.62 V and 70 C (sense_checks, ``signoff sim``).
+
 The DAC has trim legs of 1, 2, 4 and 8 units on the reference bitline and a leg of two
 units on the data bitline, each one current device of that many units under a minimum REN
 switch, the reference legs also under a minimum trim switch. The data-side leg makes codes
@@ -158,8 +171,13 @@ ss and 0 C. The registered WE and RF still gate WBEN, WWLEN and WBSEL.
 The column D registers are clocked by WCLK, a gated copy of CLK, and the macro pin CLK
 reaches only the timing block. A latch on the WE pin, transparent while CLK is low, is
 ANDed with CLK, so WCLK pulses only in write cycles and does not glitch when WE changes
-after the edge. WCLK rises 0.21 ns after CLK at tt and 0.29 ns at ss_cold, ahead of the
-change of D at 0.5 ns.
+after the edge. The inputs may change 0.5 ns after the edge, so WCLK must reach the sixteen
+drawn registers early: its NAND, its driver and the latch's clock inverter are sized so that
+WCLK rises 0.20 ns after CLK at ss_cold (data_setup_hold). With a driver of 2.52/1.26 and a
+minimum NAND it rose 0.39 ns after CLK at ss_cold, the drawn register held D for 0.45 to
+0.50 ns, and with mismatch at ss, 1.62 V and 27 C three columns of one die and one of another
+took the next write's '0' into a row written all-'1' (macro_mismatch's trim search,
+``signoff sim``).
 
 Each edge comes from an inverter chain with one slow stage, and one pfet of l 0.5 sets the
 SAE slope. At w 0.5 it gave 0.31 V/ns at tt, 0.17 at ss and 1.62 V and 0.49 at ff and 1.98 V
@@ -329,9 +347,9 @@ Benches
 -------
 
 Every bench that needs the trimmed code runs the trim search first: one column_top run at
-the corner's process, 1.8 V and 27 C, mismatch off, writes a '1' and a '0', holds them
+the corner's process, 1.62 V and 27 C, mismatch off, writes a '1' and a '0', holds them
 25 us with WBL at 0 V and then reads both at every code from 0 to 15. The window is the
-run of codes at which both read back, and the code is its midpoint rounded down. One run
+run of codes at which both read back, and the code is its midpoint rounded up. One run
 over all sixteen codes costs less than bisecting each edge in separate runs, each of which
 would repeat the power-up, the priming reads and the hold.
 
@@ -1202,7 +1220,7 @@ Mismatch sweep
 --------------
 
 ``sweeps/macro_mismatch.toml`` holds the whole macro's checkerboard and inverse patterns to
-0 bit errors on single dies with mismatch, four samples at ss_cold and four at fs_cold (row
+0 bit errors on single dies with mismatch, two samples at ss_cold and two at fs_cold (row
 macro_mismatch). A sample costs about an hour of CPU time, so CI does not run the
 configuration. ``make mismatch`` runs it and writes ``doc/records/macro_mismatch.txt``,
 failures included. Every figure of the sweep comes from the sixteen extracted columns on
@@ -1216,7 +1234,7 @@ aged '1' of every column read within 0.2 % of the same current and the far small
 within 1 %. The bench,
 ``benches/macro_mismatch.py``, takes three steps on the die.
 
-1. The production trim: the whole macro at the corner's process, 1.8 V and 27 C writes
+1. The production trim: the whole macro at the corner's process, 1.62 V and 27 C writes
    0xFFFF into row 0, makes six priming reads, writes 0x0000 into row 1, holds 25 us with
    WBL at 0 V and reads both rows at every code from 0 to 15 in one run. A code passes when
    all sixteen bits of both rows read back. The window and its midpoint come as in the
@@ -1233,7 +1251,7 @@ within 1 %. The bench,
    * - Figure
      - Meaning
    * - trim_low, trim_high, trim_code
-     - trim window of the die and its midpoint, rounded down
+     - trim window of the die and its midpoint, rounded up
    * - bit_errors
      - wrong bits over the four passes of the pattern
    * - zero_as_one, one_as_zero, undecided

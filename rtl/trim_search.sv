@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// production trim search of the read reference, run at 1.8 V and 27 C
+// production trim search of the read reference, run at 1.62 V and 27 C
 //
 // every rising CLK edge starts a macro cycle, so the search issues a command in every cycle:
 // reads of row 0 fill the priming and the waits, which leave the stored data as it ages.

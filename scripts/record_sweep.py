@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import decks  # noqa: E402
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*$")
 CPU = re.compile(r"^ngspice CPU time ([\d.]+) s$", re.MULTILINE)
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
@@ -131,7 +134,7 @@ def record(run, source, commit, date):
     lines += [f"Commit: {commit}", f"Date: {date}", ""]
     lines.append("Figures come from the whole macro on transistors with mismatch: sixteen columns as extracted from "
                  "the drawn layout, with the timing block, row driver and reference column as schematics. Each sample "
-                 "is one die, trimmed on itself at 1.8 V and 27 C and run at its corner.")
+                 f"is one die, trimmed on itself at {decks.TRIM_VDD:g} V and {decks.TRIM_TEMP:g} C and run at its corner.")
     lines.append("")
 
     values_path = run / "spec" / "values.csv"

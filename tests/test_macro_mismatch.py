@@ -66,8 +66,9 @@ def test_word_reads():
 def test_trip_program_reads_both_orders_then_the_ladder_upward():
     program, first = macro_mismatch.trip_program(9)
     kinds = [cycle.kind for cycle in program.cycles]
-    assert kinds[:9] == ["write"] + ["read"] * 6 + ["write", "hold"]
-    assert (program.cycles[0].row, program.cycles[0].word) == (0, 0xFFFF)
+    assert kinds[:6] == ["read"] * 6
+    assert kinds[6:9] == ["write", "write", "hold"]
+    assert (program.cycles[6].row, program.cycles[6].word) == (0, 0xFFFF)
     assert (program.cycles[7].row, program.cycles[7].word) == (1, 0)
     assert program.cycles[8].hold == pytest.approx(25e-6)
     rows = [cycle.row for cycle in program.cycles[9:]]

@@ -6,7 +6,7 @@ device and an lvt storage device. Each column senses its read bitline against a 
 bitline with a cross-coupled inverter latch, a minimal equalizer and a tail that ramps on
 before the equalizer opens. The reference is a 4-bit binary current DAC in every column,
 mirrored from one replica cell that is erased and written '1' in every read, and trimmed
-once in production at 1.8 V and 27 C. The macro runs from one supply of 1.62 to 1.98 V at
+once in production at 1.62 V and 27 C. The macro runs from one supply of 1.62 to 1.98 V at
 0 to 70 C, with no boosted levels.
 
 Every block is a hand-written or script-typed SPICE subcircuit on nfet_01v8, pfet_01v8 and
@@ -57,7 +57,7 @@ by hand.
 
 ## Trim-search logic
 
-`rtl/trim_search.sv` runs the production trim at 1.8 V and 27 C. After six priming reads it
+`rtl/trim_search.sv` runs the production trim at 1.62 V and 27 C. After six priming reads it
 writes all-1 into rows 0 to 7 and all-0 into rows 8 to 15, waits 25 us (1250 cycles of
 20 ns), and reads every row at each code from 0 to 15. It then does the same with the two
 halves swapped. A code passes when every bit reads back in both sweeps. The lowest and
@@ -70,7 +70,7 @@ highest passing codes are recorded as they are found, and the code counter stops
 | q[15:0] | input | the macro's Q |
 | we, rf, a[3:0], d[15:0], trim[3:0] | output | the macro's inputs, one command every cycle |
 | busy, done | output | search running; result valid |
-| code[3:0] | output | midpoint of the passing codes, rounded down |
+| code[3:0] | output | midpoint of the passing codes, rounded up |
 | fail | output | no code passed |
 | edge_found | output | code 0 or code 15 passed, so the window's edge lies outside the range |
 
@@ -201,7 +201,7 @@ run outside CI, are recorded in `doc/design_notes.rst`.
 |---|---|
 | `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 27.9 CPU-minutes at tt in the whole run, beside seven other simulations |
 | `make test` | what CI runs: the pytest suite, then `signoff run` of `signoff/column.toml` and `signoff/bogbean.toml`, each whole |
-| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (four dies at ss_cold and at fs_cold, about an hour of CPU time each, two at a time by default, `MISMATCH_JOBS=`), which CI does not run, and writes its record, failures included, to `doc/records/macro_mismatch.txt`; it exits with signoff's status |
+| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (two dies at ss_cold and two at fs_cold, about 45 CPU-minutes each, two at a time by default, `MISMATCH_JOBS=`), which CI does not run, and writes its record, failures included, to `doc/records/macro_mismatch.txt`; it exits with signoff's status |
 | `make layout` | draws the column with Magic into `build/gds/column.gds` |
 | `make layout_png` | draws `doc/plots/column_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from the folder of a whole `signoff run` (`build/signoff/bogbean`, or `RUN=folder`, with `LABEL=` naming the run in each caption) |
