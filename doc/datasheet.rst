@@ -104,7 +104,7 @@ edge.
      - Setup before the rising CLK edge (ns)
      - Hold after the rising CLK edge (ns)
    * - WE
-     - 0.35
+     - 0.40
      - 0.20
    * - RF
      - 0.10
@@ -113,14 +113,15 @@ edge.
      - 0.10
      - 0.00
    * - D[15:0]
-     - -0.15
-     - 0.40
+     - -0.05
+     - 0.20
 
-The figures are the worst over the five corners, measured in 50 ps steps on the timing block's
-input stage and the write driver's register with inputs driven through 150 ohm with 150 ps
-edges (benches input_setup_hold and data_setup_hold, schematics). D is registered on a gated
-copy of CLK that reaches the columns about 0.3 ns after the edge, so it may arrive up to
-0.15 ns after CLK and must be held for 0.40 ns. WE selects the cycle in two start latches
+The figures are the worst over the five corners, measured in 50 ps steps with inputs driven
+through 150 ohm with 150 ps edges, WE, RF and A on the timing block's input stage
+(input_setup_hold) and D on the registers of sixteen drawn columns as extracted
+(data_setup_hold), with the timing block as a schematic, in ``signoff sim`` runs of commit
+d707a65. D is registered on a gated copy of CLK that reaches the columns 0.1 to 0.2 ns after
+the edge, so it may arrive up to 0.05 ns after CLK and must be held for 0.20 ns. WE selects the cycle in two start latches
 that sample the pin itself, so a WE edge inside its window gives either no cycle or a read
 that also clocks the column registers.
 
@@ -468,15 +469,15 @@ none. Three rows and the power row are not met yet, as marked.
      - input_setup_hold
    * - data_hold
      - 0.5 ns at most
-     - 0.40 ns
+     - 0.20 ns
      - every corner
-     - schematic timing block and write driver
+     - schematic timing block, sixteen extracted columns
      - data_setup_hold
    * - input_grid, data_grid
      - 0 edges off the grid
      - 0
      - every corner
-     - schematic timing block and write driver
+     - schematic timing block, sixteen extracted columns
      - input_setup_hold, data_setup_hold
    * - logic_bench
      - 0 failures

@@ -294,10 +294,11 @@ through the block's own done gate ending each 3 ns cycle. The copy must be kept 
 the block, so the same deck runs the whole timing block at three of the offsets and counts
 where the two disagree (copy_mismatches, 0 at every corner). WE is judged on the whole cycle
 (read or write start, WCLK and the registered WE), because the start latches sample the pin.
-data_setup_hold moves D against CLK on the write driver's register, clocked by the WCLK that
-the whole timing block makes under the load of sixteen write drivers and 62.5 fF of wire.
-Setup is the latest edge that still captured and hold the earliest that kept the old value,
-so each errs by up to 50 ps on the safe side (``signoff sim``, each corner alone):
+data_setup_hold moves D against CLK on the registers of sixteen drawn columns as extracted,
+each with its own stretch of the WCLK wire, clocked by the WCLK that the whole timing block
+makes. Setup is the latest edge that still captured and hold the earliest that kept the old
+value, so each errs by up to 50 ps on the safe side (``signoff sim`` of the three decks at
+commit d707a65, every corner, timing block as schematic):
 
 .. list-table::
    :header-rows: 1
@@ -309,29 +310,30 @@ so each errs by up to 50 ps on the safe side (``signoff sim``, each corner alone
    * - tt
      - 0.25, 0.15
      - 0.10, -0.05
-     - -0.20, 0.30
+     - -0.05, 0.15
    * - ss_cold
-     - 0.35, 0.20
+     - 0.40, 0.20
      - 0.10, -0.05
-     - -0.35, 0.40
+     - -0.10, 0.20
    * - ff_hot
-     - 0.20, 0.10
+     - 0.20, 0.15
      - 0.05, 0.00
-     - -0.15, 0.25
+     - -0.05, 0.10
    * - sf_hot
      - 0.30, 0.15
      - 0.10, -0.05
-     - -0.25, 0.30
+     - -0.10, 0.15
    * - fs_cold
-     - 0.25, 0.20
+     - 0.30, 0.20
      - 0.10, -0.05
-     - -0.25, 0.35
+     - -0.05, 0.15
 
 The project rows input_hold and data_hold hold the largest hold against the 0.5 ns after the
 edge from which inputs may change, and input_stage_copy holds the copy to the block. An edge
 outside a deck's grid of offsets would leave the grid's end standing in for the figure, so
 input_grid and data_grid fail on any such edge. D's hold
-of 0.40 ns at ss_cold leaves 0.1 ns against that input change. A
+of 0.20 ns at ss_cold leaves 0.3 ns against that input change. WCLK follows CLK by 0.12 ns at
+ff_hot and 0.20 ns at ss_cold (data_setup_hold). A
 WE edge between 0.3 ns before and 0.15 ns after CLK at ss_cold gives either no cycle or a
 read with a WCLK pulse, which clocks the column registers outside a write.
 
@@ -947,9 +949,10 @@ on those figures, not model runs, and none reaches 7 uW. The drawn column's 17.2
 11.2 uW by the same sum, against the model's 11.49 uW from column_top's 17.68 pJ.
 
 The model fault ``replica_write_length_typo`` types the replica's write device 5 um long
-instead of 0.5 um. The replica is then written to 0.48 V rather than 1.03 V at tt, a DAC unit
-carries 0.91 uA rather than 1.92 uA, the model's window runs from code 5 to 15, the search
-raises its edge flag and model_trim fails (``signoff sim`` at tt in a patched copy).
+instead of 0.5 um. The replica is then written to 0.48 V at tt and a DAC unit carries
+1.04 uA, the model's window runs from code 10 to 15 at tt, where the search raises its edge
+flag, and no code passes at ss_cold, where it raises its fail flag, so model_trim fails at
+both (``signoff sim`` at tt and at ss_cold in a patched copy of commit d707a65).
 
 The stock OpenROAD flow routes it on sky130hd with no violation (``signoff sim`` of
 logic_flow, 2.5 minutes on one core). With the slow and fast cell libraries as its corners
@@ -1304,22 +1307,10 @@ in five columns, which is why row 2 now holds the lowest level. Reads that cross
 within half a sixth are taken as the balanced latch, the bracket is then the band from the
 lowest '1' to the highest '0', and the trip is the middle of the bracket.
 
-The benches change D 0.5 ns after the rising CLK edge, and WCLK rises about 1 ns after it
-at ss_cold. With the two writes back to back, at ss_cold sample 2 the column registers of
-columns 0, 9 and 15 took the 0 of the second write into the all-1 row (D register and storage
-node of a short deck with the same writes), so their aged '1' read 0.06 uA. The priming
-reads therefore stand between the two writes, in the trim search as in the trip decks. The
-pattern keeps macro_pattern's writes, whose data also changes from each write to the next,
-and at ss_cold sample 2 it had no wrong bit in columns 0, 9 and 15, although D changes in
-every column between its first two writes. Why the race went the other way there has not
-been looked into.
-
-Every sample run so far misread stored '0's as '1' and no '1' as '0'. The trim window was 3
-to 10 with code 6 on every die. The runs below were made outside CI, fs_cold samples 1 and 2
-through ``signoff sim`` of the sweep (``doc/records/macro_mismatch.txt``) and the others
-through the bench's own entry point with signoff's header and netlist of that sample.
-fs_cold sample 3 and the first run of ss_cold sample 2 had the two writes of the trim search
-back to back.
+Before the changes below, the sweep's dies misread stored '0's as '1' at fs_cold and no '1'
+as '0'. They were trimmed at 1.8 V and 27 C, which gave the window 3 to 10 and code 6 on every
+die. fs_cold samples 1 and 2 ran through ``signoff sim`` of the sweep at commit 26e3c5c, and
+sample 3 through the bench's own entry point with signoff's header and netlist of that sample.
 
 .. list-table::
    :header-rows: 1
@@ -1351,6 +1342,49 @@ column above 1.02 sixths read every bit, and of the ten in between five misread.
 the pattern is read after a '1' in its own column, while the ladder reads near a trip follow
 a lower rung, so a trip of about one sixth on the ladder is where the pattern's '0' after a
 '1' starts to fail.
+
+The trim sets the code where a die's columns read both data at 27 C, and the DAC unit then
+moved against the cell's aged '1' on the way to the cold corners. From 1.8 V and 27 C to
+1.62 V and 0 C the unit's share of the aged '1' fell by 27 % at fs. Three causes were found
+in column_top probes of the model bench's deck with the mirror and leg currents saved:
+
+* The diode's devices were wider than the legs' units, so the legs' share moved with process
+  and temperature (see Reference).
+* The mirror output switch left the output pfets near the edge of saturation at 0 C, and the
+  mirror gain fell by 13 % (see Reference).
+* The cell's '1' current rises against the replica's as the supply falls. The replica is read
+  while RWW still drives its storage node, so it lacks the rise that the array cell's node
+  makes as its read device opens (0.08 to 0.17 V), and the share of that rise grows as the
+  overdrive shrinks. Trimmed at 1.8 V, the nominal trip at fs_cold lay at 1.28 sixths
+  against 2.49 at fs, 1.8 V and 27 C (sense_margin, nominal, light deck).
+
+Two attempts did not help. DAC units of 0.84/0.5, twice the gate area, with a diode of 80
+such units and two replica cells to keep VBREF's charging, left the sigma of trip_sixths at
+fs_cold at 0.76 over 40 samples against 0.73 over 44 for the drawn column, and at 0.73 over
+12 against 0.74 over 15 with the present reference (sense_margin, ``signoff sim`` with the
+extracted column's netlist widened in a scratch copy). The trips of each sample moved
+together by about 0.3 sixth, so the units' own spread is not what sets that sigma. A diode of
+the DAC's own unit with the trim still at 1.8 V left the nominal fs_cold trip at 1.27 sixths.
+
+The trim now runs at 1.62 V, the low end of the supply, and its midpoint is rounded up. The
+nominal trip then lies at 2.53 sixths at fs_cold, 2.98 at ss_cold, 2.92 at ff_hot, 2.57 at
+sf_hot and 2.53 at tt with the midpoint rounded down (sense_margin, nominal, light deck, the
+present reference). Rounding up adds a code wherever the window holds an even number of codes.
+
+Trimmed at 1.62 V, ss_cold samples 1 and 2 found no passing code: the all-'1' row held -0.10
+to -0.15 V in column 5 of one die and in columns 4, 6 and 9 of the other. Those columns'
+registers had taken the next write's '0', because WCLK rose 0.39 ns after CLK at ss_cold and
+the drawn register then held D for 0.45 to 0.50 ns, against D's change 0.5 ns after the
+edge. WCLK now rises 0.20 ns after CLK at ss_cold (see Timing, row driver and write path).
+The light deck's trim search settled VBREF with three reads, which left it 18 % low at
+1.62 V, so that search gave windows up to code 15 at fs and ss. It now settles with six reads
+at code 15, because a code change just before the first read kicked VBREF by 6 mV at the end
+of the last settling read.
+
+With the diode of units, the lvt mirror switch, the trim at 1.62 V rounded up and the faster
+WCLK, the dies of the sweep read every bit (record in ``doc/records/macro_mismatch.txt``).
+The reference column now has 32 more devices, which come before the columns in the order of
+the mismatch draws, so a sample number names another die than it did before.
 
 A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 in the trim
 search, 25 to 27 in the pattern and 6 in the coarse deck. Each finer deck adds about 7.

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
 cases through it and recomputed its budgets. A second reading of the plan against the
 specification added the cases R-1 to R-4, and a review of the first cut added DR-23 to
 DR-35. DR-36 to DR-41 were found in the extraction of the drawn column and in retuning for it,
-and DR-42 to DR-52 in a review of the drawn column's read and refresh energy. The table keeps each failing case, its severity, what the design does about it and
+DR-42 to DR-52 in a review of the drawn column's read and refresh energy, and DR-53 in a
+mismatch sweep of the whole macro. The table keeps each failing case, its severity, what the design does about it and
 the test or run that covers it. Row names
 are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
 *pending* is on ``signoff/pending`` with its reason.
@@ -31,7 +32,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        0 C than a static reference does.
      - serious
      - The reference mirrors a replica cell written '1' in every read. Every bench that
-       needs the code searches at the corner's process, 1.8 V and 27 C, mismatch off,
+       needs the code searches at the corner's process, 1.62 V and 27 C, mismatch off,
        and then runs at the corner's own supply and temperature.
      - pattern_corners, retention, sense_margin
    * - DR-3
@@ -363,10 +364,11 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - macro_pattern; q_held (*pending*)
    * - DR-47
      - The trim at 1.8 V and 27 C leaves the fs_cold trip at 1.41 sixths with a sigma of
-       0.70, so about one column in 45 reads a '0' as '1' there.
+       0.70 over single-column samples.
      - serious
-     - Not mended yet.
-     - trip_centred (*pending*)
+     - The diode is made of the DAC's own units, the mirror's output switch is lvt, and the
+       trim runs at 1.62 V and 27 C with its midpoint rounded up.
+     - trip_centred; macro_mismatch
    * - DR-48
      - Charge sharing at the end of a cycle leaves the latch nodes 0.11 to 0.17 V above
        the trip level, so the pfets are off at the start of the window.
@@ -397,3 +399,9 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - moderate
      - Not built yet: one source is to set the level.
      - resting_level (*pending*)
+   * - DR-53
+     - Whole-macro dies with mismatch, trimmed at 1.8 V, read 138 and 36 stored '0's as '1'
+       at fs_cold, which single-column samples against a nominal reference missed.
+     - serious
+     - As DR-47, and WCLK leads D's change by 0.3 ns at ss_cold.
+     - macro_mismatch (``make mismatch``)

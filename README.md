@@ -126,8 +126,8 @@ and compares the code and both flags.
 | Q[15:0] | output | read data, held until the next read or refresh |
 
 A, WE, RF and D are registered at the rising CLK edge. The benches change them 0.5 ns
-after the edge. The setup and hold times of every input are in the datasheet (WE 0.35 and
-0.20 ns, D -0.15 and 0.40 ns at the worst corner). VBREF is empty after power-up: six reads of
+after the edge. The setup and hold times of every input are in the datasheet (WE 0.40 and
+0.20 ns, D -0.05 and 0.20 ns at the worst corner). VBREF is empty after power-up: six reads of
 any row must precede the first valid read or refresh.
 
 ## Results
@@ -179,12 +179,11 @@ took at the same corner. The run is that of commit 823f742, and the hold and gri
 | write_driver | 0 failed checks | 0 | every corner | write_driver | met |
 | input_hold (DR-31) | 0.5 ns at most | 0.20 ns (WE at ss_cold and fs_cold) | every corner | input_setup_hold | met |
 | input_stage_copy | 0 offsets | 0 | every corner | input_setup_hold | met |
-| data_hold (DR-31) | 0.5 ns at most | 0.40 ns at ss_cold | every corner | data_setup_hold | met |
+| data_hold (DR-31) | 0.5 ns at most | 0.20 ns at ss_cold, on sixteen extracted columns | every corner | data_setup_hold | met |
 | input_grid, data_grid | 0 edges off the grid | 0 | every corner | input_setup_hold, data_setup_hold | met |
 
-At 1.8 V and 27 C the trim search on the column with the real timing block finds the window
-1 to 9 at the tt process, 1 to 12 at ss and fs and 1 to 7 at sf and ff, with codes 5, 6 and
-4. The planted fault `sae_slope_length_typo` types a channel length of 5 um for the SAE
+At 1.62 V and 27 C the trim search on the column with the real timing block finds the window
+1 to 9 at the tt, sf and ff processes, 1 to 10 at ss and 2 to 10 at fs, with codes 5, 6 and 6. The planted fault `sae_slope_length_typo` types a channel length of 5 um for the SAE
 slope pfet's 0.5, so the latch tail is off when EQ falls, and is caught by latch_conducting.
 The planted layout fault `cross_coupling_via_missing` leaves out one via of the latch's
 cross-coupling and is caught by LVS of the column. The planted logic fault
@@ -192,7 +191,8 @@ cross-coupling and is caught by LVS of the column. The planted logic fault
 logic_bench, whose weak '1' in row 12 then goes unseen. The planted model fault
 `replica_write_length_typo` types the replica's write device 5 um long, so the replica is
 written to about 0.48 V, a DAC unit carries half its current, and the trim search on the
-model raises its edge flag, which model_trim catches. Crossings of the specification's ranges,
+model raises its edge flag (window 10 to 15 at tt) or its fail flag (ss_cold), which
+model_trim catches (`signoff sim` of bench model in a patched copy of commit d707a65). Crossings of the specification's ranges,
 run outside CI, are recorded in `doc/design_notes.rst`.
 
 ## Use
