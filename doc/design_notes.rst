@@ -1299,9 +1299,10 @@ been looked into.
 Every sample run so far misread stored '0's as '1' and no '1' as '0'. The trim window was 3
 to 10 with code 6 on every die. The runs below were made outside CI, fs_cold samples 1 and 2
 through ``signoff sim`` of the sweep (``doc/records/macro_mismatch.txt``) and the others
-through the bench's own entry point with signoff's header and netlist of that sample.
-fs_cold sample 3 and the first run of ss_cold sample 2 had the two writes of the trim search
-back to back.
+through the bench's own entry point with signoff's header and netlist of that sample. The
+fs_cold samples had the two writes of the trim search and the trip decks back to back, which
+left their aged '1' at 3.4 to 4.9 uA in every column, and ss_cold sample 2 placed its finer
+ladders without the profile.
 
 .. list-table::
    :header-rows: 1
@@ -1326,6 +1327,11 @@ back to back.
      - 0, 2, 3, 4, 6, 7, 9, 13
      - columns 9 and 13 read '1' down to 5.4 and 21 nA, so no figure
      - 44.5 minutes
+   * - ss_cold 2
+     - 9
+     - 3
+     - mean 2.10, sigma 0.75, lowest 0.46 (column 3), highest 3.36, brackets 0.14 wide at most
+     - 61.2 minutes, two finer decks
 
 The coarse decks of these three dies place the misreads. Every column whose coarse trip (the
 middle of its coarse bracket) lay under 0.76 sixth misread a '0' in the pattern, every
@@ -1334,5 +1340,7 @@ the pattern is read after a '1' in its own column, while the ladder reads near a
 a lower rung, so a trip of about one sixth on the ladder is where the pattern's '0' after a
 '1' starts to fail.
 
-A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 in the trim
-search, 25 to 27 in the pattern and 6 in the coarse deck. Each finer deck adds about 7.
+At ss_cold sample 2 the column with the lowest trip is the one that misread, and the next
+lowest (column 8, 1.02 sixths) read every bit. A sample costs about 41 to 45 CPU-minutes when
+it stops at the coarse deck: 10 to 11 in the trim search, 25 to 30 in the pattern and 6 to 7
+in the coarse deck. Each finer deck adds about 7.
