@@ -1213,8 +1213,7 @@ A sample is one die. Every deck of the bench includes the sample's header and th
 netlist with its instances in the order that ``decks.macro_top`` gives, so every deck draws
 the same mismatch. In two decks of one die that differed only in their ladder levels, the
 aged '1' of every column read within 0.2 % of the same current and the far smaller aged '0'
-within 1 %. The bench,
-``benches/macro_mismatch.py``, takes three steps on the die.
+within 1 %. The bench, ``benches/macro_mismatch.py``, takes three steps on the die.
 
 1. The production trim: the whole macro at the corner's process, 1.8 V and 27 C writes
    0xFFFF into row 0, makes six priming reads, writes 0x0000 into row 1, holds 25 us with
@@ -1284,7 +1283,11 @@ again with a read of the all-'0' row before each of them crossed over alike. The
 first after the aged rows read '1' up to 0.26 sixth under the highest '0' of the other rows
 in five columns, which is why row 2 now holds the lowest level. Reads that cross over
 within half a sixth are taken as the balanced latch, the bracket is then the band from the
-lowest '1' to the highest '0', and the trip is the middle of the bracket.
+lowest '1' to the highest '0', and the trip is the middle of the bracket. ss_cold sample 2
+at code 7, measured once with two finer decks placed without the profile and once with one
+placed by it, gave trips that differed by up to 0.27 sixth in a column, a mean of 2.67 against 2.60 and a
+sigma of 0.82 against 0.88, so a column's trip holds to about a quarter of a sixth and the
+die's figures to less.
 
 The benches change D 0.5 ns after the rising CLK edge, and WCLK rises about 1 ns after it
 at ss_cold. With the two writes back to back, at ss_cold sample 2 the column registers of
@@ -1333,7 +1336,7 @@ ladders without the profile.
      - mean 2.10, sigma 0.75, lowest 0.46 (column 3), highest 3.36, brackets 0.14 wide at most
      - 61.2 minutes, two finer decks
 
-The coarse decks of these three dies place the misreads. Every column whose coarse trip (the
+The coarse decks of the three fs_cold dies place the misreads. Every column whose coarse trip (the
 middle of its coarse bracket) lay under 0.76 sixth misread a '0' in the pattern, every
 column above 1.02 sixths read every bit, and of the ten in between five misread. A '0' of
 the pattern is read after a '1' in its own column, while the ladder reads near a trip follow
