@@ -1234,8 +1234,7 @@ A sample is one die. Every deck of the bench includes the sample's header and th
 netlist with its instances in the order that ``decks.macro_top`` gives, so every deck draws
 the same mismatch. In two decks of one die that differed only in their ladder levels, the
 aged '1' of every column read within 0.2 % of the same current and the far smaller aged '0'
-within 1 %. The bench,
-``benches/macro_mismatch.py``, takes three steps on the die.
+within 1 %. The bench, ``benches/macro_mismatch.py``, takes three steps on the die.
 
 1. The production trim: the whole macro at the corner's process, 1.62 V and 27 C writes
    0xFFFF into row 0, makes six priming reads, writes 0x0000 into row 1, holds 25 us with
@@ -1305,12 +1304,19 @@ again with a read of the all-'0' row before each of them crossed over alike. The
 first after the aged rows read '1' up to 0.26 sixth under the highest '0' of the other rows
 in five columns, which is why row 2 now holds the lowest level. Reads that cross over
 within half a sixth are taken as the balanced latch, the bracket is then the band from the
-lowest '1' to the highest '0', and the trip is the middle of the bracket.
+lowest '1' to the highest '0', and the trip is the middle of the bracket. ss_cold sample 2
+at code 7, measured once with two finer decks placed without the profile and once with one
+placed by it, gave trips that differed by up to 0.27 sixth in a column, a mean of 2.67 against 2.60 and a
+sigma of 0.82 against 0.88, so a column's trip holds to about a quarter of a sixth and the
+die's figures to less.
 
-Before the changes below, the sweep's dies misread stored '0's as '1' at fs_cold and no '1'
-as '0'. They were trimmed at 1.8 V and 27 C, which gave the window 3 to 10 and code 6 on every
-die. fs_cold samples 1 and 2 ran through ``signoff sim`` of the sweep at commit 26e3c5c, and
-sample 3 through the bench's own entry point with signoff's header and netlist of that sample.
+Before the changes below, the sweep's dies misread stored '0's as '1' and no '1' as '0'. They
+were trimmed at 1.8 V and 27 C, which gave the window 3 to 10 and code 6 on every die.
+fs_cold samples 1 and 2 ran through ``signoff sim`` of the sweep at commit 26e3c5c, and the
+others through the bench's own entry point with signoff's header and netlist of that sample.
+ss_cold sample 2 had six reads between the two writes of its trim search and trip decks,
+because with the column clock of then some of its registers took the next write's data
+(below), and it placed its finer ladders without the profile.
 
 .. list-table::
    :header-rows: 1
@@ -1335,13 +1341,21 @@ sample 3 through the bench's own entry point with signoff's header and netlist o
      - 0, 2, 3, 4, 6, 7, 9, 13
      - columns 9 and 13 read '1' down to 5.4 and 21 nA, so no figure
      - 44.5 minutes
+   * - ss_cold 2
+     - 9
+     - 3
+     - mean 2.10, sigma 0.75, lowest 0.46 (column 3), highest 3.36, brackets 0.14 wide at most
+     - 61.2 minutes, two finer decks
 
-The coarse decks of these three dies place the misreads. Every column whose coarse trip (the
+The coarse decks of the three fs_cold dies place the misreads. Every column whose coarse trip (the
 middle of its coarse bracket) lay under 0.76 sixth misread a '0' in the pattern, every
 column above 1.02 sixths read every bit, and of the ten in between five misread. A '0' of
 the pattern is read after a '1' in its own column, while the ladder reads near a trip follow
 a lower rung, so a trip of about one sixth on the ladder is where the pattern's '0' after a
 '1' starts to fail.
+
+At ss_cold sample 2 the column with the lowest trip is the one that misread, and the next
+lowest (column 8, 1.02 sixths) read every bit.
 
 The trim sets the code where a die's columns read both data at 27 C, and the DAC unit then
 moved against the cell's aged '1' on the way to the cold corners. From 1.8 V and 27 C to
@@ -1386,5 +1400,6 @@ WCLK, the dies of the sweep read every bit (record in ``doc/records/macro_mismat
 The reference column now has 32 more devices, which come before the columns in the order of
 the mismatch draws, so a sample number names another die than it did before.
 
-A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 in the trim
-search, 25 to 27 in the pattern and 6 in the coarse deck. Each finer deck adds about 7.
+A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 to 11 in the
+trim search, 25 to 30 in the pattern and 6 to 7 in the coarse deck. Each finer deck adds
+about 7.
