@@ -1237,8 +1237,9 @@ aged '1' of every column read within 0.2 % of the same current and the far small
 within 1 %. The bench, ``benches/macro_mismatch.py``, takes three steps on the die.
 
 1. The production trim: the whole macro at the corner's process, 1.62 V and 27 C writes
-   0xFFFF into row 0, makes six priming reads, writes 0x0000 into row 1, holds 25 us with
-   WBL at 0 V and reads both rows at every code from 0 to 15 in one run. A code passes when
+   0xFFFF into row 0 and 0x0000 into row 1 back to back, as the trim-search logic does,
+   makes six priming reads, holds 25 us with WBL at 0 V and reads both rows at every code
+   from 0 to 15 in one run. A code passes when
    all sixteen bits of both rows read back. The window and its midpoint come as in the
    other benches, and a sample in which no code passes gives no figure.
 2. The pattern: macro_pattern's program at the corner's supply and temperature with the
@@ -1271,7 +1272,7 @@ Each column's aged currents, trip, bracket and number of reads go to ``trips.csv
 sample's folder.
 
 The trip decks start from power-up with every storage node of rows 2 to 15 preset by
-``.ic``, each cell at a level of its own. A write of 0xFFFF into row 0, six priming reads, a
+``.ic``, each cell at a level of its own. Six priming reads, a write of 0xFFFF into row 0, a
 write of 0x0000 into row 1 and a 25 us hold with WBL at 0 V follow. Then row 1, row 0 and
 row 1 are read, which gives the '1' after a '0' and the '0' after a '1', and the ladder
 rows are read upward from row 2. The current of each read is that of the cell's read device
