@@ -1300,12 +1300,12 @@ every column between its first two writes. Why the race went the other way there
 been looked into.
 
 Every sample run so far misread stored '0's as '1' and no '1' as '0'. The trim window was 3
-to 10 with code 6 on every die. The runs below were made outside CI, fs_cold samples 1 and 2
+to 10 with code 6 on every die but ss_cold sample 3, whose window was 3 to 9 with the same code. The runs below were made outside CI, fs_cold samples 1 and 2
 through ``signoff sim`` of the sweep (``doc/records/macro_mismatch.txt``) and the others
 through the bench's own entry point with signoff's header and netlist of that sample. The
 fs_cold samples had the two writes of the trim search and the trip decks back to back, which
 left their aged '1' at 3.4 to 4.9 uA in every column, and ss_cold sample 2 placed its finer
-ladders without the profile.
+ladders without the profile. ss_cold sample 3 ran the bench as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -1335,6 +1335,11 @@ ladders without the profile.
      - 3
      - mean 2.10, sigma 0.75, lowest 0.46 (column 3), highest 3.36, brackets 0.14 wide at most
      - 61.2 minutes, two finer decks
+   * - ss_cold 3
+     - 1
+     - 9
+     - mean 1.58, sigma 0.94, lowest 0.53 (column 9), highest 3.53, brackets 0.15 wide at most
+     - 52.3 minutes, one finer deck
 
 The coarse decks of the three fs_cold dies place the misreads. Every column whose coarse trip (the
 middle of its coarse bracket) lay under 0.76 sixth misread a '0' in the pattern, every
@@ -1343,7 +1348,8 @@ the pattern is read after a '1' in its own column, while the ladder reads near a
 a lower rung, so a trip of about one sixth on the ladder is where the pattern's '0' after a
 '1' starts to fail.
 
-At ss_cold sample 2 the column with the lowest trip is the one that misread, and the next
-lowest (column 8, 1.02 sixths) read every bit. A sample costs about 41 to 45 CPU-minutes when
+At ss_cold samples 2 and 3 the column with the die's lowest trip is the one that misread
+(0.46 and 0.53 sixth). The next lowest read every bit, column 8 at 1.02 sixths in sample 2
+and columns 13, 4 and 3 at 0.59 to 0.75 sixth in sample 3. A sample costs about 41 to 45 CPU-minutes when
 it stops at the coarse deck: 10 to 11 in the trim search, 25 to 30 in the pattern and 6 to 7
 in the coarse deck. Each finer deck adds about 7.

@@ -233,9 +233,9 @@ against the 240 and 40 budgeted.
 
 The mismatch sweep of the whole macro (`make mismatch`, outside CI) misread stored '0's as
 '1' on every die run so far: fs_cold samples 1 to 3 with 138, 36 and 84 wrong bits and
-ss_cold sample 2 with 9, each trimmed on itself to code 6. The columns that misread are
-those whose trip lies within about one sixth of their aged '0' current (design notes,
-Mismatch sweep). Its record is `doc/records/macro_mismatch.txt`.
+ss_cold samples 2 and 3 with 9 and 1, each trimmed on itself to code 6. The columns that
+misread are those whose trip lies within about one sixth of their aged '0' current, and at
+ss_cold each die's lowest (design notes, Mismatch sweep). Its record is `doc/records/macro_mismatch.txt`.
 
 The design decisions, the failures met on the way, the crossings and the bench run times
 are in `doc/design_notes.rst`. The findings of the design review and the runs that cover
