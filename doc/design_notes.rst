@@ -1362,4 +1362,53 @@ the pattern is read after a '1' in its own column, while the ladder reads near a
 a lower rung, so a trip of about one sixth on the ladder is where the pattern's '0' after a
 '1' starts to fail.
 
-@@MINE2@@
+At ss_cold samples 2 and 3 the column with the die's lowest trip is the one that misread
+(0.46 and 0.53 sixth). The next lowest read every bit, column 8 at 1.02 sixths in sample 2
+and columns 13, 4 and 3 at 0.59 to 0.75 sixth in sample 3.
+
+The trim sets the code where a die's columns read both data at 27 C, and the DAC unit then
+moved against the cell's aged '1' on the way to the cold corners. From 1.8 V and 27 C to
+1.62 V and 0 C the unit's share of the aged '1' fell by 27 % at fs. Three causes were found
+in column_top probes of the model bench's deck with the mirror and leg currents saved:
+
+* The diode's devices were wider than the legs' units, so the legs' share moved with process
+  and temperature (see Reference).
+* The mirror output switch left the output pfets near the edge of saturation at 0 C, and the
+  mirror gain fell by 13 % (see Reference).
+* The cell's '1' current rises against the replica's as the supply falls. The replica is read
+  while RWW still drives its storage node, so it lacks the rise that the array cell's node
+  makes as its read device opens (0.08 to 0.17 V), and the share of that rise grows as the
+  overdrive shrinks. Trimmed at 1.8 V, the nominal trip at fs_cold lay at 1.28 sixths
+  against 2.49 at fs, 1.8 V and 27 C (sense_margin, nominal, light deck).
+
+Two attempts did not help. DAC units of 0.84/0.5, twice the gate area, with a diode of 80
+such units and two replica cells to keep VBREF's charging, left the sigma of trip_sixths at
+fs_cold at 0.76 over 40 samples against 0.73 over 44 for the drawn column, and at 0.73 over
+12 against 0.74 over 15 with the present reference (sense_margin, ``signoff sim`` with the
+extracted column's netlist widened in a scratch copy). The trips of each sample moved
+together by about 0.3 sixth, so the units' own spread is not what sets that sigma. A diode of
+the DAC's own unit with the trim still at 1.8 V left the nominal fs_cold trip at 1.27 sixths.
+
+The trim now runs at 1.62 V, the low end of the supply, and its midpoint is rounded up. The
+nominal trip then lies at 2.53 sixths at fs_cold, 2.98 at ss_cold, 2.92 at ff_hot, 2.57 at
+sf_hot and 2.53 at tt with the midpoint rounded down (sense_margin, nominal, light deck, the
+present reference). Rounding up adds a code wherever the window holds an even number of codes.
+
+Trimmed at 1.62 V, ss_cold samples 1 and 2 found no passing code: the all-'1' row held -0.10
+to -0.15 V in column 5 of one die and in columns 4, 6 and 9 of the other. Those columns'
+registers had taken the next write's '0', because WCLK rose 0.39 ns after CLK at ss_cold and
+the drawn register then held D for 0.45 to 0.50 ns, against D's change 0.5 ns after the
+edge. WCLK now rises 0.20 ns after CLK at ss_cold (see Timing, row driver and write path).
+The light deck's trim search settled VBREF with three reads, which left it 18 % low at
+1.62 V, so that search gave windows up to code 15 at fs and ss. It now settles with six reads
+at code 15, because a code change just before the first read kicked VBREF by 6 mV at the end
+of the last settling read.
+
+With the diode of units, the lvt mirror switch, the trim at 1.62 V rounded up and the faster
+WCLK, the dies of the sweep read every bit (record in ``doc/records/macro_mismatch.txt``).
+The reference column now has 32 more devices, which come before the columns in the order of
+the mismatch draws, so a sample number names another die than it did before.
+
+A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 to 11 in the
+trim search, 25 to 30 in the pattern and 6 to 7 in the coarse deck. Each finer deck adds
+about 7.
