@@ -37,7 +37,7 @@ XMP4 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMP5 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP6 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP7 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
-XMOS MO REND VBREF VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output switch on the drain side, lvt so that MO stays low enough for the outputs to stay saturated at 1.62 V and 0 C; with nfet_01v8 MO rose to 1.19 V at fs, 1.62 V and 0 C, and the mirror gain fell 13 % from its value at 27 C; held off with its gate 0.7 V under VBREF, it leaks no more than the nfet_01v8
+XMOS MO REND VBREF VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output switch on the drain side, lvt because nfet_01v8 left MO at 1.19 V at fs and 0 C, where the 0.15 um outputs lost 13 % of their gain; off, its gate sits 0.7 V under VBREF
 
 * nfet diode on VBREF, 40 units, so a dac unit carries 3/20 of the replica current
 * every unit repeats the dac's own 0.42/0.5 device, because the kit scales a device's threshold shift

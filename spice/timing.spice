@@ -22,8 +22,8 @@ XMNWEIN we_n WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * gated write clock
 * a latch on WE, transparent while CLK is low, and an AND with CLK, so WCLK pulses only in write cycles
-XMPGCK gate_clk_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 2:1 p/n
-XMNGCK gate_clk_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum width
+XMPGCK gate_clk_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ closes the WE latch ahead of the faster write clock; at 0.84 the copy in input_setup_hold and the block parted at ff and 70 C where WE fell 0.1 ns after CLK
+XMNGCK gate_clk_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pfet
 XMNGIN we_n gate_clk_n gate_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate, open while CLK is low
 XMPGIN we_n CLK gate_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum pass gate
 XMPGEN gate_en gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ forward inverter
