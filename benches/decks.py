@@ -1,5 +1,9 @@
+import fcntl
+import hashlib
+import os
 import re
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -149,7 +153,54 @@ def deck(title, top_lines, program, vdd, temp, extra=(), nominal=False, save=(),
 
 
 def run(deck_text, name, folder):
+    """Run a deck in folder; a deck without mismatch runs once for all samples of a bench.
+
+    The samples of a bench at one corner repeat the same nominal decks (the trim search and the
+    corner's aged levels of sense_margin), whose outputs were byte for byte the same from sample
+    to sample, because their only differences are the sample's comment and seed, and the seed
+    draws nothing with MC_MM_SWITCH=0. Such a deck runs once in a folder beside the samples,
+    named by a hash of its text without those lines, and every sample copies its outputs.
+    """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shared = shared_folder(deck_text)
+    if shared is None:
+        return run_here(deck_text, name, folder)
+    shared.parent.mkdir(parents=True, exist_ok=True)
+    with open(shared.parent / f"{shared.name}.lock", "w") as lock:
+        # the first sample runs the deck while the others wait, so it runs once
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = shared / "done"
+        if not done.is_file():
+            if shared.exists():
+                shutil.rmtree(shared)
+            run_here(deck_text, name, shared)
+            done.write_text(name + "\n")
+        ran = done.read_text().strip()
+    for item in shared.iterdir():
+        if item.name not in ("done", ".spiceinit"):
+            shutil.copyfile(item, folder / item.name)
+    stimulus.spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck_text)
+    output = NGSPICE_CPU.sub("", (shared / f"{ran}.log").read_text())
+    (folder / f"{name}.log").write_text(output + f"\nngspice CPU time 0.00 s; outputs copied from {shared.name}\n")
+    return output
+
+
+NGSPICE_CPU = re.compile(r"\nngspice CPU time [0-9.]+ s\n$")
+SAMPLE_LINES = re.compile(r"^\*.* sample \d+$|(?<=\s)seed=\d+(?=\s|$)", re.MULTILINE)
+
+
+def shared_folder(deck_text):
+    """The folder shared by every sample for a deck with mismatch off, or None to run it in place."""
+    bench = os.environ.get("SIGNOFF_DIR")
+    if not bench or ".param MC_MM_SWITCH=0" not in deck_text:
+        return None
+    key = hashlib.sha256(SAMPLE_LINES.sub("", deck_text).encode()).hexdigest()[:16]
+    return Path(bench).parent / "nominal_decks" / key
+
+
+def run_here(deck_text, name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     stimulus.spiceinit(folder)
     path = folder / f"{name}.sp"

@@ -523,6 +523,15 @@ retention scan read no cycle at 100 us. Every deck now has a source with a corne
 Run times
 ---------
 
+The CI run of cd042d6 took 397.6 CPU-minutes and 56.0 minutes on 8 cores, as .ci/run printed.
+sense_margin took 148 of them (59 s a sample): every sample ran the nominal trim search and
+the corner's nominal decks again, 65.5 and 41.1 CPU-minutes over the 150 samples, with outputs
+byte for byte the same from sample to sample. A deck with mismatch off now runs once for all
+samples of a bench, in a folder beside them named by a hash of its text without the sample's
+comment and seed, and each sample copies its outputs (``benches/decks.py``, run).
+``signoff sim`` of sense_margin at tt then took 10.8 CPU-minutes against 29.5 in that CI run,
+with the same figures for every sample.
+
 With the model bench, its fault and the block testbenches added, the whole run of both
 configurations through .ci/run on a clean clone of 823f742 took 325.5 CPU-minutes and 46.1
 minutes on 8 cores, as .ci/run printed. ngspice spent, summed from the run logs: macro_pattern
@@ -1408,6 +1417,18 @@ With the diode of units, the lvt mirror switch, the trim at 1.62 V rounded up an
 WCLK, the dies of the sweep read every bit (record in ``doc/records/macro_mismatch.txt``).
 The reference column now has 32 more devices, which come before the columns in the order of
 the mismatch draws, so a sample number names another die than it did before.
+
+The one-column deck of sense_margin now misses at fs_cold on the other side. The nominal
+column's window at fs, 1.62 V and 27 C is 3 to 10, whose midpoint rounds up to code 7, and
+at code 7 its 30 samples place the trip at a mean of 3.55 sixths with a sigma of 0.876, so
+trip_centred reaches 6.18. Sample 24 trips at 6.05 sixths, above its own aged '1', and reads
+that '1' as '0' (``signoff sim`` of sense_margin at fs_cold of commit 09f3fc5, the same
+figures as its CI run). A code moves the trip by about one sixth at fs_cold, and the macro's
+fs_cold sample 1, trimmed on itself to code 7, places its sixteen columns at a mean of 2.29,
+so the one-column deck reads about 1.3 sixths higher than the macro at the same code. That
+deck trims a nominal column against a nominal reference column, with static gates standing
+in for the other fifteen columns on VBREF and the control lines; which of these differences
+moves the trip has not been found. sample_reads and trip_centred stay open items at fs_cold.
 
 A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 to 11 in the
 trim search, 25 to 30 in the pattern and 6 to 7 in the coarse deck. Each finer deck adds

@@ -182,7 +182,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - serious
      - sense_margin brackets every sample's trip, also outside the window, and the mean
        with 3 sigma of trip_sixths must lie inside 0 to 6.
-     - trip_centred (project row, every corner)
+     - trip_centred (project row, every corner; *pending*)
    * - R-4
      - One read after power-up cannot charge VBREF at the slowest corner.
      - serious
@@ -206,7 +206,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        makes codes 0 and 1 fail on a '0', and a unit is 1/11 of the replica current, so the
        '1' fails from code 12 to 14 up. Every bench that searches prints trim_low and
        trim_high.
-     - trim_low and trim_high of every searching bench; trip_centred (project row)
+     - trim_low and trim_high of every searching bench; trip_centred (project row; *pending*)
    * - DR-25
      - A read cost 12.3 pJ and a refresh 14.8 pJ at tt, so sixteen refreshes every 25 us
        exceed the retention-power row.
@@ -228,7 +228,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - serious
      - The light deck replays the waveforms that the timing block makes in column_top at
        the corner, recorded in the same bench.
-     - sense_margin, trip_centred, sample_reads
+     - sense_margin, trip_centred (*pending*), sample_reads (*pending*)
    * - DR-28
      - A bench's own 1500 s time-out stopped macro_pattern on a loaded machine, and the
        whole run exceeded the CPU budget.
@@ -247,7 +247,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - moderate
      - Every sample brackets its trip to a quarter of a sixth or finer, beyond the window
        where the trip lies there.
-     - sense_margin, trip_centred
+     - sense_margin, trip_centred (*pending*)
    * - DR-31
      - WE is sampled in a window after the CLK edge that its register does not cover.
      - minor
@@ -367,8 +367,9 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        0.70 over single-column samples.
      - serious
      - The diode is made of the DAC's own units, the mirror's output switch is lvt, and the
-       trim runs at 1.62 V and 27 C with its midpoint rounded up.
-     - trip_centred; macro_mismatch
+       trim runs at 1.62 V and 27 C with its midpoint rounded up. Whole-macro dies then
+       read every bit, but the one-column deck fails at fs_cold on the '1' side.
+     - macro_mismatch; trip_centred, sample_reads (*pending*)
    * - DR-48
      - Charge sharing at the end of a cycle leaves the latch nodes 0.11 to 0.17 V above
        the trip level, so the pfets are off at the start of the window.
@@ -386,7 +387,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        misses the replica's write turn-off step at 27 C.
      - serious
      - Not built yet: the sample is to close a set delay after RWW falls.
-     - replica_erase, trip_centred; replica_timing (*pending*)
+     - replica_erase, trip_centred (*pending*); replica_timing (*pending*)
    * - DR-51
      - The energy lines of the timing block, the bias window and the regeneration lie
        under their floors, so the plan's circuit reads for 6.6 to 7.0 pJ.

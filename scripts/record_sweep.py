@@ -178,7 +178,12 @@ def record(run, source, commit, date):
             lines.append("")
     else:
         lines += ["Samples: none were run", ""]
-    lines.append(f"ngspice CPU time of the run: {total / 60:.1f} minutes")
+    # decks without mismatch run once for all samples of a bench (benches/decks.py, run)
+    shared = sum(cpu_seconds(folder) for folder in sorted((run / "spec").glob("*/nominal_decks")))
+    if shared:
+        lines.append(f"ngspice CPU time of the decks without mismatch, run once for all samples: "
+                     f"{shared / 60:.1f} minutes")
+    lines.append(f"ngspice CPU time of the run: {(total + shared) / 60:.1f} minutes")
     if spec_seconds is not None:
         lines.append(f"Wall time of signoff's spec check: {spec_seconds / 60:.1f} minutes")
     return "\n".join(lines) + "\n"
