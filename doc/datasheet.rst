@@ -137,29 +137,29 @@ Q settles within the cycle. The read access from the rising RWL at the cell to Q
      - CLK to Q (ns)
    * - tt, 1.8 V, 27 C
      - 0.84
-     - 5.38
-     - 6.22
+     - 5.34
+     - 6.18
    * - ss, 1.62 V, 0 C
      - 1.27
-     - 8.96
-     - 10.23
+     - 8.71
+     - 9.97
    * - ff, 1.98 V, 70 C
      - 0.65
-     - 3.89
-     - 4.54
+     - 3.91
+     - 4.56
    * - sf, 1.62 V, 70 C
      - 1.09
-     - 7.39
-     - 8.48
+     - 7.33
+     - 8.42
    * - fs, 1.62 V, 0 C
      - 0.98
-     - 7.52
-     - 8.49
+     - 7.12
+     - 8.10
 
 These come from the model bench's column_top run (one extracted column with the timing block,
 row driver and reference column as schematics and the gate load and drawn wire of fifteen
 more columns) in the whole run of both configurations through ``.ci/run`` on a clean clone of
-commit 823f742. The slower of a '1'
+commit cd042d6. The slower of a '1'
 read after a '0' and a '0' read after a '1' is given.
 
 Power-up
@@ -189,25 +189,25 @@ energies and leakage of the extracted column at each corner (row retention_power
      - 0.17
      - 11.5
    * - ss, 1.62 V, 0 C
-     - 11.7
-     - 0.07
-     - 7.5
+     - 11.8
+     - 0.06
+     - 7.6
    * - ff, 1.98 V, 70 C
-     - 27.5
-     - 13.5
-     - 31.1
+     - 26.9
+     - 13.6
+     - 30.8
    * - sf, 1.62 V, 70 C
-     - 15.5
+     - 15.0
      - 0.22
-     - 10.2
+     - 9.8
    * - fs, 1.62 V, 0 C
-     - 11.6
+     - 11.8
      - 0.14
-     - 7.5
+     - 7.7
 
 The refresh energy here is the larger of a '1' and a '0' refresh of a column, times sixteen,
 with the timing block, row driver and reference column once, from the model bench's column_top
-run in the whole run of 823f742. The read_energy bench, which simulates all sixteen columns, gives 17.24 pJ at tt. The
+run in the whole run of cd042d6. The read_energy bench, which simulates all sixteen columns, gives 17.50 pJ at tt. The
 specification's 7 uW at tt is not met yet.
 
 Trim procedure
@@ -262,14 +262,20 @@ Electrical characteristics
 --------------------------
 
 The figures below come from the whole run of both configurations through ``.ci/run`` on a
-clean clone of commit 823f742, with the column drawn and extracted, except where a row says
+clean clone of commit cd042d6, with the column drawn and extracted, except where a row says
 otherwise. "Extracted columns" means the sixteen drawn columns as Magic extracts them, with the
 timing block, the row driver and the reference column as schematics. "Extracted column" means
 one such column with the gate load and drawn wire of fifteen more. The model's rows run the
 real-number model with the parameters that the model bench took from those simulations at the
 same corner. The hold and grid rows come from ``signoff sim`` of their benches at every corner.
 Every limit is the specification's, or a row of the project where the specification gives
-none. Three rows and the power row are not met yet, as marked.
+none. read_energy, refresh_energy, retention_power and its stretch, trip_centred and
+sample_reads are not met, as marked. sense_margin's rows are of one extracted column read
+against a nominal reference column with static gates standing in for the other fifteen
+columns, not of the macro's sixteen columns on one VBREF; macro_mismatch gives the macro's.
+The retention rows are of one column with the gate load of fifteen, trimmed on that deck;
+the whole macro has not been run for retention, and its figure is not known and may be
+shorter.
 
 .. list-table::
    :header-rows: 1
@@ -293,81 +299,88 @@ none. Three rows and the power row are not met yet, as marked.
      - every corner
      - transistors, extracted columns
      - macro_pattern
+   * - macro_mismatch
+     - 0 bit errors
+     - 0 on each die; the columns' trips have a sigma of 0.74 to 1.02 sixth about each die's
+       mean, lowest 0.95 sixths
+     - ss and fs, 1.62 V, 0 C, two dies each with mismatch, each trimmed on itself
+     - transistors with mismatch, extracted columns
+     - macro_mismatch (``make mismatch``, record of commit d707a65)
    * - column_access
      - 10 ns at most
-     - 9.17 ns
+     - 8.78 ns
      - ss, 1.62 V, 0 C
      - extracted column
      - column_access (column configuration)
    * - read_access
      - 10 ns at most
-     - 9.17 ns
+     - 8.78 ns
      - ss, 1.62 V, 0 C
      - extracted columns
      - read_access
    * - retention
      - 50 us at least
-     - 566 us at 1.62 V, 800 us at 1.98 V
+     - 436 us at 1.62 V, 673 us at 1.98 V
      - ff, 70 C
-     - extracted column
+     - extracted column, trimmed on that deck
      - retention
    * - retention_stretch
      - 200 us at least (stretch)
-     - 566 us at 1.62 V, 800 us at 1.98 V
+     - 436 us at 1.62 V, 673 us at 1.98 V
      - ff, 70 C
-     - extracted column
+     - extracted column, trimmed on that deck
      - retention
    * - sense_margin
      - sigma 1.0 sixth at most
-     - 0.70 at fs_cold, 0.42 at ff_hot
+     - 0.88 at fs_cold, 0.46 at ff_hot
      - every corner, 30 samples
-     - extracted column
+     - one extracted column, nominal reference column
      - sense_margin
    * - trip_centred
      - mean and 3 sigma inside 0 to 6 sixths
-     - -0.68 to 3.51 at fs_cold (not met)
+     - 0.92 to 6.18 at fs_cold (not met)
      - every corner, 30 samples
-     - extracted column
+     - one extracted column, nominal reference column
      - sense_margin
    * - sample_reads
      - 0 misreads
-     - 0
+     - 1 of 60 reads at fs_cold (not met), 0 at the other corners
      - every corner, 30 samples
-     - extracted column
+     - one extracted column, nominal reference column
      - sense_margin
    * - read_energy
      - 6 pJ at most
-     - 13.04 pJ (not met)
+     - 13.20 pJ (not met)
      - tt
      - extracted columns
      - read_energy
    * - refresh_energy
      - 5.5 pJ at most
-     - 17.24 pJ (not met)
+     - 17.50 pJ (not met)
      - tt
      - extracted columns
      - read_energy
    * - retention_power
      - 7 uW at most
-     - 11.49 uW (not met)
+     - 11.50 uW (not met)
      - tt
      - model with the extracted column's energies
      - model
    * - retention_power_stretch
      - 3 uW at most (stretch)
-     - 11.49 uW (not met)
+     - 11.50 uW (not met)
      - tt
      - model
      - model
    * - model_access
      - 15 % at most
-     - 5.4 % (model 5.09 ns, column_top 5.38 ns)
+     - 5.2 % (model 5.06 ns, column_top 5.34 ns)
      - tt
      - model against the extracted column
      - model
    * - model_trim
      - converges
-     - converges, codes 6, 8, 5, 5 and 9 at tt, ss_cold, ff_hot, sf_hot and fs_cold
+     - converges, codes 6, 7, 6, 6 and 7 at tt, ss_cold, ff_hot, sf_hot and fs_cold
      - every corner
      - model
      - model
@@ -379,55 +392,55 @@ none. Three rows and the power row are not met yet, as marked.
      - model
    * - latch_conducting
      - 0.2 uA at least
-     - 0.371 uA
+     - 0.409 uA
      - ss_cold, fs_cold
      - extracted column
      - sense_checks
    * - pmos_decision
      - 10 uA at most
-     - 5.1 uA
+     - 5.8 uA
      - ss_cold, fs_cold
      - extracted column
      - sense_checks
    * - eq_holds
      - 100 mV at most
-     - 5.5 mV
+     - 5.3 mV
      - every corner
      - extracted column
      - sense_checks
    * - vbref_gaps
      - 1 % at most
-     - 0.60 %
+     - 0.32 %
      - every corner
      - extracted column
      - sense_checks
    * - vbref_gaps_fs_hot
      - 1 % at most
-     - 0.081 %
+     - 0.16 %
      - fs, 1.62 V, 70 C
      - extracted column
      - sense_checks
    * - priming
      - 1 % at most after six reads
-     - 0.055 %
+     - 0.16 %
      - fs_cold
      - extracted column
      - sense_checks
    * - replica_erase
      - 1 % at most
-     - 0.45 %
+     - 0.31 %
      - every corner
      - extracted column
      - sense_checks
    * - refresh_restore
      - 0.70 V at least
-     - 0.775 V
+     - 0.781 V
      - ss_cold, fs_cold
      - extracted column
      - refresh_restore
    * - restore_fraction
      - 0.9 at least
-     - 1.06
+     - 1.08
      - every corner
      - extracted column
      - refresh_restore
@@ -499,7 +512,7 @@ none. Three rows and the power row are not met yet, as marked.
      - logic_flow
    * - flow_setup, flow_hold
      - slack 0 ns or more, 5 % derate
-     - setup 3.89 ns, hold 0.29 ns
+     - setup 3.95 ns, hold 0.28 ns
      - ss 100 C 1.60 V and ff -40 C 1.95 V cells
      - routed logic
      - logic_flow
@@ -514,8 +527,9 @@ Curves
 
 .. figure:: plots/trip_sixths.png
 
-   Trip current of each column after the shared trim, in sixths of the aged-'1' to '0'
-   window, 30 mismatch samples at each corner (sense_margin, extracted column).
+   Trip current of one column after the nominal column's trim, in sixths of the aged-'1' to
+   '0' window, 30 mismatch samples at each corner, each read against a nominal reference
+   column (sense_margin, extracted column, CI run of cd042d6).
 
 .. figure:: plots/refresh_records.png
 

@@ -1427,8 +1427,10 @@ figures as its CI run). A code moves the trip by about one sixth at fs_cold, and
 fs_cold sample 1, trimmed on itself to code 7, places its sixteen columns at a mean of 2.29,
 so the one-column deck reads about 1.3 sixths higher than the macro at the same code. That
 deck trims a nominal column against a nominal reference column, with static gates standing
-in for the other fifteen columns on VBREF and the control lines; which of these differences
-moves the trip has not been found. sample_reads and trip_centred stay open items at fs_cold.
+in for the other fifteen columns on VBREF and the control lines, and its own trim search
+finds one code more at fs than the search on column_top with the real timing block (2 to 10,
+code 6, macro_pattern in the CI run of cd042d6); which of these differences moves the trip
+has not been found. sample_reads and trip_centred stay open items at fs_cold.
 
 A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 to 11 in the
 trim search, 25 to 30 in the pattern and 6 to 7 in the coarse deck. Each finer deck adds

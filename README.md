@@ -133,46 +133,49 @@ any row must precede the first valid read or refresh.
 ## Results
 
 Every figure of `signoff/bogbean.toml` comes from a whole `signoff run` of both
-configurations through `.ci/run` on a clean clone, simulated by the bench named
-beside it. macro_pattern, read_access and read_energy simulate sixteen extracted columns,
-and the other benches one extracted column with the gate load and drawn wire of fifteen
-more. The timing block, row driver and reference column are schematics. column_access comes
-from `signoff/column.toml` in the same run. The logic rows come from Icarus and the OpenROAD
-flow in the same run, and the model's rows from the model with the parameters that its bench
-took at the same corner. The run is that of commit 823f742, and the hold and grid rows come from
-`signoff sim` of their benches at every corner.
+configurations through `.ci/run` on a clean clone of commit cd042d6, simulated by the bench
+named beside it. macro_pattern, read_access, read_energy and data_setup_hold simulate sixteen
+extracted columns, and the other benches one extracted column with the gate load and drawn
+wire of fifteen more. sense_margin's one column is read against a nominal reference column,
+driven by control waveforms recorded from that column with the real timing block, so its
+sigma, trip and misread figures are of single columns, not of the macro's sixteen columns on
+one VBREF; the mismatch sweep's row gives the macro's. The timing block, row driver and
+reference column are schematics. column_access comes from `signoff/column.toml` in the same
+run. The logic rows come from Icarus and the OpenROAD flow in the same run, and the model's
+rows from the model with the parameters that its bench took at the same corner.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | pattern_typical | 0 bit errors | 0 | tt | macro_pattern | met |
 | pattern_corners | 0 bit errors | 0 at every corner | every corner | macro_pattern | met |
-| column_access | 10 ns at most | 9.17 ns | ss_cold | column_access (signoff/column.toml) | met |
-| read_access | 10 ns at most | 9.17 ns (8.57 for a '1') | ss_cold | read_access | met |
-| retention | 50 us at least | 566 us at 1.62 V, 800 us at 1.98 V | ff_hot | retention | met |
-| retention_stretch | 200 us at least | 566 us at 1.62 V, 800 us at 1.98 V | ff_hot | retention | met (stretch) |
-| sense_margin | sigma 1.0 sixth at most | 0.54 at tt, 0.69 at ss_cold, 0.70 at fs_cold, 0.53 at sf_hot, 0.42 at ff_hot | 30 samples a corner | sense_margin | met |
-| read_energy | 6 pJ at most | 13.04 pJ (timing 3.65, columns 8.49, reference 0.58, row 0.32) | tt | read_energy | not met |
-| retention_power | 7 uW at most | 11.49 uW (refreshes 11.32, leakage 0.17) | tt | model | not met |
-| retention_power_stretch | 3 uW at most | 11.49 uW | tt | model | not met (stretch) |
-| model_access | 15 % at most | 5.4 % (model 5.09 ns, column_top 5.38 ns) | tt | model | met |
-| model_trim | converges | codes 6, 8, 5, 5, 9 (tt, ss_cold, ff_hot, sf_hot, fs_cold) | every corner | model | met |
+| macro_mismatch | 0 bit errors | 0 on each of four dies; the sixteen columns' trips: means 2.25 to 2.67 sixths, sigma 0.74 to 1.02 sixth about each die's mean, lowest 0.95 and highest 4.74 sixths | ss_cold and fs_cold, two dies each, each trimmed on itself | macro_mismatch (`make mismatch`, record of commit d707a65) | met on the dies run |
+| column_access | 10 ns at most | 8.78 ns | ss_cold | column_access (signoff/column.toml) | met |
+| read_access | 10 ns at most | 8.78 ns (8.55 for a '1') | ss_cold | read_access | met |
+| retention | 50 us at least | 436 us at 1.62 V, 673 us at 1.98 V, one column with the gate load of fifteen | ff_hot | retention | met |
+| retention_stretch | 200 us at least | 436 us at 1.62 V, 673 us at 1.98 V, as above | ff_hot | retention | met (stretch) |
+| sense_margin | sigma 1.0 sixth at most | one column: 0.55 at tt, 0.84 at ss_cold, 0.88 at fs_cold, 0.55 at sf_hot, 0.46 at ff_hot | 30 samples a corner | sense_margin | met |
+| read_energy | 6 pJ at most | 13.20 pJ (timing 3.67, columns 8.59, reference 0.62, row 0.31) | tt | read_energy | not met |
+| retention_power | 7 uW at most | 11.50 uW (refreshes 11.33, leakage 0.17) | tt | model | not met |
+| retention_power_stretch | 3 uW at most | 11.50 uW | tt | model | not met (stretch) |
+| model_access | 15 % at most | 5.2 % (model 5.06 ns, column_top 5.34 ns) | tt | model | met |
+| model_trim | converges | codes 6, 7, 6, 6, 7 (tt, ss_cold, ff_hot, sf_hot, fs_cold) | every corner | model | met |
 | model_records | 5 records at least | 9, refresh intervals 25 us to 6.4 ms | tt | model | met |
 | logic_bench | 0 failures | 0 of 6 cases | Icarus, no corners | logic_bench | met |
 | logic_reset | 0 unknown outputs | 0 of 1216 samples | Icarus, no corners | logic_reset | met |
 | flow_routed | 0 route violations | 0 | OpenROAD flow, sky130hd | logic_flow | met |
-| flow_setup, flow_hold | slack 0 ns or more, 5 % derate | setup 3.89 ns at the slow corner, hold 0.29 ns at the fast corner | ss 100 C 1.60 V and ff -40 C 1.95 V cells | logic_flow | met |
-| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | -0.68 to 3.51 at fs_cold; 1.28 to 4.51 at tt, 0.27 to 4.41 at ss_cold, 0.81 to 3.97 at sf_hot, 1.08 to 3.58 at ff_hot | 30 samples a corner | sense_margin | not met at fs_cold |
-| sample_reads | 0 misreads | 0 | 30 samples a corner | sense_margin | met |
-| refresh_energy | 5.5 pJ at most | 17.24 pJ | tt | read_energy | not met |
-| latch_conducting (DR-3, DR-26) | 0.2 uA at least | 0.375 uA at fs_cold, 0.371 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
-| pmos_decision (DR-18) | 10 uA at most | 4.4 uA at fs_cold, 5.1 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
-| eq_holds (DR-13) | 100 mV at most | 5.5 mV at fs_cold, 2.4 mV at best | every corner | sense_checks | met |
-| vbref_gaps (DR-17) | 1 % at most | 0.60 % at ss_cold, 0.07 % at best | every corner | sense_checks | met |
-| vbref_gaps_fs_hot (crossing) | 1 % at most | 0.081 % | fs, 1.62 V, 70 C | sense_checks | met |
-| priming (DR-26) | 1 % at most after six reads | 0.055 % | fs_cold | sense_checks | met |
-| replica_erase | 1 % at most | 0.45 % at ss_cold, 0.08 % at best | every corner | sense_checks | met |
-| refresh_restore (DR-20, DR-23) | 0.70 V at least | 0.775 V at fs_cold, 0.807 V at ss_cold | fs_cold, ss_cold | refresh_restore | met |
-| restore_fraction (DR-34) | 0.9 at least | 1.06 at sf_hot, 1.17 at best | every corner | refresh_restore | met |
+| flow_setup, flow_hold | slack 0 ns or more, 5 % derate | setup 3.95 ns at the slow corner, hold 0.28 ns at the fast corner | ss 100 C 1.60 V and ff -40 C 1.95 V cells | logic_flow | met |
+| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | one column: 0.92 to 6.18 at fs_cold; 1.93 to 5.21 at tt, 0.74 to 5.76 at ss_cold, 1.94 to 5.24 at sf_hot, 2.58 to 5.34 at ff_hot | 30 samples a corner | sense_margin | not met at fs_cold |
+| sample_reads | 0 misreads | one column: 1 of 60 reads at fs_cold (sample 24 read its aged '1' as '0'); 0 of 60 at each other corner | 30 samples a corner | sense_margin | not met at fs_cold |
+| refresh_energy | 5.5 pJ at most | 17.50 pJ | tt | read_energy | not met |
+| latch_conducting (DR-3, DR-26) | 0.2 uA at least | 0.625 uA at fs_cold, 0.409 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
+| pmos_decision (DR-18) | 10 uA at most | 5.3 uA at fs_cold, 5.8 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
+| eq_holds (DR-13) | 100 mV at most | 5.3 mV at fs_cold, 2.4 mV at best | every corner | sense_checks | met |
+| vbref_gaps (DR-17) | 1 % at most | 0.32 % at fs_cold, 0.03 % at best | every corner | sense_checks | met |
+| vbref_gaps_fs_hot (crossing) | 1 % at most | 0.16 % | fs, 1.62 V, 70 C | sense_checks | met |
+| priming (DR-26) | 1 % at most after six reads | 0.16 % | fs_cold | sense_checks | met |
+| replica_erase | 1 % at most | 0.31 % at fs_cold, 0.004 % at best | every corner | sense_checks | met |
+| refresh_restore (DR-20, DR-23) | 0.70 V at least | 0.781 V at fs_cold, 0.808 V at ss_cold | fs_cold, ss_cold | refresh_restore | met |
+| restore_fraction (DR-34) | 0.9 at least | 1.08 at sf_hot, 1.43 at best | every corner | refresh_restore | met |
 | cycle_idle (DR-29) | 20 ns at most | 18.2 ns at ss_cold | every corner | timing_edges | met |
 | write_clock_gated | 0 registers | 0 | every corner | timing_edges | met |
 | row_decode | 0 failed checks | 0 | every corner | row_driver | met |
@@ -182,8 +185,15 @@ took at the same corner. The run is that of commit 823f742, and the hold and gri
 | data_hold (DR-31) | 0.5 ns at most | 0.20 ns at ss_cold, on sixteen extracted columns | every corner | data_setup_hold | met |
 | input_grid, data_grid | 0 edges off the grid | 0 | every corner | input_setup_hold, data_setup_hold | met |
 
+The retention figure is of one column with the gate load of fifteen, trimmed on that deck to
+code 5. The whole macro's sixteen columns load VBREF in every read, which that deck does not
+do, and the macro has not been run for retention, so its retention time is not known and may
+be shorter: the refresh interval should not be lengthened past 25 us on the strength of this
+figure.
+
 At 1.62 V and 27 C the trim search on the column with the real timing block finds the window
-1 to 9 at the tt, sf and ff processes, 1 to 10 at ss and 2 to 10 at fs, with codes 5, 6 and 6. The planted fault `sae_slope_length_typo` types a channel length of 5 um for the SAE
+1 to 9 at the tt, sf and ff processes, 1 to 10 at ss and 2 to 10 at fs, with codes 5, 6 and 6 (macro_pattern). sense_margin's light
+deck finds 2 to 9 at tt, sf and ff, 2 to 10 at ss and 3 to 10 at fs, with codes 6, 6 and 7. The planted fault `sae_slope_length_typo` types a channel length of 5 um for the SAE
 slope pfet's 0.5, so the latch tail is off when EQ falls, and is caught by latch_conducting.
 The planted layout fault `cross_coupling_via_missing` leaves out one via of the latch's
 cross-coupling and is caught by LVS of the column. The planted logic fault
@@ -199,9 +209,9 @@ run outside CI, are recorded in `doc/design_notes.rst`.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 27.9 CPU-minutes at tt in the whole run, beside seven other simulations |
+| `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 27.5 CPU-minutes at tt in the CI run of cd042d6, beside seven other simulations |
 | `make test` | what CI runs: the pytest suite, then `signoff run` of `signoff/column.toml` and `signoff/bogbean.toml`, each whole |
-| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (two dies at ss_cold and two at fs_cold, about 45 CPU-minutes each, two at a time by default, `MISMATCH_JOBS=`), which CI does not run, and writes its record, failures included, to `doc/records/macro_mismatch.txt`; it exits with signoff's status |
+| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (two dies at ss_cold and two at fs_cold, 49 to 57 CPU-minutes each in its last record, two at a time by default, `MISMATCH_JOBS=`), which CI does not run, and writes its record, failures included, to `doc/records/macro_mismatch.txt`; it exits with signoff's status |
 | `make layout` | draws the column with Magic into `build/gds/column.gds` |
 | `make layout_png` | draws `doc/plots/column_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from the folder of a whole `signoff run` (`build/signoff/bogbean`, or `RUN=folder`, with `LABEL=` naming the run in each caption) |
@@ -216,7 +226,7 @@ has every failing item on `signoff/pending`, which CI prints with the CPU time i
 
 ## Not met or not built
 
-A read costs 13.04 pJ a word against 6, and a refresh 17.24 pJ against 5.5. The latch
+A read costs 13.20 pJ a word against 6, and a refresh 17.50 pJ against 5.5. The latch
 pfets, which carry the cell, reference and tail currents through the sensing window and
 whose 6 um2 gates swing in every read, take most of the columns' share, and the timing
 block's share is mostly the charge of the drawn control wires and the column gates it
@@ -226,8 +236,9 @@ margin pull against each other in this sense amplifier.
 Retention-mode power follows the refresh energy: sixteen refreshes of 17.7 pJ every 25 us
 and 0.17 uW of leakage give 11.5 uW at tt on the model against 7 uW. The replica-timed
 sensing, the resting level below the trip, the smaller latch node, the lighter control lines
-and Q held through refreshes that the energy rows need are not built yet. The whole run of both configurations took 325.5 CPU-minutes and 46.1 minutes on 8 cores,
-against the 240 and 40 budgeted.
+and Q held through refreshes that the energy rows need are not built yet. The CI run of cd042d6 took 397.6 CPU-minutes and 56.0 minutes on 8 cores, against the 240
+and 40 budgeted; sense_margin's nominal decks now run once a corner, which cut that bench
+at tt from 29.5 to 10.8 CPU-minutes with the same figures.
 `signoff/pending` lists each of these with its figure, and CI prints it.
 
 The mismatch sweep of the whole macro (`make mismatch`, outside CI) reads every bit of the
@@ -236,9 +247,15 @@ checkerboard and inverse on two dies at ss_cold and two at fs_cold, each trimmed
 columns' trips spread about each die's mean by a sigma of 0.74 to 1.02 sixth, wider than the
 one-column samples of sense_margin, and the lowest lies 0.95 sixth above its column's aged
 '0'. A pattern's '0' is read after a '1' in its column and starts to fail on columns whose
-trip lies under about one sixth, so the lowest column has little margin left. Before the
-reference and the trim condition were changed, the same bench read 138 and 36 stored '0's
-as '1' on two fs_cold dies trimmed at 1.8 V (design notes, Mismatch sweep).
+trip lies under about one sixth, so the lowest column has little margin left (design notes,
+Mismatch sweep).
+
+sense_margin's one-column deck fails trip_centred and sample_reads at fs_cold. Trimmed to
+code 7 on its nominal column, its 30 samples there place the trip at a mean of 3.55 sixths
+with a sigma of 0.88, and sample 24, whose trip lies at 6.05 sixths, read its aged '1' as
+'0'. The macro's fs_cold die that trimmed itself to code 7 places its columns at a mean of
+2.29 sixths (the other, at code 6, at 2.25), so that deck reads about 1.3 sixths higher than
+the macro at the same code, for a cause not yet found (design notes, Mismatch sweep).
 
 The design decisions, the failures met on the way, the crossings and the bench run times
 are in `doc/design_notes.rst`. The findings of the design review and the runs that cover
