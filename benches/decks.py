@@ -188,13 +188,16 @@ def run(deck_text, name, folder):
 
 
 NGSPICE_CPU = re.compile(r"\nngspice CPU time [0-9.]+ s\n$")
+MISMATCH_SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE | re.IGNORECASE)
 SAMPLE_LINES = re.compile(r"^\*.* sample \d+$|(?<=\s)seed=\d+(?=\s|$)", re.MULTILINE)
 
 
 def shared_folder(deck_text):
     """The folder shared by every sample for a deck with mismatch off, or None to run it in place."""
     bench = os.environ.get("SIGNOFF_DIR")
-    if not bench or ".param MC_MM_SWITCH=0" not in deck_text:
+    # the last assignment holds, as where a nominal deck switches the sample header's mismatch off
+    switches = MISMATCH_SWITCH.findall(deck_text)
+    if not bench or not switches or float(switches[-1]) != 0:
         return None
     key = hashlib.sha256(SAMPLE_LINES.sub("", deck_text).encode()).hexdigest()[:16]
     return Path(bench).parent / "nominal_decks" / key

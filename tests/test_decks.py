@@ -40,3 +40,10 @@ def test_mismatch_decks_run_in_place(monkeypatch, tmp_path):
 def test_seed_alone_is_taken_out():
     text = ".option seed=7 gmin=1e-15\n* not a sample line 3 x\n"
     assert decks.SAMPLE_LINES.sub("", text) == ".option  gmin=1e-15\n* not a sample line 3 x\n"
+
+
+def test_mismatch_switched_on_after_a_nominal_header(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "model" / "tt"))
+    text = deck(1).replace("VDD vdd", ".param MC_MM_SWITCH=1\nVDD vdd")
+    assert decks.shared_folder(text) is None
+    assert decks.shared_folder(deck(1).replace(".param MC_MM_SWITCH=1\n", "")) is not None
