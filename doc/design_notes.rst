@@ -530,7 +530,8 @@ byte for byte the same from sample to sample. A deck with mismatch off now runs 
 samples of a bench, in a folder beside them named by a hash of its text without the sample's
 comment and seed, and each sample copies its outputs (``benches/decks.py``, run).
 ``signoff sim`` of sense_margin at tt then took 10.8 CPU-minutes against 29.5 in that CI run,
-with the same figures for every sample.
+with the same figures for every sample. The CI run of 27c73fa then took 306.3 CPU-minutes and
+45.8 minutes, with every figure as in the run of cd042d6, and sense_margin 43.2 CPU-minutes.
 
 With the model bench, its fault and the block testbenches added, the whole run of both
 configurations through .ci/run on a clean clone of 823f742 took 325.5 CPU-minutes and 46.1
@@ -1423,14 +1424,18 @@ column's window at fs, 1.62 V and 27 C is 3 to 10, whose midpoint rounds up to c
 at code 7 its 30 samples place the trip at a mean of 3.55 sixths with a sigma of 0.876, so
 trip_centred reaches 6.18. Sample 24 trips at 6.05 sixths, above its own aged '1', and reads
 that '1' as '0' (``signoff sim`` of sense_margin at fs_cold of commit 09f3fc5, the same
-figures as its CI run). A code moves the trip by about one sixth at fs_cold, and the macro's
-fs_cold sample 1, trimmed on itself to code 7, places its sixteen columns at a mean of 2.29,
-so the one-column deck reads about 1.3 sixths higher than the macro at the same code. That
-deck trims a nominal column against a nominal reference column, with static gates standing
-in for the other fifteen columns on VBREF and the control lines, and its own trim search
-finds one code more at fs than the search on column_top with the real timing block (2 to 10,
-code 6, macro_pattern in the CI run of cd042d6); which of these differences moves the trip
-has not been found. sample_reads and trip_centred stay open items at fs_cold.
+figures as its CI run). A code moves the trip by about one sixth at fs_cold. That deck's
+own trim search finds one code more at fs than the search on column_top with the real
+timing block (2 to 10, code 6, macro_pattern in the CI run of cd042d6). At code 7 the
+deck agrees with the whole macro: macro_mismatch's trip decks, run alone on a nominal die
+at fs_cold and code 7 with the nominal corner header of that CI run (commit 27c73fa), placed
+all sixteen trips at 3.59 sixths. The sweep's fs_cold sample 1, trimmed on itself to code
+7, places its columns' mean at 2.29, 1.3 sixths under the nominal die. The mean of sixteen
+columns with a sigma of 0.9 spreads by about 0.22 sixth, so most of that shift is common to
+the die; which device sets it has not been found. The one-column deck takes the nominal
+code at every sample, where a die's own trim would see its outlying columns, so its misread
+is of a column that a die's trim has not placed. sample_reads and trip_centred stay open
+items at fs_cold.
 
 A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 to 11 in the
 trim search, 25 to 30 in the pattern and 6 to 7 in the coarse deck. Each finer deck adds

@@ -236,9 +236,8 @@ margin pull against each other in this sense amplifier.
 Retention-mode power follows the refresh energy: sixteen refreshes of 17.7 pJ every 25 us
 and 0.17 uW of leakage give 11.5 uW at tt on the model against 7 uW. The replica-timed
 sensing, the resting level below the trip, the smaller latch node, the lighter control lines
-and Q held through refreshes that the energy rows need are not built yet. The CI run of cd042d6 took 397.6 CPU-minutes and 56.0 minutes on 8 cores, against the 240
-and 40 budgeted; sense_margin's nominal decks now run once a corner, which cut that bench
-at tt from 29.5 to 10.8 CPU-minutes with the same figures.
+and Q held through refreshes that the energy rows need are not built yet. The CI run of 27c73fa took 306.3 CPU-minutes and 45.8 minutes on 8 cores, against the 240
+and 40 budgeted, with every figure the same as in the run of cd042d6.
 `signoff/pending` lists each of these with its figure, and CI prints it.
 
 The mismatch sweep of the whole macro (`make mismatch`, outside CI) reads every bit of the
@@ -253,9 +252,11 @@ Mismatch sweep).
 sense_margin's one-column deck fails trip_centred and sample_reads at fs_cold. Trimmed to
 code 7 on its nominal column, its 30 samples there place the trip at a mean of 3.55 sixths
 with a sigma of 0.88, and sample 24, whose trip lies at 6.05 sixths, read its aged '1' as
-'0'. The macro's fs_cold die that trimmed itself to code 7 places its columns at a mean of
-2.29 sixths (the other, at code 6, at 2.25), so that deck reads about 1.3 sixths higher than
-the macro at the same code, for a cause not yet found (design notes, Mismatch sweep).
+'0'. At code 7 a nominal whole macro places its trips at 3.59 sixths, as the deck does, but
+the sweep's fs_cold die that trimmed itself to code 7 places its columns' mean at 2.29, and
+which of its devices moves the whole die by 1.3 sixths has not been found. The deck holds
+the nominal code at every sample, so a column far from the mean is read at a code that its
+own die's trim would not have chosen (design notes, Mismatch sweep).
 
 The design decisions, the failures met on the way, the crossings and the bench run times
 are in `doc/design_notes.rst`. The findings of the design review and the runs that cover
