@@ -267,10 +267,10 @@ otherwise. "Extracted columns" means the sixteen drawn columns as Magic extracts
 timing block, the row driver and the reference column as schematics. "Extracted column" means
 one such column with the gate load and drawn wire of fifteen more. The model's rows run the
 real-number model with the parameters that the model bench took from those simulations at the
-same corner. The hold and grid rows come from ``signoff sim`` of their benches at every corner.
+same corner.
 Every limit is the specification's, or a row of the project where the specification gives
-none. read_energy, refresh_energy, retention_power and its stretch, trip_centred and
-sample_reads are not met, as marked. sense_margin's rows are of one extracted column read
+none. read_energy, refresh_energy, retention_power and its stretch, trip_centred,
+sample_reads and macro_mismatch are not met, as marked. sense_margin's rows are of one extracted column read
 against a nominal reference column with static gates standing in for the other fifteen
 columns, not of the macro's sixteen columns on one VBREF; macro_mismatch gives the macro's.
 The retention rows are of one column with the gate load of fifteen, trimmed on that deck;
@@ -301,11 +301,11 @@ shorter.
      - macro_pattern
    * - macro_mismatch
      - 0 bit errors
-     - 0 on each die; the columns' trips have a sigma of 0.74 to 1.02 sixth about each die's
-       mean, lowest 0.95 sixths
-     - ss and fs, 1.62 V, 0 C, two dies each with mismatch, each trimmed on itself
+     - 2 at each corner on one die of four (not met), 0 on the other three; the columns'
+       trips have a sigma of 0.74 to 1.08 sixth about each die's mean
+     - ss and fs, 1.62 V, 0 C, four dies with mismatch, each trimmed on itself
      - transistors with mismatch, extracted columns
-     - macro_mismatch (``make mismatch``, record of commit d707a65)
+     - macro_mismatch (``make mismatch``, records of commits d707a65 and 26ed792)
    * - column_access
      - 10 ns at most
      - 8.78 ns

@@ -1419,6 +1419,20 @@ WCLK, the dies of the sweep read every bit (record in ``doc/records/macro_mismat
 The reference column now has 32 more devices, which come before the columns in the order of
 the mismatch draws, so a sample number names another die than it did before.
 
+A second draw of two dies fails on one of them (``signoff sim`` of the sweep with
+``--seed 7``, samples 70001 and 70002, at commit 26ed792, recorded in
+``doc/records/macro_mismatch_seed7.txt``, which ``make mismatch`` now writes as well). Die
+70001 trims to the window 3 to 5 at fs and 3 to 6 at ss, codes 4 and 5. At both cold corners
+its column 2 reads the aged '1' of row 7 as '0' in the refresh pass of the inverse pattern,
+which writes the '0' back, so the read pass after it gives the second wrong bit. Column 2 is
+the die's highest trip, 4.44 sixths at fs_cold and 5.75 at ss_cold, against the die's means
+of 2.29 and 3.37 with sigmas of 0.95 and 1.00. A trip is measured against the column's own
+row 0, so how far row 7's aged '1' lies under row 0's was not measured. Die 70002 reads every
+bit at codes 6 and 6, with its lowest trips at 0.53 and 0.60 sixths. Over the eight samples
+run, the columns' sigma about each die's mean is 0.74 to 1.08 sixth, so the six sixths of
+the window hold about plus and minus three sigma with no room for the die's own shift or
+the trim's step of about one sixth.
+
 The one-column deck of sense_margin now misses at fs_cold on the other side. The nominal
 column's window at fs, 1.62 V and 27 C is 3 to 10, whose midpoint rounds up to code 7, and
 at code 7 its 30 samples place the trip at a mean of 3.55 sixths with a sigma of 0.876, so

@@ -367,9 +367,10 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        0.70 over single-column samples.
      - serious
      - The diode is made of the DAC's own units, the mirror's output switch is lvt, and the
-       trim runs at 1.62 V and 27 C with its midpoint rounded up. Whole-macro dies then
-       read every bit, but the one-column deck fails at fs_cold on the '1' side.
-     - macro_mismatch; trip_centred, sample_reads (*pending*)
+       trim runs at 1.62 V and 27 C with its midpoint rounded up. Three whole-macro dies
+       then read every bit, but a fourth reads a '1' as '0' at both cold corners, and the
+       one-column deck fails at fs_cold on the '1' side.
+     - macro_mismatch, trip_centred, sample_reads (*pending*)
    * - DR-48
      - Charge sharing at the end of a cycle leaves the latch nodes 0.11 to 0.17 V above
        the trip level, so the pfets are off at the start of the window.

@@ -148,7 +148,7 @@ rows from the model with the parameters that its bench took at the same corner.
 |---|---|---|---|---|---|
 | pattern_typical | 0 bit errors | 0 | tt | macro_pattern | met |
 | pattern_corners | 0 bit errors | 0 at every corner | every corner | macro_pattern | met |
-| macro_mismatch | 0 bit errors | 0 on each of four dies; the sixteen columns' trips: means 2.25 to 2.67 sixths, sigma 0.74 to 1.02 sixth about each die's mean, lowest 0.95 and highest 4.74 sixths | ss_cold and fs_cold, two dies each, each trimmed on itself | macro_mismatch (`make mismatch`, record of commit d707a65) | met on the dies run |
+| macro_mismatch | 0 bit errors | 0 on dies 1 and 2; 2 at fs_cold and 2 at ss_cold on die 70001 of a second draw (a '1' of row 7 in column 2 read as '0' in a refresh and then read back as written), 0 on die 70002; the sixteen columns' trips: means 2.25 to 3.37 sixths, sigma 0.74 to 1.08 sixth about each die's mean | ss_cold and fs_cold, four dies each, each trimmed on itself | macro_mismatch (`make mismatch`: records of commits d707a65 and, for the second draw, 26ed792) | not met |
 | column_access | 10 ns at most | 8.78 ns | ss_cold | column_access (signoff/column.toml) | met |
 | read_access | 10 ns at most | 8.78 ns (8.55 for a '1') | ss_cold | read_access | met |
 | retention | 50 us at least | 436 us at 1.62 V, 673 us at 1.98 V, one column with the gate load of fifteen | ff_hot | retention | met |
@@ -211,7 +211,7 @@ run outside CI, are recorded in `doc/design_notes.rst`.
 |---|---|
 | `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 27.5 CPU-minutes at tt in the CI run of cd042d6, beside seven other simulations |
 | `make test` | what CI runs: the pytest suite, then `signoff run` of `signoff/column.toml` and `signoff/bogbean.toml`, each whole |
-| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (two dies at ss_cold and two at fs_cold, 49 to 57 CPU-minutes each in its last record, two at a time by default, `MISMATCH_JOBS=`), which CI does not run, and writes its record, failures included, to `doc/records/macro_mismatch.txt`; it exits with signoff's status |
+| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (two dies at ss_cold and two at fs_cold, 49 to 57 CPU-minutes each in its last record, two at a time by default, `MISMATCH_JOBS=`), and a second draw of two dies a corner (`signoff sim` with `--seed 7`), which CI does not run; it writes their records, failures included, to `doc/records/macro_mismatch.txt` and `doc/records/macro_mismatch_seed7.txt`, which CI prints, and exits with the first failing status of signoff |
 | `make layout` | draws the column with Magic into `build/gds/column.gds` |
 | `make layout_png` | draws `doc/plots/column_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from the folder of a whole `signoff run` (`build/signoff/bogbean`, or `RUN=folder`, with `LABEL=` naming the run in each caption) |
@@ -240,14 +240,16 @@ and Q held through refreshes that the energy rows need are not built yet. The CI
 and 40 budgeted, with every figure the same as in the run of cd042d6.
 `signoff/pending` lists each of these with its figure, and CI prints it.
 
-The mismatch sweep of the whole macro (`make mismatch`, outside CI) reads every bit of the
-checkerboard and inverse on two dies at ss_cold and two at fs_cold, each trimmed on itself at
-1.62 V and 27 C (`doc/records/macro_mismatch.txt`, run of commit d707a65). Its sixteen
-columns' trips spread about each die's mean by a sigma of 0.74 to 1.02 sixth, wider than the
-one-column samples of sense_margin, and the lowest lies 0.95 sixth above its column's aged
-'0'. A pattern's '0' is read after a '1' in its column and starts to fail on columns whose
-trip lies under about one sixth, so the lowest column has little margin left (design notes,
-Mismatch sweep).
+The mismatch sweep of the whole macro (`make mismatch`, outside CI) fails on one die of
+four. Each die is trimmed on itself at 1.62 V and 27 C and runs the checkerboard and inverse
+at ss_cold and fs_cold. Dies 1 and 2 (`doc/records/macro_mismatch.txt`, run of commit
+d707a65) and die 70002 of a second draw read every bit. Die 70001 of that draw
+(`doc/records/macro_mismatch_seed7.txt`, run of 26ed792) trims to codes 4 and 5 and reads
+the aged '1' of row 7 in column 2 as '0' at both corners; that column trips at 4.44 and 5.75
+sixths, the die's highest. The sixteen columns' trips spread about each die's mean by a
+sigma of 0.74 to 1.08 sixth, wider than the one-column samples of sense_margin, so the six
+sixths of the window hold about three sigma each side with nothing left for the die's own
+shift or the trim's step (design notes, Mismatch sweep). `signoff/pending` lists it.
 
 sense_margin's one-column deck fails trip_centred and sample_reads at fs_cold. Trimmed to
 code 7 on its nominal column, its 30 samples there place the trip at a mean of 3.55 sixths
