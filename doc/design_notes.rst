@@ -529,7 +529,7 @@ the corner's nominal decks again, 65.5 and 41.1 CPU-minutes over the 150 samples
 byte for byte the same from sample to sample. A deck with mismatch off now runs once for all
 samples of a bench, in a folder beside them named by a hash of its text without the sample's
 comment and seed, and each sample copies its outputs (``benches/decks.py``, run).
-``signoff sim`` of sense_margin at tt then took 10.8 CPU-minutes against 29.5 in that CI run,
+``signoff sim`` of sense_margin at tt at commit 8d9b683 then took 10.8 CPU-minutes against 29.5 in that CI run,
 with the same figures for every sample. The CI run of 27c73fa then took 306.3 CPU-minutes and
 45.8 minutes, with every figure as in the run of cd042d6, and sense_margin 43.2 CPU-minutes.
 
