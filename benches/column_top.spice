@@ -21,7 +21,7 @@ XLQLEN VSS QLE VSS VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=
 XLQLET VSS QLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ 15 regeneration tails
 XLQLEP VDD QLE VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ same
 XLRENN VSS REN VSS VSS sky130_fd_pr__nfet_01v8 w=31.5 l=0.15 ad=9.13 as=9.13 pd=63.58 ps=63.58 $ 15 dacs of 5 read switches
-XLVBN VSS VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=126 l=0.5 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ 15 dacs of 16 units and tails of 4 units
+XLVBN VSS VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=132.3 l=1 ad=38.37 as=38.37 pd=265.18 ps=265.18 $ 15 dacs of 17 units and tails of 4 units
 XLRWL0 VSS RWL0 VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ 15 read devices
 XLWWL0 VSS WWL0 VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.5 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ 15 write devices
 XLRWL1 VSS RWL1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ 15 read devices

@@ -310,32 +310,34 @@ proc draw_write_driver {y0} {
 }
 
 # trim dac: three rows of unit current sources under VBREF, then the read switches (REN) and the
-# trim switches above them, every unit leg 0.42/0.5 with its gate vertical
+# trim switches above them, every unit leg 0.42/1 with its gate vertical
 proc draw_trim_dac {y0} {
     set H 13.7
     set top [expr {$y0 + $H}]
 
     # unit current sources: sources to the row's tap rail on li, drains to a metal1 bar under the row
     # the VBREF lane (m2, x 0.6) lands on every row's gate bar; N2 lanes reach the drain bars
+    set unitL 1.0
+    set pitch [expr {$unitL + 0.29}]
     set rows {
-        1.2 {{-3.305 8 N2_3}}
+        1.2 {{-5.305 8 N2_3}}
         3.4 {{-1.725 4 N2_2}}
-        5.6 {{-3.3 1 N2_0} {-1.9 2 N2_D} {0.3 2 N2_1}}
+        5.6 {{-4.5 1 N2_0} {-2.6 2 N2_D} {0.59 2 N2_1}}
     }
     set lane [dict create N2_0 -2.275 N2_D -1.06 N2_1 -0.015 N2_3 1.325 N2_2 2.625]
     foreach {dy devices} $rows {
         set yd [expr {$y0 + $dy}]
-        tapstrip p -5.85 3.35 [expr {$yd - 0.75}]
+        tapstrip p -5.85 5.85 [expr {$yd - 0.75}]
         via via1s -5.5 [expr {$yd - 0.75}]
         set gate_left 99; set gate_right -99
         foreach d $devices {
             lassign $d x0 nf net
-            dev nfet_01v8 $x0 $yd [list w 0.42 l 0.5 nf $nf guard 0 topc 1 botc 0]
+            dev nfet_01v8 $x0 $yd [list w 0.42 l $unitL nf $nf guard 0 topc 1 botc 0]
             set gate_left [expr {min($gate_left, $x0 + 0.31)}]
-            set gate_right [expr {max($gate_right, $x0 + 0.79 * ($nf - 1) + 0.77)}]
+            set gate_right [expr {max($gate_right, $x0 + $pitch * ($nf - 1) + 0.27 + $unitL)}]
             set bar_left 99; set bar_right -99
             for {set j 0} {$j <= $nf} {incr j} {
-                set xs [expr {$x0 + 0.79 * $j}]
+                set xs [expr {$x0 + $pitch * $j}]
                 if {$j % 2 == 0} {
                     rect li [expr {$xs + 0.06}] [expr {$yd - 0.92}] [expr {$xs + 0.23}] [expr {$yd + 0.11}]
                 } else {
@@ -576,30 +578,30 @@ proc draw_sense_amp {y0} {
     sa::v via2 4.4 2.195
     sa::r m2 4.3 1.995 4.5 8.605
     sa::v via1 4.4 8.445
-    sa::r m1 2.985 8.33 4.56 8.56
+    sa::r m1 3.485 8.33 4.56 8.56
 
     # tail on the centre line: reset, bias, switch, regeneration
-    sa::d nfet_01v8 -1.935 7.2 $up
-    sa::d nfet_01v8 -0.935 7.2 {w 0.84 l 0.5 nf 2 topc 1 botc 0}
-    sa::d nfet_01v8_lvt 1.335 7.2 $up
-    sa::d nfet_01v8_lvt 2.765 7.2 {w 0.84 l 0.15 topc 1 botc 0}
-    foreach x {-1.35 -0.79 0.79 3.35} {
+    sa::d nfet_01v8 -2.435 7.2 $up
+    sa::d nfet_01v8 -1.435 7.2 {w 0.84 l 1.0 nf 2 topc 1 botc 0}
+    sa::d nfet_01v8_lvt 1.835 7.2 $up
+    sa::d nfet_01v8_lvt 3.265 7.2 {w 0.84 l 0.15 topc 1 botc 0}
+    foreach x {-1.85 -1.29 1.29 3.85} {
         sa::r li [expr {$x - 0.085}] 6.5 [expr {$x + 0.085}] 7.4
     }
-    sa::r m1 -1.905 6.45 -1.675 7.33
+    sa::r m1 -2.405 6.45 -2.175 7.33
     sa::r m1 -0.115 6.93 0.115 7.33
-    sa::r m1 1.365 6.93 1.595 7.33
-    sa::r m1 1.805 6.45 2.035 7.33
-    sa::r m1 2.795 6.45 3.025 7.33
-    sa::r m1 -0.115 6.93 1.595 7.16
-    sa::r m1 -3.025 6.45 3.025 6.68
+    sa::r m1 1.865 6.93 2.095 7.33
+    sa::r m1 2.305 6.45 2.535 7.33
+    sa::r m1 3.295 6.45 3.525 7.33
+    sa::r m1 -0.115 6.93 2.095 7.16
+    sa::r m1 -3.025 6.45 3.525 6.68
     sa::r m1 -3.025 6.45 -2.795 7.33
-    sa::r m1 -0.625 8.33 0.625 8.56
+    sa::r m1 -0.9 8.33 0.9 8.56
     sa::v via1 0 8.47
-    sa::r m1 1.845 7.91 2.46 8.14
+    sa::r m1 2.0 7.91 2.46 8.14
     sa::v via1 2.3 8.05
     sa::v via2 2.3 8.05
-    sa::r m1 -1.715 7.91 -1.425 9.18
+    sa::r m1 -2.215 7.91 -1.925 9.18
 
     # tail node up to the latch
     sa::v via1 0.5 6.565
@@ -615,7 +617,7 @@ proc draw_sense_amp {y0} {
     sa::d nfet_01v8 -2.085 8.9 {w 1.26 l 0.15 topc 0 botc 1}
     sa::d nfet_01v8 1.355 8.9 {w 1.26 l 0.15 topc 0 botc 1}
     sa::d nfet_01v8_lvt 2.485 8.9 {w 2 l 0.15 topc 0 botc 1}
-    sa::r m1 -1.865 8.95 1.865 9.18
+    sa::r m1 -2.215 8.95 1.865 9.18
     sa::v via1 -0.7 9.065
     sa::v via2 -0.7 9.065
     foreach s {-1 1} {

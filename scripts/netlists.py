@@ -8,6 +8,9 @@ STAMP = "written by scripts/netlists.py"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
+# the DAC unit, 0.42/1, and the ref_column diode repeats it
+UNIT_W = 0.42
+UNIT_L = 1.0
 
 
 def number(value):
@@ -124,18 +127,19 @@ def trim_dac():
         "* window lie inside the code range and the search finds the window's centre",
     ]
     out.append(device("XMRD", "BL", "REN", "N2_D", NFET, 0.42, "minimal read switch"))
-    out.append(device("XMCD", "N2_D", "VBREF", "VSS", NFET, 0.84,
-                      "two units, 0.3 of the replica current", length=0.5))
+    out.append(device("XMCD", "N2_D", "VBREF", "VSS", NFET, 2 * UNIT_W,
+                      "two units, 0.3 of the replica current", length=UNIT_L))
     legs = [(str(bit), f"TRIM{bit}", 1 << bit, f"trim bit {bit}") for bit in range(4)]
     for name, select, units, label in legs:
-        width = 0.42 * units
+        width = UNIT_W * units
         out += ["", f"* {label}, {units} unit{'s' if units > 1 else ''}"]
         out.append(device(f"XMS{name}", "BLR", select, f"N1_{name}", NFET, 0.42,
                           "minimum trim switch on top, so an unused leg adds no charge sharing"))
         out.append(device(f"XMR{name}", f"N1_{name}", "REN", f"N2_{name}", NFET, 0.42,
                           "minimal read switch, drops a few mV at the full leg current and keeps the REN charge small"))
         out.append(device(f"XMC{name}", f"N2_{name}", "VBREF", "VSS", NFET, width,
-                          "0.42/0.5 a unit, the ref_column diode unit, near 2 fF of VBREF load a unit", length=0.5))
+                          "0.42/1 a unit, the ref_column diode unit; the long unit's current moves less with its "
+                          "threshold draw, and it brings near 4 fF of VBREF load", length=UNIT_L))
     out.append(".ends trim_dac")
     return out
 
@@ -257,7 +261,7 @@ COLUMN_LOADS = [
     ("QLET", LVT, "QLE", 0.84, 0.15, "15 regeneration tails"),
     ("QLEP", PFET, "QLE", 0.84, 0.15, "same"),
     ("RENN", NFET, "REN", 0.42 * 5, 0.15, "15 dacs of 5 read switches"),
-    ("VBN", NFET, "VBREF", 0.42 * 20, 0.5, "15 dacs of 16 units and tails of 4 units"),
+    ("VBN", NFET, "VBREF", UNIT_W * 21, UNIT_L, "15 dacs of 17 units and tails of 4 units"),
 ]
 
 

@@ -17,7 +17,7 @@ XMP2 XB X VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps
 
 * ramped tail, a current source of four dac units behind the SAE switch
 XMT TAIL SAE TS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, so the SAE ramp drives little gate
-XMTC TS VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four dac units, 0.6 of the replica current, so the latch bias and its offset current follow the cell current over corners
+XMTC TS VBREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ four dac units of 0.42/1, 0.6 of the replica current, so the latch bias and its offset current follow the cell current over corners
 
 * regeneration tail, on once QLE opens
 * the four-unit tail carries about 1 uA at 1.62 V and 0 C, which took 3.5 ns to pull the falling node
