@@ -263,14 +263,17 @@ Electrical characteristics
 
 The figures below come from the whole run of both configurations through ``.ci/run`` on a
 clean clone of commit cd042d6, with the column drawn and extracted, except where a row says
-otherwise. "Extracted columns" means the sixteen drawn columns as Magic extracts them, with the
+otherwise. Commit c378106 then lengthened the DAC units to 0.42/1 and doubled the reference
+mirror and diode; sense_margin, trip_centred, sample_reads and macro_mismatch come from
+``signoff sim`` of sense_margin at every corner and from ``make mismatch`` at that commit,
+and the other rows have not been rerun apart from CI since. "Extracted columns" means the sixteen drawn columns as Magic extracts them, with the
 timing block, the row driver and the reference column as schematics. "Extracted column" means
 one such column with the gate load and drawn wire of fifteen more. The model's rows run the
 real-number model with the parameters that the model bench took from those simulations at the
 same corner.
 Every limit is the specification's, or a row of the project where the specification gives
-none. read_energy, refresh_energy, retention_power and its stretch, trip_centred,
-sample_reads and macro_mismatch are not met, as marked. sense_margin's rows are of one extracted column read
+none. read_energy, refresh_energy, retention_power and its stretch, and macro_mismatch
+are not met, as marked. sense_margin's rows are of one extracted column read
 against a nominal reference column with static gates standing in for the other fifteen
 columns, not of the macro's sixteen columns on one VBREF; macro_mismatch gives the macro's.
 The retention rows are of one column with the gate load of fifteen, trimmed on that deck;
@@ -301,11 +304,11 @@ shorter.
      - macro_pattern
    * - macro_mismatch
      - 0 bit errors
-     - 2 at each corner on one die of four (not met), 0 on the other three; the columns'
-       trips have a sigma of 0.74 to 1.08 sixth about each die's mean
+     - 0 on every die at ss_cold; at fs_cold 5 and 2 on two dies of four (not met), a stored
+       '0' read as '1'; the columns' trips have a sigma of 0.57 to 0.86 sixth about each die's mean
      - ss and fs, 1.62 V, 0 C, four dies with mismatch, each trimmed on itself
      - transistors with mismatch, extracted columns
-     - macro_mismatch (``make mismatch``, records of commits d707a65 and 26ed792)
+     - macro_mismatch (``make mismatch``, records of commit c378106)
    * - column_access
      - 10 ns at most
      - 8.78 ns
@@ -332,22 +335,22 @@ shorter.
      - retention
    * - sense_margin
      - sigma 1.0 sixth at most
-     - 0.88 at fs_cold, 0.46 at ff_hot
+     - 0.66 at fs_cold, 0.37 at ff_hot
      - every corner, 30 samples
      - one extracted column, nominal reference column
-     - sense_margin
+     - sense_margin (``signoff sim``, c378106)
    * - trip_centred
      - mean and 3 sigma inside 0 to 6 sixths
-     - 0.92 to 6.18 at fs_cold (not met)
+     - 0.46 to 4.39 at fs_cold, 3.44 to 5.67 at ff_hot
      - every corner, 30 samples
      - one extracted column, nominal reference column
-     - sense_margin
+     - sense_margin (``signoff sim``, c378106)
    * - sample_reads
      - 0 misreads
-     - 1 of 60 reads at fs_cold (not met), 0 at the other corners
+     - 0 of 60 reads at each corner
      - every corner, 30 samples
      - one extracted column, nominal reference column
-     - sense_margin
+     - sense_margin (``signoff sim``, c378106)
    * - read_energy
      - 6 pJ at most
      - 13.20 pJ (not met)
@@ -529,7 +532,7 @@ Curves
 
    Trip current of one column after the nominal column's trim, in sixths of the aged-'1' to
    '0' window, 30 mismatch samples at each corner, each read against a nominal reference
-   column (sense_margin, extracted column, CI run of cd042d6).
+   column (sense_margin, extracted column, ``signoff sim`` at each corner at commit c378106).
 
 .. figure:: plots/refresh_records.png
 

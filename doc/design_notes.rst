@@ -82,6 +82,13 @@ Each of these choices replaced one that failed:
   with 12/0.5 0.69 (sense_margin, 8 samples each). The first cut gave 0.14 because at the
   cold corners its latch was not biased when EQ fell and decided by integration. The
   6 um2 pfet gates swing in every read, which costs read energy.
+* The pfets are not the only source. With mismatch on one group of devices at a time, the
+  latch pfets alone gave a sigma of 0.54 sixth at fs_cold, the latch nfets 0.50, the DAC
+  legs 0.56 and the cells 0.24, against 0.88 with every device, and the tail, equalizer,
+  column path and outputs under 0.01 (see Mismatch sweep). The DAC units, then 0.42/0.5,
+  carried their share because each leg runs near moderate inversion, where a unit's
+  threshold draw moves its current by gm/I times that draw. Units of 0.42/1 halve that
+  share.
 * A lone nfet equalizer was cut off by body effect at the 1.0 V common mode of a '0' read
   at fs_cold, leaving 0.33 V between the latch nodes when EQ fell. With the pfet beside it
   the nodes are within 13 mV.
@@ -103,17 +110,20 @@ Reference
 The replica cell is written through its own write device by RWW, from a replica bitline
 that ref_column drives from RWW through a slow inverter pair. The replica node is therefore
 discharged for the first 0.3 ns of every RWW and then written, and never climbs from one
-read to the next. The replica read current feeds a pfet mirror of gain 6 into a diode of 40
+read to the next. The replica read current feeds a pfet mirror of gain 12 into a diode of 80
 DAC units on VBREF, so a unit carries 3/20 of the replica current. The mirror had a gain of
 4 and a diode of 36 units, a ninth of the replica current a unit, until the drawn column's
-VBREF wire slowed the charging after power-up and its trim window grew (see Layout). The mirror
+VBREF wire slowed the charging after power-up and its trim window grew (see Layout), and a
+gain of 6 into 40 units of 0.42/0.5 until the units were lengthened (see Mismatch sweep),
+which doubled the leg gates on VBREF; twelve outputs into twice the diode keep the charging
+current in step with that load. The mirror
 devices are minimum pfets, because their mismatch sets the gain of every column alike and
 the trim removes it, and a small RPD lets the replica pull it down within a nanosecond at
 0 C. Between reads RPD and the mirror output are pulled to VDD and the diode's drain switch
 opens, so every read starts the mirror from the same state whatever the gap before it,
-and VBREF holds on the 50 fF MIM capacitor and 0.5 pF of leg gates.
+and VBREF holds on the 50 fF MIM capacitor and 1 pF of leg gates.
 
-The diode is 40 devices of 0.42/0.5, each the DAC's own unit. The kit scales a device's
+The diode is 80 devices of 0.42/1, each the DAC's own unit. The kit scales a device's
 threshold shift, at a process corner as under mismatch, by the device's width and length, so
 a diode of wider devices does not track the legs. With eight diode devices of 2.1/0.5 a leg
 carried 0.74 of a diode unit at fs and 27 C, 0.66 at fs_cold and 1.05 at tt (column_top
@@ -635,7 +645,9 @@ a metal3 strip across the column, so sixteen columns side by side join their str
 latch pfets are one row of ten fingers of 3/0.5, four a side and a dummy at each end, and
 the latch nfets, the column path and the pre-discharge pair are mirror images about the
 centre line with dummies at the row ends. Each reference-bitline dummy is the mirror of its
-row's read device. Every DAC unit is a 0.42/0.5 finger with a vertical gate.
+row's read device. Every DAC unit is a 0.42/1 finger with a vertical gate; the eight units
+of the largest leg span the column's width, and the tail's four units are two fingers of
+0.84/1 between the tail reset and the SAE switch.
 
 ``signoff run signoff/column.toml`` passes DRC in both decks, LVS and column_access, and
 the planted fault ``cross_coupling_via_missing`` fails LVS:
@@ -1224,9 +1236,10 @@ In that run retention at 1.98 V and sense_margin at sf_hot gave no figure: ngspi
 time with eleven digits, and two steps of a long hold printed the same time, which the
 reader refuses. Time is now printed with sixteen digits.
 
-trip_centred is missed at fs_cold. The search centres the code in the window at 1.8 V and
-27 C, and at 1.62 V and 0 C the fs trip sits at 1.5 sixths, so the mean less three sigma
-reaches -0.42.
+In that run trip_centred was missed at fs_cold. The search then centred the code in the
+window at 1.8 V and 27 C, and at 1.62 V and 0 C the fs trip sat at 1.5 sixths, so the mean
+less three sigma reached -0.42 (see Mismatch sweep for the trim at 1.62 V and the longer DAC
+units).
 
 
 Mismatch sweep
@@ -1415,13 +1428,15 @@ at code 15, because a code change just before the first read kicked VBREF by 6 m
 of the last settling read.
 
 With the diode of units, the lvt mirror switch, the trim at 1.62 V rounded up and the faster
-WCLK, the dies of the sweep read every bit (record in ``doc/records/macro_mismatch.txt``).
+WCLK, the dies of the sweep read every bit (``make mismatch`` at commit d707a65; its record
+has since been replaced by the run below, and git holds it).
 The reference column now has 32 more devices, which come before the columns in the order of
 the mismatch draws, so a sample number names another die than it did before.
 
 A second draw of two dies fails on one of them (``signoff sim`` of the sweep with
 ``--seed 7``, samples 70001 and 70002, at commit 26ed792, recorded in
-``doc/records/macro_mismatch_seed7.txt``, which ``make mismatch`` now writes as well). Die
+``doc/records/macro_mismatch_seed7.txt``, which ``make mismatch`` now writes as well, and
+since replaced by the run below). Die
 70001 trims to the window 3 to 5 at fs and 3 to 6 at ss, codes 4 and 5. At both cold corners
 its column 2 reads the aged '1' of row 7 as '0' in the refresh pass of the inverse pattern,
 which writes the '0' back, so the read pass after it gives the second wrong bit. Column 2 is
@@ -1450,6 +1465,139 @@ the die; which device sets it has not been found. The one-column deck takes the 
 code at every sample, where a die's own trim would see its outlying columns, so its misread
 is of a column that a die's trim has not placed. sample_reads and trip_centred stay open
 items at fs_cold.
+
+The column's offset, group by group. To find which devices set the column trips' spread,
+sense_margin's deck was run at fs_cold on its 30 samples with the threshold draw of every
+device outside one group divided by 10^6. The kit divides a device's draw by the square root
+of its instance parameter mult, which sets nothing else, so mult=1e12 was added to those
+instances in a scratch copy of each sample's netlist from ``signoff sim`` of commit e5797af
+(extracted column, nominal reference column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Sigma of trip_sixths
+   * - every device
+     - 0.876
+   * - latch pfets
+     - 0.540
+   * - latch nfets
+     - 0.496
+   * - DAC legs, the data-side leg with them
+     - 0.563
+   * - the sixteen cells
+     - 0.238
+   * - tail, equalizer, column path, pre-discharge, outputs
+     - 0.002 or less
+
+For each sample, the sum of the four groups' shifts from the nominal trip matched its trip with
+every device to 0.12 sixth (standard deviation over the 30 samples), so the shares add. Sizes
+were then changed in the same scratch netlists, so each sample kept its draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sigma, mean
+     - Result
+   * - latch nfets 4/1, four times the area
+     - 0.888, 2.91
+     - the nfets' share fell to 0.57 of itself and the pfets' rose by 12 %, because the larger
+       latch splits less before QLE
+   * - latch pfets 24/0.5, twice the area
+     - 0.845, 2.41
+     - the pfets' share fell to 0.70 of itself and the nfets' rose by 25 %
+   * - both of these
+     - 0.865, 2.61
+     - no gain, code 8
+   * - latch pfets 12/1 or 24/1
+     - no figure
+     - the longer pfets leave the common mode out of the lvt pair's reach: 18 of 30 samples
+       (12/1) and the nominal column (24/1) found no passing code
+   * - QLE 0.5 or 1 ns later
+     - 0.883, 0.884
+     - no change, so at fs_cold the latch has split when QLE opens
+   * - DAC units 0.42/1 in the column and the diode, the other columns' VBREF load unchanged
+     - 0.770, 3.22
+     - the legs' share fell to 0.49 of itself
+   * - the same with the other fifteen columns' leg gates doubled too
+     - 1.005 over 24 samples, 4.52
+     - six reads no longer charge VBREF: code 9, 6 misreads, 6 samples with no figure
+   * - DAC units 0.42/2, the other columns' load unchanged
+     - 0.685 over 27 samples, 2.88
+     - 3 samples not monotone, four times the leg gates on VBREF
+   * - DAC units 0.42/1 and a mirror of twelve outputs into a diode of 80 units, with the
+       whole load
+     - 0.666, 2.60
+     - ss_cold 0.674, tt 0.439, ff_hot 0.403 with the same change, no misread
+
+The latch pfets and nfets trade against each other through the latch's speed, and longer
+pfets starve its common mode, so a smaller latch offset needs the latch and its timing sized
+again together, at a cost in read energy on top of the 6 um2 pfets. The DAC's share could be
+cut alone. Every unit, in the legs, the data-side leg, the tail and the reference diode, is
+now 0.42/1, and the reference mirror has twelve outputs into a diode of 80 units, so a unit
+still carries 3/20 of the replica current and the mirror's charging current has doubled with
+the leg gates on VBREF. The trim DAC was redrawn with the largest leg across the column's
+width, and the tail between the reset and the SAE switch. ``signoff sim`` of sense_margin at
+commit c378106, on the drawn and extracted column, 30 samples a corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code (window)
+     - Sigma (before)
+     - Trips
+     - Mean and 3 sigma
+   * - tt
+     - 6 (2 to 10)
+     - 0.442 (0.546)
+     - 2.37 to 4.16
+     - 2.00 to 4.65
+   * - ss_cold
+     - 7 (2 to 11)
+     - 0.564 (0.836)
+     - 1.44 to 3.80
+     - 1.04 to 4.42
+   * - fs_cold
+     - 7 (3 to 11)
+     - 0.656 (0.876)
+     - 0.96 to 3.75
+     - 0.46 to 4.39
+   * - sf_hot
+     - 6 (2 to 10)
+     - 0.401 (0.551)
+     - 2.50 to 3.96
+     - 2.08 to 4.48
+   * - ff_hot
+     - 6 (2 to 9)
+     - 0.372 (0.460)
+     - 3.71 to 5.23
+     - 3.44 to 5.67
+
+No sample misreads at any corner, so trip_centred and sample_reads hold at every corner. The
+figures before are those of the same bench at commit e5797af. The drawn column gives less
+spread than the scratch netlist at ss_cold (0.564 against 0.674).
+
+The mean trip moved as well, from 3.57 to 3.32 sixths at tt, 3.25 to 2.73 at ss_cold, 3.55
+to 2.43 at fs_cold, 3.59 to 3.28 at sf_hot and 3.96 to 4.56 at ff_hot. The trim still
+centres the code at 1.62 V and 27 C, so the longer units carry the reference further from
+the cell's window between 27 C and the corners' 0 C and 70 C; which of their properties sets
+that has not been found.
+
+The sweep at commit c378106 (``signoff run`` of the sweep and ``signoff sim`` of its second
+draw with ``--seed 7``, three samples at a time each, records in ``doc/records/``): the
+reference column has 46 more devices, which come before the columns in the order of the
+draws, so every sample number names another die than before. Every die reads every bit at
+ss_cold. At fs_cold die 1 (code 8) reads 5 stored '0's of columns 6 and 12 as '1', whose
+trips are 0.28 and 0.45 sixth against the die's mean of 2.09, and die 70002 (code 6) reads 2
+'0's of column 14 as '1'; dies 2 and 70001 read every bit. The sixteen columns' sigma about
+each die's mean is 0.57 to 0.86 sixth over the eight samples, against 0.74 to 1.08 before,
+and the dies' means lie at 2.09 to 2.73 sixths. A sample took 60 to 69 CPU-minutes. The macro's columns
+still spread wider than the single columns of sense_margin, and the fs_cold mean now sits
+about a sixth under the window's centre, so the '0' side fails there as the '1' side did
+before. macro_mismatch stays on ``signoff/pending``.
 
 A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 to 11 in the
 trim search, 25 to 30 in the pattern and 6 to 7 in the coarse deck. Each finer deck adds

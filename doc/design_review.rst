@@ -182,12 +182,12 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - serious
      - sense_margin brackets every sample's trip, also outside the window, and the mean
        with 3 sigma of trip_sixths must lie inside 0 to 6.
-     - trip_centred (project row, every corner; *pending*)
+     - trip_centred (project row, every corner)
    * - R-4
      - One read after power-up cannot charge VBREF at the slowest corner.
      - serious
-     - The reference mirror is 1:6 and the hold capacitor small, so six reads charge
-       VBREF and its drawn wire. Every bench starts from power-up with VBREF at 0 V and makes exactly six
+     - The reference mirror is 1:12 and the hold capacitor small, so six reads charge
+       VBREF, its leg gates and its drawn wire. Every bench starts from power-up with VBREF at 0 V and makes exactly six
        priming reads, and sense_checks bounds VBREF at the first read after them.
      - priming (project row, fs_cold)
    * - DR-23
@@ -206,7 +206,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        makes codes 0 and 1 fail on a '0', and a unit is 1/11 of the replica current, so the
        '1' fails from code 12 to 14 up. Every bench that searches prints trim_low and
        trim_high.
-     - trim_low and trim_high of every searching bench; trip_centred (project row; *pending*)
+     - trim_low and trim_high of every searching bench; trip_centred (project row)
    * - DR-25
      - A read cost 12.3 pJ and a refresh 14.8 pJ at tt, so sixteen refreshes every 25 us
        exceed the retention-power row.
@@ -228,7 +228,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - serious
      - The light deck replays the waveforms that the timing block makes in column_top at
        the corner, recorded in the same bench.
-     - sense_margin, trip_centred (*pending*), sample_reads (*pending*)
+     - sense_margin, trip_centred, sample_reads
    * - DR-28
      - A bench's own 1500 s time-out stopped macro_pattern on a loaded machine, and the
        whole run exceeded the CPU budget.
@@ -247,7 +247,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - moderate
      - Every sample brackets its trip to a quarter of a sixth or finer, beyond the window
        where the trip lies there.
-     - sense_margin, trip_centred (*pending*)
+     - sense_margin, trip_centred
    * - DR-31
      - WE is sampled in a window after the CLK edge that its register does not cover.
      - minor
@@ -309,7 +309,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        with. On the extracted column priming, latch_conducting and refresh_restore missed at
        fs_cold, and vbref_gaps and replica_erase at ss_cold.
      - serious
-     - The macro benches simulate the extracted column. The reference mirror is 1:6, the SAE
+     - The macro benches simulate the extracted column. The reference mirror is 1:12, the SAE
        slope pfet 2/0.5 and the PD driver 1.5 times wider (design notes, Layout).
      - latch_conducting, priming, vbref_gaps, replica_erase, refresh_restore on the
        extracted column; column_access (signoff/column.toml)
@@ -318,7 +318,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        the ss and fs processes, so the upper failing edge of DR-24 lay outside the range
        and the trim search would raise its edge flag on a good die.
      - serious
-     - The reference diode has 40 units, so a DAC unit carries 3/20 of the replica current.
+     - The reference diode has 80 units, so a DAC unit carries 3/20 of the replica current.
      - trim_low and trim_high of sense_margin, macro_pattern and refresh_restore at every
        corner
    * - DR-41
@@ -363,14 +363,11 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        updates Q, as the circuit does now.
      - macro_pattern; q_held (*pending*)
    * - DR-47
-     - The trim at 1.8 V and 27 C leaves the fs_cold trip at 1.41 sixths with a sigma of
-       0.70 over single-column samples.
+     - Column trips spread too wide for one shared trim at the cold corners.
      - serious
-     - The diode is made of the DAC's own units, the mirror's output switch is lvt, and the
-       trim runs at 1.62 V and 27 C with its midpoint rounded up. Three whole-macro dies
-       then read every bit, but a fourth reads a '1' as '0' at both cold corners, and the
-       one-column deck fails at fs_cold on the '1' side.
-     - macro_mismatch, trip_centred, sample_reads (*pending*)
+     - DAC units of 0.42/1, a diode of them, trim at 1.62 V and 27 C. Single columns pass;
+       two macro dies of four misread a '0' at fs_cold.
+     - macro_mismatch (*pending*), trip_centred, sample_reads
    * - DR-48
      - Charge sharing at the end of a cycle leaves the latch nodes 0.11 to 0.17 V above
        the trip level, so the pfets are off at the start of the window.
@@ -388,7 +385,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        misses the replica's write turn-off step at 27 C.
      - serious
      - Not built yet: the sample is to close a set delay after RWW falls.
-     - replica_erase, trip_centred (*pending*); replica_timing (*pending*)
+     - replica_erase, trip_centred; replica_timing (*pending*)
    * - DR-51
      - The energy lines of the timing block, the bias window and the regeneration lie
        under their floors, so the plan's circuit reads for 6.6 to 7.0 pJ.

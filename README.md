@@ -37,12 +37,12 @@ The datasheet is `doc/datasheet.rst`.
 |---|---|---|
 | gc3t | spice/gc3t.spice | MW 0.42/0.5, MS lvt 0.42/1.2, MR 0.42/0.15 |
 | precharge | spice/precharge.spice | source follower and pfet, resting the bitline one threshold under VDD while PRE_N is low |
-| sense_amp | spice/sense_amp.spice | transmission-gate column path, lvt latch on pfet 12/0.5 loads, tail of four DAC units behind a SAE switch, regeneration tail on QLE, equalizer, pre-discharge to an lvt diode, footed output inverters, output latch and Q buffer |
-| trim_dac | spice/trim_dac.spice | a leg of 2 units on the data bitline, legs of 1, 2, 4 and 8 units on the reference bitline, each on VBREF under a REN switch and, on the reference side, a trim switch |
+| sense_amp | spice/sense_amp.spice | transmission-gate column path, lvt latch on pfet 12/0.5 loads, tail of four DAC units (0.42/1 each) behind a SAE switch, regeneration tail on QLE, equalizer, pre-discharge to an lvt diode, footed output inverters, output latch and Q buffer |
+| trim_dac | spice/trim_dac.spice | a leg of 2 units on the data bitline, legs of 1, 2, 4 and 8 units on the reference bitline, a unit 0.42/1, each on VBREF under a REN switch and, on the reference side, a trim switch |
 | write_driver | spice/write_driver.spice | D register, mux of D and Q, WBL driver resting at 0 V |
 | column | spice/column.spice | the drawn core: 16 cells, both bitlines, precharge, sense_amp, trim_dac, write_driver |
 | column layout | layout/column.tcl | Magic script of the drawn column, 12 by 83.6 um; `doc/plots/column_layout.png` |
-| ref_column | spice/ref_column.spice | replica cell with its own erase-then-write bitline, 1:6 mirror of minimum pfets reset between reads, diode of 40 units on VBREF under a drain switch, MIM hold capacitor |
+| ref_column | spice/ref_column.spice | replica cell with its own erase-then-write bitline, 1:12 mirror of minimum pfets reset between reads, diode of 80 units on VBREF under a drain switch, MIM hold capacitor |
 | row_driver | spice/row_driver.spice | 2+2 predecode, NAND decode, static wordline drivers |
 | timing | spice/timing.spice | registers for A, WE, RF, the self-timed read, refresh and write sequences, and WCLK, the column register clock gated to write cycles |
 | bogbean_latch | spice/bogbean_latch.spice | top level |
@@ -134,7 +134,10 @@ any row must precede the first valid read or refresh.
 
 Every figure of `signoff/bogbean.toml` comes from a whole `signoff run` of both
 configurations through `.ci/run` on a clean clone of commit cd042d6, simulated by the bench
-named beside it. macro_pattern, read_access, read_energy and data_setup_hold simulate sixteen
+named beside it, except sense_margin, trip_centred, sample_reads and macro_mismatch, which
+come from `signoff sim` of sense_margin at every corner and from `make mismatch` at commit
+c378106. That commit lengthened the DAC units to 0.42/1 and doubled the reference mirror and
+diode; the other rows have not been rerun apart from CI since. macro_pattern, read_access, read_energy and data_setup_hold simulate sixteen
 extracted columns, and the other benches one extracted column with the gate load and drawn
 wire of fifteen more. sense_margin's one column is read against a nominal reference column,
 driven by control waveforms recorded from that column with the real timing block, so its
@@ -148,12 +151,12 @@ rows from the model with the parameters that its bench took at the same corner.
 |---|---|---|---|---|---|
 | pattern_typical | 0 bit errors | 0 | tt | macro_pattern | met |
 | pattern_corners | 0 bit errors | 0 at every corner | every corner | macro_pattern | met |
-| macro_mismatch | 0 bit errors | 0 on dies 1 and 2; 2 at fs_cold and 2 at ss_cold on die 70001 of a second draw (a '1' of row 7 in column 2 read as '0' in a refresh and then read back as written), 0 on die 70002; the sixteen columns' trips: means 2.25 to 3.37 sixths, sigma 0.74 to 1.08 sixth about each die's mean | ss_cold and fs_cold, four dies each, each trimmed on itself | macro_mismatch (`make mismatch`: records of commits d707a65 and, for the second draw, 26ed792) | not met |
+| macro_mismatch | 0 bit errors | 0 on every die at ss_cold; at fs_cold 5 on die 1 and 2 on die 70002 of the second draw, every one a stored '0' read as '1', 0 on dies 2 and 70001; the sixteen columns' trips: means 2.09 to 2.73 sixths, sigma 0.57 to 0.86 sixth about each die's mean | ss_cold and fs_cold, four dies each, each trimmed on itself | macro_mismatch (`make mismatch`: records of commit c378106) | not met |
 | column_access | 10 ns at most | 8.78 ns | ss_cold | column_access (signoff/column.toml) | met |
 | read_access | 10 ns at most | 8.78 ns (8.55 for a '1') | ss_cold | read_access | met |
 | retention | 50 us at least | 436 us at 1.62 V, 673 us at 1.98 V, one column with the gate load of fifteen | ff_hot | retention | met |
 | retention_stretch | 200 us at least | 436 us at 1.62 V, 673 us at 1.98 V, as above | ff_hot | retention | met (stretch) |
-| sense_margin | sigma 1.0 sixth at most | one column: 0.55 at tt, 0.84 at ss_cold, 0.88 at fs_cold, 0.55 at sf_hot, 0.46 at ff_hot | 30 samples a corner | sense_margin | met |
+| sense_margin | sigma 1.0 sixth at most | one column: 0.44 at tt, 0.56 at ss_cold, 0.66 at fs_cold, 0.40 at sf_hot, 0.37 at ff_hot | 30 samples a corner | sense_margin | met |
 | read_energy | 6 pJ at most | 13.20 pJ (timing 3.67, columns 8.59, reference 0.62, row 0.31) | tt | read_energy | not met |
 | retention_power | 7 uW at most | 11.50 uW (refreshes 11.33, leakage 0.17) | tt | model | not met |
 | retention_power_stretch | 3 uW at most | 11.50 uW | tt | model | not met (stretch) |
@@ -164,8 +167,8 @@ rows from the model with the parameters that its bench took at the same corner.
 | logic_reset | 0 unknown outputs | 0 of 1216 samples | Icarus, no corners | logic_reset | met |
 | flow_routed | 0 route violations | 0 | OpenROAD flow, sky130hd | logic_flow | met |
 | flow_setup, flow_hold | slack 0 ns or more, 5 % derate | setup 3.95 ns at the slow corner, hold 0.28 ns at the fast corner | ss 100 C 1.60 V and ff -40 C 1.95 V cells | logic_flow | met |
-| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | one column: 0.92 to 6.18 at fs_cold; 1.93 to 5.21 at tt, 0.74 to 5.76 at ss_cold, 1.94 to 5.24 at sf_hot, 2.58 to 5.34 at ff_hot | 30 samples a corner | sense_margin | not met at fs_cold |
-| sample_reads | 0 misreads | one column: 1 of 60 reads at fs_cold (sample 24 read its aged '1' as '0'); 0 of 60 at each other corner | 30 samples a corner | sense_margin | not met at fs_cold |
+| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | one column: 2.00 to 4.65 at tt, 1.04 to 4.42 at ss_cold, 0.46 to 4.39 at fs_cold, 2.08 to 4.48 at sf_hot, 3.44 to 5.67 at ff_hot | 30 samples a corner | sense_margin | met |
+| sample_reads | 0 misreads | one column: 0 of 60 reads at each corner | 30 samples a corner | sense_margin | met |
 | refresh_energy | 5.5 pJ at most | 17.50 pJ | tt | read_energy | not met |
 | latch_conducting (DR-3, DR-26) | 0.2 uA at least | 0.625 uA at fs_cold, 0.409 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
 | pmos_decision (DR-18) | 10 uA at most | 5.3 uA at fs_cold, 5.8 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
@@ -211,7 +214,7 @@ run outside CI, are recorded in `doc/design_notes.rst`.
 |---|---|
 | `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 27.5 CPU-minutes at tt in the CI run of cd042d6, beside seven other simulations |
 | `make test` | what CI runs: the pytest suite, then `signoff run` of `signoff/column.toml` and `signoff/bogbean.toml`, each whole |
-| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (two dies at ss_cold and two at fs_cold, 49 to 57 CPU-minutes each in its last record, two at a time by default, `MISMATCH_JOBS=`), and a second draw of two dies a corner (`signoff sim` with `--seed 7`), which CI does not run; it writes their records, failures included, to `doc/records/macro_mismatch.txt` and `doc/records/macro_mismatch_seed7.txt`, which CI prints, and exits with the first failing status of signoff |
+| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (two dies at ss_cold and two at fs_cold, 60 to 69 CPU-minutes each in its last record, two at a time by default, `MISMATCH_JOBS=`), and a second draw of two dies a corner (`signoff sim` with `--seed 7`), which CI does not run; it writes their records, failures included, to `doc/records/macro_mismatch.txt` and `doc/records/macro_mismatch_seed7.txt`, which CI prints, and exits with the first failing status of signoff |
 | `make layout` | draws the column with Magic into `build/gds/column.gds` |
 | `make layout_png` | draws `doc/plots/column_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from the folder of a whole `signoff run` (`build/signoff/bogbean`, or `RUN=folder`, with `LABEL=` naming the run in each caption) |
@@ -240,25 +243,22 @@ and Q held through refreshes that the energy rows need are not built yet. The CI
 and 40 budgeted, with every figure the same as in the run of cd042d6.
 `signoff/pending` lists each of these with its figure, and CI prints it.
 
-The mismatch sweep of the whole macro (`make mismatch`, outside CI) fails on one die of
-four. Each die is trimmed on itself at 1.62 V and 27 C and runs the checkerboard and inverse
-at ss_cold and fs_cold. Dies 1 and 2 (`doc/records/macro_mismatch.txt`, run of commit
-d707a65) and die 70002 of a second draw read every bit. Die 70001 of that draw
-(`doc/records/macro_mismatch_seed7.txt`, run of 26ed792) trims to codes 4 and 5 and reads
-the aged '1' of row 7 in column 2 as '0' at both corners; that column trips at 4.44 and 5.75
-sixths, the die's highest. The sixteen columns' trips spread about each die's mean by a
-sigma of 0.74 to 1.08 sixth, wider than the one-column samples of sense_margin, so the six
-sixths of the window hold about three sigma each side with nothing left for the die's own
-shift or the trim's step (design notes, Mismatch sweep). `signoff/pending` lists it.
+The mismatch sweep of the whole macro (`make mismatch`, outside CI) fails at fs_cold on two
+dies of four. Each die is trimmed on itself at 1.62 V and 27 C and runs the checkerboard and
+inverse at ss_cold and fs_cold (records in `doc/records/macro_mismatch.txt` and
+`doc/records/macro_mismatch_seed7.txt`, runs of commit c378106). Every die reads every bit at
+ss_cold. At fs_cold die 1 reads 5 stored '0's of two columns as '1' and die 70002 2 '0's of
+one column; the two columns of die 1 trip at 0.28 and 0.45 sixth, against its mean of 2.09. The
+sixteen columns' trips spread about each die's mean by a sigma of 0.57 to 0.86 sixth, still
+wider than the one-column samples of sense_margin, and the longer DAC units moved
+sense_margin's mean trip at fs_cold from 3.55 to 2.43 sixths (design notes, Mismatch sweep). `signoff/pending` lists
+it.
 
-sense_margin's one-column deck fails trip_centred and sample_reads at fs_cold. Trimmed to
-code 7 on its nominal column, its 30 samples there place the trip at a mean of 3.55 sixths
-with a sigma of 0.88, and sample 24, whose trip lies at 6.05 sixths, read its aged '1' as
-'0'. At code 7 a nominal whole macro places its trips at 3.59 sixths, as the deck does, but
-the sweep's fs_cold die that trimmed itself to code 7 places its columns' mean at 2.29, and
-which of its devices moves the whole die by 1.3 sixths has not been found. The deck holds
-the nominal code at every sample, so a column far from the mean is read at a code that its
-own die's trim would not have chosen (design notes, Mismatch sweep).
+With mismatch on one group of devices at a time, the latch pfets, the latch nfets and the
+DAC legs each set about a third of a column's trip variance at fs_cold, and the cells the
+rest. The DAC units are now 0.42/1, which halves the legs' share; sense_margin's sigma fell
+from 0.88 to 0.66 sixth at fs_cold and from 0.84 to 0.56 at ss_cold, and every sample reads
+both data at every corner (design notes, Mismatch sweep).
 
 The design decisions, the failures met on the way, the crossings and the bench run times
 are in `doc/design_notes.rst`. The findings of the design review and the runs that cover
