@@ -85,10 +85,10 @@ Each of these choices replaced one that failed:
 * The pfets are not the only source. With mismatch on one group of devices at a time, the
   latch pfets alone gave a sigma of 0.54 sixth at fs_cold, the latch nfets 0.50, the DAC
   legs 0.56 and the cells 0.24, against 0.88 with every device, and the tail, equalizer,
-  column path and outputs under 0.01 (see Mismatch sweep). The DAC units, then 0.42/0.5,
-  carried their share because each leg runs near moderate inversion, where a unit's
-  threshold draw moves its current by gm/I times that draw. Units of 0.42/1 halve that
-  share.
+  column path and outputs under 0.01 (see Mismatch sweep). A unit's threshold draw moves
+  its current by gm/I times that draw, and a unit of 0.42/1 has twice the area of one of
+  0.42/0.5 and, at the same current, a lower gm/I; in the scratch runs the longer units
+  brought the legs' share to 0.49 of what it was.
 * A lone nfet equalizer was cut off by body effect at the 1.0 V common mode of a '0' read
   at fs_cold, leaving 0.33 V between the latch nodes when EQ fell. With the pfet beside it
   the nodes are within 13 mV.
@@ -1463,8 +1463,8 @@ all sixteen trips at 3.59 sixths. The sweep's fs_cold sample 1, trimmed on itsel
 columns with a sigma of 0.9 spreads by about 0.22 sixth, so most of that shift is common to
 the die; which device sets it has not been found. The one-column deck takes the nominal
 code at every sample, where a die's own trim would see its outlying columns, so its misread
-is of a column that a die's trim has not placed. sample_reads and trip_centred stay open
-items at fs_cold.
+is of a column that a die's trim has not placed. sample_reads and trip_centred stayed open
+items at fs_cold until the longer DAC units below.
 
 The column's offset, group by group. To find which devices set the column trips' spread,
 sense_margin's deck was run at fs_cold on its 30 samples with the threshold draw of every
@@ -1493,7 +1493,9 @@ instances in a scratch copy of each sample's netlist from ``signoff sim`` of com
 
 For each sample, the sum of the four groups' shifts from the nominal trip matched its trip with
 every device to 0.12 sixth (standard deviation over the 30 samples), so the shares add. Sizes
-were then changed in the same scratch netlists, so each sample kept its draws:
+were then changed in the same scratch netlists, so each sample kept its draws. A group's share
+after a change is the coefficient of a least-squares fit of each sample's trip on the four
+groups' shifts:
 
 .. list-table::
    :header-rows: 1
@@ -1503,8 +1505,7 @@ were then changed in the same scratch netlists, so each sample kept its draws:
      - Result
    * - latch nfets 4/1, four times the area
      - 0.888, 2.91
-     - the nfets' share fell to 0.57 of itself and the pfets' rose by 12 %, because the larger
-       latch splits less before QLE
+     - the nfets' share fell to 0.57 of itself and the pfets' rose by 12 %
    * - latch pfets 24/0.5, twice the area
      - 0.845, 2.41
      - the pfets' share fell to 0.70 of itself and the nfets' rose by 25 %
@@ -1513,8 +1514,8 @@ were then changed in the same scratch netlists, so each sample kept its draws:
      - no gain, code 8
    * - latch pfets 12/1 or 24/1
      - no figure
-     - the longer pfets leave the common mode out of the lvt pair's reach: 18 of 30 samples
-       (12/1) and the nominal column (24/1) found no passing code
+     - 18 of 30 samples (12/1) and the nominal column (24/1) found no passing code; why was not
+       looked into
    * - QLE 0.5 or 1 ns later
      - 0.883, 0.884
      - no change, so at fs_cold the latch has split when QLE opens
@@ -1523,18 +1524,19 @@ were then changed in the same scratch netlists, so each sample kept its draws:
      - the legs' share fell to 0.49 of itself
    * - the same with the other fifteen columns' leg gates doubled too
      - 1.005 over 24 samples, 4.52
-     - six reads no longer charge VBREF: code 9, 6 misreads, 6 samples with no figure
+     - code 9, 6 misreads, 6 samples with no figure; twice the leg gates on VBREF with the
+       mirror of six outputs, so the next change doubled the mirror
    * - DAC units 0.42/2, the other columns' load unchanged
      - 0.685 over 27 samples, 2.88
-     - 3 samples not monotone, four times the leg gates on VBREF
+     - 3 samples with decisions not monotone in the current
    * - DAC units 0.42/1 and a mirror of twelve outputs into a diode of 80 units, with the
        whole load
      - 0.666, 2.60
      - ss_cold 0.674, tt 0.439, ff_hot 0.403 with the same change, no misread
 
-The latch pfets and nfets trade against each other through the latch's speed, and longer
-pfets starve its common mode, so a smaller latch offset needs the latch and its timing sized
-again together, at a cost in read energy on top of the 6 um2 pfets. The DAC's share could be
+Larger latch pfets raised the nfets' share and larger nfets the pfets', and longer pfets
+found no code, so a smaller latch offset needs the latch and its timing sized again together,
+at a cost in read energy on top of the 6 um2 pfets. The DAC's share could be
 cut alone. Every unit, in the legs, the data-side leg, the tail and the reference diode, is
 now 0.42/1, and the reference mirror has twelve outputs into a diode of 80 units, so a unit
 still carries 3/20 of the replica current and the mirror's charging current has doubled with
@@ -1582,9 +1584,9 @@ spread than the scratch netlist at ss_cold (0.564 against 0.674).
 
 The mean trip moved as well, from 3.57 to 3.32 sixths at tt, 3.25 to 2.73 at ss_cold, 3.55
 to 2.43 at fs_cold, 3.59 to 3.28 at sf_hot and 3.96 to 4.56 at ff_hot. The trim still
-centres the code at 1.62 V and 27 C, so the longer units carry the reference further from
-the cell's window between 27 C and the corners' 0 C and 70 C; which of their properties sets
-that has not been found.
+centres the code at 1.62 V and 27 C, so with the longer units the trip moves further from the
+window's centre between 27 C and the corners' 0 C and 70 C; which property of the longer
+units sets that has not been found.
 
 The sweep at commit c378106 (``signoff run`` of the sweep and ``signoff sim`` of its second
 draw with ``--seed 7``, three samples at a time each, records in ``doc/records/``): the
@@ -1595,8 +1597,8 @@ trips are 0.28 and 0.45 sixth against the die's mean of 2.09, and die 70002 (cod
 '0's of column 14 as '1'; dies 2 and 70001 read every bit. The sixteen columns' sigma about
 each die's mean is 0.57 to 0.86 sixth over the eight samples, against 0.74 to 1.08 before,
 and the dies' means lie at 2.09 to 2.73 sixths. A sample took 60 to 69 CPU-minutes. The macro's columns
-still spread wider than the single columns of sense_margin, and the fs_cold mean now sits
-about a sixth under the window's centre, so the '0' side fails there as the '1' side did
+still spread wider than the single columns of sense_margin, and the fs_cold dies' means sit
+0.3 to 0.9 sixth under the window's centre, so the '0' side fails there as the '1' side did
 before. macro_mismatch stays on ``signoff/pending``.
 
 A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 to 11 in the
