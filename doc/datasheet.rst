@@ -265,7 +265,8 @@ The figures below come from the whole run of both configurations through ``.ci/r
 clean clone of commit cd042d6, with the column drawn and extracted, except where a row says
 otherwise. Commit c378106 then lengthened the DAC units to 0.42/1 and doubled the reference
 mirror and diode; sense_margin, trip_centred, sample_reads and macro_mismatch come from
-``signoff sim`` of sense_margin at every corner and from ``make mismatch`` at that commit,
+``signoff sim`` of sense_margin at every corner and from the two runs that ``make mismatch``
+makes, started by hand with three samples at a time, at that commit,
 and the other rows have not been rerun apart from CI since. "Extracted columns" means the sixteen drawn columns as Magic extracts them, with the
 timing block, the row driver and the reference column as schematics. "Extracted column" means
 one such column with the gate load and drawn wire of fifteen more. The model's rows run the
@@ -308,7 +309,7 @@ shorter.
        '0' read as '1'; the columns' trips have a sigma of 0.57 to 0.86 sixth about each die's mean
      - ss and fs, 1.62 V, 0 C, four dies with mismatch, each trimmed on itself
      - transistors with mismatch, extracted columns
-     - macro_mismatch (``make mismatch``, records of commit c378106)
+     - macro_mismatch (the runs of ``make mismatch``, records of commit c378106)
    * - column_access
      - 10 ns at most
      - 8.78 ns

@@ -135,8 +135,8 @@ any row must precede the first valid read or refresh.
 Every figure of `signoff/bogbean.toml` comes from a whole `signoff run` of both
 configurations through `.ci/run` on a clean clone of commit cd042d6, simulated by the bench
 named beside it, except sense_margin, trip_centred, sample_reads and macro_mismatch, which
-come from `signoff sim` of sense_margin at every corner and from `make mismatch` at commit
-c378106. That commit lengthened the DAC units to 0.42/1 and doubled the reference mirror and
+come from `signoff sim` of sense_margin at every corner and from the two runs that `make
+mismatch` makes, started by hand with three samples at a time, at commit c378106. That commit lengthened the DAC units to 0.42/1 and doubled the reference mirror and
 diode; the other rows have not been rerun apart from CI since. macro_pattern, read_access, read_energy and data_setup_hold simulate sixteen
 extracted columns, and the other benches one extracted column with the gate load and drawn
 wire of fifteen more. sense_margin's one column is read against a nominal reference column,
@@ -151,7 +151,7 @@ rows from the model with the parameters that its bench took at the same corner.
 |---|---|---|---|---|---|
 | pattern_typical | 0 bit errors | 0 | tt | macro_pattern | met |
 | pattern_corners | 0 bit errors | 0 at every corner | every corner | macro_pattern | met |
-| macro_mismatch | 0 bit errors | 0 on every die at ss_cold; at fs_cold 5 on die 1 and 2 on die 70002 of the second draw, every one a stored '0' read as '1', 0 on dies 2 and 70001; the sixteen columns' trips: means 2.09 to 2.73 sixths, sigma 0.57 to 0.86 sixth about each die's mean | ss_cold and fs_cold, four dies each, each trimmed on itself | macro_mismatch (`make mismatch`: records of commit c378106) | not met |
+| macro_mismatch | 0 bit errors | 0 on every die at ss_cold; at fs_cold 5 on die 1 and 2 on die 70002 of the second draw, every one a stored '0' read as '1', 0 on dies 2 and 70001; the sixteen columns' trips: means 2.09 to 2.73 sixths, sigma 0.57 to 0.86 sixth about each die's mean | ss_cold and fs_cold, four dies each, each trimmed on itself | macro_mismatch (the runs of `make mismatch`: records of commit c378106) | not met |
 | column_access | 10 ns at most | 8.78 ns | ss_cold | column_access (signoff/column.toml) | met |
 | read_access | 10 ns at most | 8.78 ns (8.55 for a '1') | ss_cold | read_access | met |
 | retention | 50 us at least | 436 us at 1.62 V, 673 us at 1.98 V, one column with the gate load of fifteen | ff_hot | retention | met |
