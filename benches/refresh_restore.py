@@ -7,7 +7,7 @@ WRITTEN_ROW = 0
 RESTORED_ROW = 1
 FIRST_LEVEL_ROW = 2
 EMPTY_ROW = 15
-COARSE_LEVELS = [0.1 * step for step in range(1, 10)]
+COARSE_LEVELS = [0.1 * step for step in range(1, 13)]
 FINE_LEVELS = 9
 SETTLED = 1e-9
 

@@ -1601,6 +1601,12 @@ still spread wider than the single columns of sense_margin, and the fs_cold dies
 0.3 to 0.9 sixth under the window's centre, so the '0' side fails there as the '1' side did
 before. macro_mismatch stays on ``signoff/pending``.
 
+With the longer units the ff_hot trip rose above the 0.9 V top of refresh_restore's coarse
+ladder, and in the CI run of commit eafc566 that bench found every level read '0' at ff_hot
+and gave no figure. The ladder now reaches 1.2 V: ``signoff sim`` of refresh_restore at
+ff_hot then reads '1' from 0.915 V, and a refresh restores 1.161 V against 1.148 V written
+(restore_fraction 1.12, code 5, window 1 to 9). The whole CI has not been run since.
+
 A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 to 11 in the
 trim search, 25 to 30 in the pattern and 6 to 7 in the coarse deck. Each finer deck adds
 about 7.
