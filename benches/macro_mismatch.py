@@ -17,6 +17,8 @@ RESOLUTION_SIXTHS = sense_margin.RESOLUTION_SIXTHS
 # so reads that cross over within this band are taken as its balanced latch
 BALANCE_SIXTHS = 0.5
 REFINE_RUNS = 3
+# decks of the shipped search: the codes around both edges, then at most two steps outward
+SEARCH_DECKS = 3
 BEFORE_EQ = 50e-12
 LOW_DROP = sense_margin.LOW_DROP
 # a read far below the window says little about a cell's offset, and one far above it neither,
@@ -43,7 +45,11 @@ def word_reads(bits, first, rows, words):
 
 # production trim search
 
-def search(folder):
+def two_row_search(folder):
+    """Quick trim window: an aged all-'1' row and an aged all-'0' row read at each code.
+
+    It places the codes that the shipped search then reads in full, and is printed beside it.
+    """
     program = stimulus.Program(code=0)
     program.write(ONE_ROW, 0xFFFF)
     program.write(ZERO_ROW, 0)
@@ -58,7 +64,7 @@ def search(folder):
 
     waves = stimulus.pins(program, decks.TRIM_VDD)
     save = decks.saved([f"v({net})" for net in outputs()], "search.txt")
-    text = decks.deck("macro mismatch, trim search", decks.macro_top(waves), program, decks.TRIM_VDD,
+    text = decks.deck("macro mismatch, two-row trim search", decks.macro_top(waves), program, decks.TRIM_VDD,
                       decks.TRIM_TEMP, save=save)
     decks.run(text, "search", folder)
     bits = decks.bits_after(measure.read_wrdata(folder / "search.txt"), program, outputs(), decks.TRIM_VDD)
@@ -69,6 +75,110 @@ def search(folder):
         passes.append(measure.read_errors(reads)["bit_errors"] == 0)
     low, high, middle = measure.trim_window(passes)
     return {"low": low, "high": high, "code": middle, "passes": passes}
+
+
+def search_word(swapped, row):
+    """Data of a row in a sweep of the shipped search: all-'1' in rows 0 to 7, halves swapped in the second."""
+    return 0xFFFF if (row < stimulus.ROWS // 2) != bool(swapped) else 0
+
+
+def shipped_program(codes):
+    """The shipped search's sequence, with every row read at the given codes only.
+
+    Six priming reads of row 0; then in each of the two sweeps every row written, 25 us of
+    ageing and the reads code by code, row by row. A code left out is a hold of its sixteen
+    cycles, so each read comes as long after its write as in the shipped search. The shipped
+    logic fills the ageing with reads of row 0; here it is a hold, as in every other bench.
+    Returns the program and (sweep, code, index of its first read) of each code read.
+    """
+    program = stimulus.Program(code=0)
+    for _ in range(decks.PRIMING_READS):
+        program.read(0)
+    starts = []
+    for swapped in (0, 1):
+        for row in range(stimulus.ROWS):
+            program.write(row, search_word(swapped, row))
+        program.hold(decks.TRIM_HOLD)
+        skipped = 0
+        for code in range(16):
+            if code not in codes:
+                skipped += 1
+                continue
+            if skipped:
+                program.hold(skipped * stimulus.ROWS * stimulus.PERIOD)
+                skipped = 0
+            starts.append((swapped, code, len(program.cycles)))
+            for row in range(stimulus.ROWS):
+                program.read(row, code=code)
+    program.place()
+    return program, starts
+
+
+def shipped_deck(folder, name, codes):
+    """Bit errors of the shipped search at each code of codes, both sweeps together."""
+    program, starts = shipped_program(codes)
+    waves = stimulus.pins(program, decks.TRIM_VDD)
+    save = decks.saved([f"v({net})" for net in outputs()], f"{name}.txt")
+    text = decks.deck(f"macro mismatch, shipped trim search at codes {sorted(codes)}", decks.macro_top(waves),
+                      program, decks.TRIM_VDD, decks.TRIM_TEMP, save=save)
+    decks.run(text, name, folder)
+    bits = decks.bits_after(measure.read_wrdata(folder / f"{name}.txt"), program, outputs(), decks.TRIM_VDD)
+    errors = {}
+    for swapped, code, first in starts:
+        rows = range(stimulus.ROWS)
+        found = measure.read_errors(word_reads(bits, first, rows, [search_word(swapped, row) for row in rows]))
+        previous = errors.get(code, {"bit_errors": 0, "zero_as_one": 0, "one_as_zero": 0, "undecided": 0})
+        errors[code] = {key: previous[key] + found[key] for key in previous}
+    return errors
+
+
+def codes_to_read(quick, passed):
+    """Codes the shipped search must still read for its lowest and highest passing codes.
+
+    passed holds each code read so far and whether every bit read back. An end is settled when
+    the code beyond it has been read and failed, or lies beyond 0 or 15. Codes not read between
+    a passing end and the nearest failing code beyond it are read next; a passing end with no
+    failing code beyond it is stepped one code outward. The passing codes are taken as
+    contiguous, as every window of the two-row search has been, so no code further out is read.
+    """
+    passing = sorted(code for code, ok in passed.items() if ok)
+    if not passing:
+        return {code for code in range(quick["low"], quick["high"] + 1) if code not in passed}
+    failing = [code for code, ok in passed.items() if not ok]
+    low, high = passing[0], passing[-1]
+    below = [code for code in failing if code < low]
+    above = [code for code in failing if code > high]
+    wanted = set(range(max(below) + 1, low)) if below else ({low - 1} if low > 0 else set())
+    wanted |= set(range(high + 1, min(above))) if above else ({high + 1} if high < 15 else set())
+    return {code for code in wanted if code not in passed}
+
+
+def search(folder, quick):
+    """The production trim search of rtl/trim_search.sv on the whole macro, read in full at its edges.
+
+    512 reads a die are too long for the sweep, and only the lowest and highest passing codes
+    set the result, so every row is read in both sweeps at the codes around each edge of the
+    two-row window first, and then outward from a passing end until the code beyond it fails.
+    The result is the midpoint of the lowest and highest passing codes, rounded up, as the
+    logic gives it.
+    """
+    passed, errors = {}, {}
+    codes = {code for edge in (quick["low"], quick["high"]) for code in (edge - 1, edge, edge + 1) if 0 <= code <= 15}
+    for run in range(SEARCH_DECKS):
+        found = shipped_deck(folder, f"shipped{run + 1}", codes)
+        errors.update(found)
+        passed.update({code: counts["bit_errors"] == 0 for code, counts in found.items()})
+        codes = codes_to_read(quick, passed)
+        if not codes:
+            break
+    else:
+        raise measure.MeasureError(f"shipped search not settled after {SEARCH_DECKS} decks; codes read "
+                                   f"{sorted(passed)}, passing {sorted(code for code, ok in passed.items() if ok)}")
+    passing = sorted(code for code, ok in passed.items() if ok)
+    if not passing:
+        raise measure.TrimFailed(f"no code passes the shipped search; codes read {sorted(passed)}")
+    low, high = passing[0], passing[-1]
+    return {"low": low, "high": high, "code": (low + high + 1) // 2, "errors": errors}
 
 
 # checkerboard and inverse at the corner
@@ -347,7 +457,15 @@ def main():
     vdd, temp = corner["vdd"], corner["temp"]
     folder = corner["dir"]
 
-    trim = search(folder / "search")
+    quick = two_row_search(folder / "search")
+    print(f"two_row_low = {quick['low']}")
+    print(f"two_row_high = {quick['high']}")
+    print(f"two_row_code = {quick['code']}", flush=True)
+    trim = search(folder / "search", quick)
+    for code, counts in sorted(trim["errors"].items()):
+        print(f"shipped search, code {code}: {counts['bit_errors']} bit errors ({counts['zero_as_one']} '0' as '1', "
+              f"{counts['one_as_zero']} '1' as '0', {counts['undecided']} undecided)", file=sys.stderr)
+    print(f"search_codes_read = {len(trim['errors'])}")
     print(f"trim_low = {trim['low']}")
     print(f"trim_high = {trim['high']}")
     print(f"trim_code = {trim['code']}", flush=True)

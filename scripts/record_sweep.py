@@ -17,9 +17,14 @@ CPU = re.compile(r"^ngspice CPU time ([\d.]+) s$", re.MULTILINE)
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 FAILED = re.compile(r"^\w+ failed: (.*)$")
 COLUMNS = re.compile(r"^columns with a wrong bit: (.*)$")
+SEARCH = re.compile(r"^shipped search, (code \d+: .*)$")
 
 # columns of the sample table, as (figure, heading)
 TABLE = [
+    ("two_row_low", "2-row low"),
+    ("two_row_high", "2-row high"),
+    ("two_row_code", "2-row code"),
+    ("search_codes_read", "codes read"),
     ("trim_low", "trim low"),
     ("trim_high", "trim high"),
     ("trim_code", "code"),
@@ -57,8 +62,8 @@ def read_values(path):
 
 
 def read_log(text):
-    """Figures, the list of columns with a wrong bit and the failure reason of one sample's command.log."""
-    figures, columns, failure = {}, None, None
+    """Figures, the list of columns with a wrong bit, the shipped search's codes and the failure reason of a command.log."""
+    figures, columns, failure, search = {}, None, None, []
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
@@ -68,10 +73,14 @@ def read_log(text):
         if match:
             columns = match.group(1).strip()
             continue
+        match = SEARCH.match(line)
+        if match:
+            search.append(match.group(1).strip())
+            continue
         match = FAILED.match(line)
         if match:
             failure = match.group(1).strip()
-    return {"figures": figures, "columns": columns, "failure": failure}
+    return {"figures": figures, "columns": columns, "failure": failure, "search": search}
 
 
 def cpu_seconds(folder):
@@ -134,7 +143,10 @@ def record(run, source, commit, date):
     lines += [f"Commit: {commit}", f"Date: {date}", ""]
     lines.append("Figures come from the whole macro on transistors with mismatch: sixteen columns as extracted from "
                  "the drawn layout, with the timing block, row driver and reference column as schematics. Each sample "
-                 f"is one die, trimmed on itself at {decks.TRIM_VDD:g} V and {decks.TRIM_TEMP:g} C and run at its corner.")
+                 f"is one die, trimmed on itself at {decks.TRIM_VDD:g} V and {decks.TRIM_TEMP:g} C and run at its corner. "
+                 "The trim is the shipped search, every row read in both sweeps, at the codes around each edge of "
+                 "a quick window of one aged all-'1' and one aged all-'0' row (2-row columns); the code applied is "
+                 "the shipped search's.")
     lines.append("")
 
     values_path = run / "spec" / "values.csv"
@@ -157,13 +169,15 @@ def record(run, source, commit, date):
     notes = []
     for bench, corner, seed, folder in found:
         log = folder / "command.log"
-        parsed = read_log(log.read_text()) if log.is_file() else {"figures": {}, "columns": None,
+        parsed = read_log(log.read_text()) if log.is_file() else {"figures": {}, "columns": None, "search": [],
                                                                      "failure": "no command.log"}
         seconds = cpu_seconds(folder)
         total += seconds
         cells.append([bench, corner, str(seed)] + [parsed["figures"].get(name, "-") for name, _ in TABLE]
                      + [f"{seconds / 60:.1f}"])
         where = f"{corner} sample {seed}"
+        if parsed["search"]:
+            notes.append(f"{where}: shipped search: " + "; ".join(parsed["search"]))
         if parsed["columns"] is not None:
             notes.append(f"{where}: columns with a wrong bit: {parsed['columns']}")
         if parsed["failure"]:

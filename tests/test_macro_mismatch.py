@@ -200,3 +200,35 @@ def test_ladder_rows_fill_the_column():
     assert macro_mismatch.LADDER_ROWS == tuple(range(2, stimulus.ROWS))
     assert macro_mismatch.ONE_ROW not in macro_mismatch.LADDER_ROWS
     assert macro_mismatch.ZERO_ROW not in macro_mismatch.LADDER_ROWS
+
+
+def test_shipped_program_keeps_the_time_of_each_read_after_its_write():
+    every, _ = macro_mismatch.shipped_program(set(range(16)))
+    edges, starts = macro_mismatch.shipped_program({3, 4, 12})
+    every.place()
+    kinds = [cycle.kind for cycle in edges.cycles]
+    assert kinds[:6] == ["read"] * 6 and all(cycle.row == 0 for cycle in edges.cycles[:6])
+    assert [cycle.word for cycle in edges.cycles[6:22]] == [0xFFFF] * 8 + [0] * 8
+    assert [(swapped, code) for swapped, code, _ in starts] == [(0, 3), (0, 4), (0, 12), (1, 3), (1, 4), (1, 12)]
+    full = {(cycle.code, cycle.row, cycle.start > every.cycles[300].start): cycle.start
+            for cycle in every.cycles if cycle.kind == "read" and cycle.code is not None}
+    for swapped, code, first in starts:
+        reads = edges.cycles[first:first + 16]
+        assert [cycle.row for cycle in reads] == list(range(16)) and {cycle.code for cycle in reads} == {code}
+        # the same time after the write as in the search that reads every code
+        written = edges.cycles[6 if not swapped else kinds.index("write", 22)].start
+        shipped_written = every.cycles[6 if not swapped else [c.kind for c in every.cycles].index("write", 22)].start
+        assert reads[5].start - written == pytest.approx(full[(code, 5, bool(swapped))] - shipped_written)
+    second = kinds.index("write", 22)
+    assert [cycle.word for cycle in edges.cycles[second:second + 16]] == [0] * 8 + [0xFFFF] * 8
+
+
+@pytest.mark.parametrize("passed, wanted", [
+    ({3: False, 4: True, 5: True, 11: True, 12: True, 13: False}, set()),
+    ({3: True, 4: True, 5: True, 11: True, 12: False, 13: False}, {2}),
+    ({3: False, 4: True, 5: True, 11: False, 12: False, 13: False}, {6, 7, 8, 9, 10}),
+    ({0: True, 1: True, 14: True, 15: True}, set()),
+    ({3: False, 4: False, 5: False, 11: False, 12: False, 13: False}, {6, 7, 8, 9, 10}),
+])
+def test_codes_to_read_settle_both_ends(passed, wanted):
+    assert macro_mismatch.codes_to_read({"low": 4, "high": 12}, passed) == wanted

@@ -30,12 +30,18 @@ def test_record_keeps_every_sample_and_the_failure(run):
     assert "Commit: abc123" in lines and "Date: 2026-01-02 03:04 UTC" in lines
     assert "extracted from the drawn layout" in text and "with mismatch" in text
     first = next(line.split() for line in lines if line.strip().startswith("macro_mismatch  fs_cold  1"))
-    assert first[3:6] == ["2", "12", "7"]
-    assert first[6:11] == ["3", "2", "1", "0", "2"]
-    assert first[11:16] == ["1.3125", "0.7071", "0.1500", "2.8000", "0.2000"]
-    assert first[16] == "42.0"
+    assert first[3:7] == ["2", "13", "8", "3"]
+    assert first[7:10] == ["2", "12", "7"]
+    assert first[10:15] == ["3", "2", "1", "0", "2"]
+    assert first[15:20] == ["1.3125", "0.7071", "0.1500", "2.8000", "0.2000"]
+    assert first[20] == "42.0"
+    # a log without the two-row search's figures leaves their cells empty
     second = next(line.split() for line in lines if line.strip().startswith("macro_mismatch  fs_cold  2"))
-    assert second[3:6] == ["3", "11", "7"] and second[11:16] == ["-"] * 5 and second[16] == "32.0"
+    assert second[3:7] == ["-"] * 4 and second[7:10] == ["3", "11", "7"]
+    assert second[15:20] == ["-"] * 5 and second[20] == "32.0"
+    assert ("fs_cold sample 1: shipped search: code 1: 40 bit errors (40 '0' as '1', 0 '1' as '0', 0 undecided); "
+            "code 2: 0 bit errors (0 '0' as '1', 0 '1' as '0', 0 undecided); "
+            "code 13: 2 bit errors (0 '0' as '1', 2 '1' as '0', 0 undecided)") in lines
     assert "fs_cold sample 1: columns with a wrong bit: 0 9" in lines
     assert ("fs_cold sample 2: failed: trip of column 4 not bracketed: reads '1' down to 1.8e-08 A, "
             "the cell near no current") in lines
@@ -51,9 +57,10 @@ def test_record_of_a_run_that_wrote_nothing(tmp_path):
 
 def test_read_log():
     parsed = record_sweep.read_log("trim_code = 7\nbit_errors = 12\nnoise = x\ncolumns with a wrong bit: 3 5\n"
+                                   "shipped search, code 4: 1 bit errors (1 '0' as '1')\n"
                                    "macro_mismatch failed: no trim code passes\n")
     assert parsed == {"figures": {"trim_code": "7", "bit_errors": "12"}, "columns": "3 5",
-                      "failure": "no trim code passes"}
+                      "failure": "no trim code passes", "search": ["code 4: 1 bit errors (1 '0' as '1')"]}
 
 
 def test_cpu_seconds_adds_every_deck(run):
