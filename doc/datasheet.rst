@@ -264,10 +264,10 @@ Electrical characteristics
 The figures below come from the whole run of both configurations through ``.ci/run`` on a
 clean clone of commit cd042d6, with the column drawn and extracted, except where a row says
 otherwise. Commit c378106 then lengthened the DAC units to 0.42/1 and doubled the reference
-mirror and diode; sense_margin, trip_centred, sample_reads and macro_mismatch come from
-``signoff sim`` of sense_margin at every corner and from the two runs that ``make mismatch``
-makes, started by hand with three samples at a time, at that commit,
-and the other rows have not been rerun apart from CI since. "Extracted columns" means the sixteen drawn columns as Magic extracts them, with the
+mirror and diode; sense_margin, trip_centred and sample_reads come from ``signoff sim`` of
+sense_margin at every corner at that commit, macro_mismatch from the mismatch sweep's two
+runs at commit ec8969f, started by hand (the second draw at fs_cold only), and the other rows
+have not been rerun apart from CI since. "Extracted columns" means the sixteen drawn columns as Magic extracts them, with the
 timing block, the row driver and the reference column as schematics. "Extracted column" means
 one such column with the gate load and drawn wire of fifteen more. The model's rows run the
 real-number model with the parameters that the model bench took from those simulations at the
@@ -305,11 +305,13 @@ shorter.
      - macro_pattern
    * - macro_mismatch
      - 0 bit errors
-     - 0 on every die at ss_cold; at fs_cold 5 and 2 on two dies of four (not met), a stored
-       '0' read as '1'; the columns' trips have a sigma of 0.57 to 0.86 sixth about each die's mean
-     - ss and fs, 1.62 V, 0 C, four dies with mismatch, each trimmed on itself
+     - 0 on both dies at ss_cold; at fs_cold 42, 2 and 2 on three dies of four (not met), a
+       stored '0' read as '1'; the columns' trips have a sigma of 0.63 to 0.89 sixth about each
+       die's mean
+     - ss, 1.62 V, 0 C, two dies, and fs, 1.62 V, 0 C, four dies, with mismatch, each trimmed
+       on itself by the production search
      - transistors with mismatch, extracted columns
-     - macro_mismatch (the runs of ``make mismatch``, records of commit c378106)
+     - macro_mismatch (the sweep's runs, records of commit ec8969f)
    * - column_access
      - 10 ns at most
      - 8.78 ns

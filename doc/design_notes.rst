@@ -1247,7 +1247,7 @@ Mismatch sweep
 
 ``sweeps/macro_mismatch.toml`` holds the whole macro's checkerboard and inverse patterns to
 0 bit errors on single dies with mismatch, two samples at ss_cold and two at fs_cold (row
-macro_mismatch). A sample costs about an hour of CPU time, so CI does not run the
+macro_mismatch). A sample costs two to two and a half hours of CPU time, so CI does not run the
 configuration. ``make mismatch`` runs it and writes ``doc/records/macro_mismatch.txt``,
 failures included. Every figure of the sweep comes from the sixteen extracted columns on
 transistors with mismatch, with the timing block, row driver and reference column as
@@ -1259,12 +1259,23 @@ the same mismatch. In two decks of one die that differed only in their ladder le
 aged '1' of every column read within 0.2 % of the same current and the far smaller aged '0'
 within 1 %. The bench, ``benches/macro_mismatch.py``, takes three steps on the die.
 
-1. The production trim: the whole macro at the corner's process, 1.62 V and 27 C writes
-   0xFFFF into row 0 and 0x0000 into row 1 back to back, as the trim-search logic does,
-   makes six priming reads, holds 25 us with WBL at 0 V and reads both rows at every code
-   from 0 to 15 in one run. A code passes when
-   all sixteen bits of both rows read back. The window and its midpoint come as in the
-   other benches, and a sample in which no code passes gives no figure.
+1. The production trim, at the corner's process, 1.62 V and 27 C. A quick window first: the
+   whole macro writes 0xFFFF into row 0 and 0x0000 into row 1 back to back, makes six
+   priming reads, holds 25 us with WBL at 0 V and reads both rows at every code from 0 to 15
+   in one run; a code passes when all sixteen bits of both rows read back. Then the search of
+   the trim-search logic (see Trim procedure in the datasheet): six priming reads of row 0,
+   all-'1' written into rows 0 to 7 and all-'0' into rows 8 to 15, 25 us with WBL at 0 V,
+   every row read at a code, and the same with the halves swapped. Its 512 reads a die do
+   not fit the sweep's time, and only its lowest and highest passing codes set its result,
+   so its first deck reads every row in both sweeps at the quick window's edge codes and the
+   codes on either side of each, and further decks, three in all at most, read outward from
+   a passing end or across the gap between a failing end and the nearest passing code, until
+   the code beyond each end has failed or lies outside 0 to 15. A code left out is held for
+   its sixteen cycles, so every read comes as long after its write as in the logic's search;
+   the logic fills the 25 us with reads of row 0, and the deck holds. The passing codes are
+   taken as contiguous, so no code further out is read. The code applied is the midpoint of
+   the lowest and highest passing codes, rounded up, as the logic gives it, and a sample in
+   which no code passes gives no figure. The quick window is printed beside it.
 2. The pattern: macro_pattern's program at the corner's supply and temperature with the
    die's code. Every wrong bit of the two refresh passes and the two read passes counts,
    and an output left between 30 % and 70 % of VDD counts as wrong.
@@ -1276,8 +1287,14 @@ within 1 %. The bench, ``benches/macro_mismatch.py``, takes three steps on the d
 
    * - Figure
      - Meaning
+   * - two_row_low, two_row_high, two_row_code
+     - quick window of one aged all-'1' and one aged all-'0' row, and its midpoint, rounded up
+   * - search_codes_read
+     - codes at which the search read every row in both sweeps (each code's errors are in the
+       sample's ``command.log``)
    * - trim_low, trim_high, trim_code
-     - trim window of the die and its midpoint, rounded up
+     - lowest and highest codes that pass the search, and the code applied, their midpoint
+       rounded up
    * - bit_errors
      - wrong bits over the four passes of the pattern
    * - zero_as_one, one_as_zero, undecided
@@ -1585,8 +1602,64 @@ spread than the scratch netlist at ss_cold (0.564 against 0.674).
 The mean trip moved as well, from 3.57 to 3.32 sixths at tt, 3.25 to 2.73 at ss_cold, 3.55
 to 2.43 at fs_cold, 3.59 to 3.28 at sf_hot and 3.96 to 4.56 at ff_hot. The trim still
 centres the code at 1.62 V and 27 C, so with the longer units the trip moves further from the
-window's centre between 27 C and the corners' 0 C and 70 C; which property of the longer
-units sets that has not been found.
+window's centre between 27 C and the corners' 0 C and 70 C.
+
+Where the drift comes from. A probe deck, not kept in the project, read an aged '1' and an
+aged '0' at codes 5, 7 and 9 on nominal column_top (the extracted column, the reference column
+and timing block as schematics) and took each current 50 ps before EQ fell, at each process at
+the trim condition (1.62 V, 27 C) and at its corner (commit ec8969f). Without a latch offset the
+trip lies where the cell current and the data-side leg balance the selected legs, and that
+balance in sixths moved as the trips of sense_margin do. At code 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Legs over the aged '1' current, trim condition to corner
+     - Legs over the replica current
+     - Balance in sixths
+   * - fs, to 0 C
+     - 0.713 to 0.641
+     - 0.950 to 0.883
+     - 3.00 to 2.67
+   * - ss, to 0 C
+     - 0.739 to 0.677
+     - 0.949 to 0.869
+     - 3.12 to 2.84
+   * - sf, to 70 C
+     - 0.824 to 0.913
+     - 1.005 to 1.052
+     - 3.53 to 3.91
+   * - ff, to 1.98 V and 70 C
+     - 0.879 to 1.288
+     - 1.113 to 1.438
+     - 3.77 to 5.48
+
+The balance is taken from the read of the '1'; the read of the '0' gives 0.5 to 0.8 sixth more
+at codes 5 and 7, because the legs then see a higher latch node.
+
+* From 27 C to 0 C at fs the legs fell by 10 % against the aged '1'. A fresh '1', written just
+  before its read, gave the replica 0.72 and 0.73 of its current at the two temperatures, and
+  the aged '1' 0.961 and 0.997 of the fresh one, so about 4 points of the 10 are the '1'
+  ageing less at 0 C and about 7 lie between the replica and the legs. Of those, the diode fell
+  from 0.936 to 0.883 of twelve replica currents: VBREF does not settle within a read. REND is
+  on for about 4 ns, the mirror still gave 13 % (27 C) and 22 % (0 C) more than twelve replica
+  currents when EQ fell, and VBREF drops by about 20 mV as REND falls, the level that the next
+  read starts from. At ss the legs fell by 8 % against the replica, half of it in the diode. A
+  scratch copy of the reference column with the replica read, the mirror and the diode held on
+  through the deck kept the same fall of about 0.3 sixth at fs and ss, but its replica then
+  fell by 7 % against the aged '1', so that run does not separate the causes.
+* At ff and 1.98 V the drain switch XMDS carries 253 uA and leaves the diodes' drains at
+  0.155 V, so the diodes run in triode, VBREF rises to 0.85 V and the saturated legs give 1.44
+  replica currents at code 7. Twelve outputs into 80 units of 0.42/1 doubled the switch's
+  current and raised the units' saturation voltage, which fits the longer units moving the
+  ff_hot trip up; the reference as it was before that change was not probed. The same probe
+  with XMDS four times as wide (10.08/1) in a scratch copy left the diodes' drains at 0.571 V
+  at ff_hot, and the balance at code 7 went from 3.62 at ff and 27 C to 3.59 at ff_hot, against
+  3.77 to 5.48 as drawn, while fs moved as before (2.95 to 2.68). Its off leakage over 25 us,
+  which the switch's length is for, was not looked at.
+
+No circuit was changed for these findings.
 
 The sweep at commit c378106 (``signoff run`` of the sweep and ``signoff sim`` of its second
 draw with ``--seed 7``, three samples at a time each, records in ``doc/records/``): the
@@ -1605,8 +1678,72 @@ With the longer units the ff_hot trip rose above the 0.9 V top of refresh_restor
 ladder, and in the CI run of commit eafc566 that bench found every level read '0' at ff_hot
 and gave no figure. The ladder now reaches 1.2 V: ``signoff sim`` of refresh_restore at
 ff_hot then reads '1' from 0.915 V, and a refresh restores 1.161 V against 1.148 V written
-(restore_fraction 1.12, code 5, window 1 to 9). The whole CI has not been run since.
+(restore_fraction 1.12, code 5, window 1 to 9). The CI run of commit 7595872, which has this
+ladder, passed.
 
 A sample costs about 41 to 45 CPU-minutes when it stops at the coarse deck: 10 to 11 in the
-trim search, 25 to 30 in the pattern and 6 to 7 in the coarse deck. Each finer deck adds
-about 7.
+two-row search, 25 to 30 in the pattern and 6 to 7 in the coarse deck. Each finer deck adds
+about 7. The shipped search adds about 54 CPU-minutes for its first deck of six codes and
+about 45 for a second of three to five.
+
+Trimmed on two rows. Until commit ec8969f the sweep's trim read only one aged all-'1' row and
+one aged all-'0' row at each code. The production search reads all sixteen rows at each code
+in both sweeps, so a weak aged cell in any other row, or a read that follows eight reads of
+the other data, never failed a code in the sweep, and the sweep could judge a die at a code
+that the tester does not apply. The trim step is now that search, read at the codes around
+each edge of the two-row window (step 1 above), and the two-row window is printed beside it.
+Runs at commit ec8969f: ``signoff run`` of the sweep, four samples at a time, and ``signoff
+sim`` of its second draw with ``--seed 7 --corner fs_cold``, two at a time, both started by
+hand; records in ``doc/records/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Two-row window, code
+     - Shipped search, code
+     - Bit errors at the corner
+     - Trips: mean, sigma, lowest
+   * - fs 1
+     - 4 to 12, 8
+     - 6 to 8, 7
+     - 42, all '0' as '1', columns 6 and 12 (5 at code 8)
+     - 1.66, 0.89, 0.09
+   * - fs 2
+     - 4 to 12, 8
+     - 6 to 8, 7
+     - 2, '0' as '1', column 0 (none at code 8)
+     - 1.96, 0.63, 0.38
+   * - fs 70001
+     - 3 to 8, 6
+     - 4 to 7, 6
+     - 0
+     - 2.73, 0.83, 1.68
+   * - fs 70002
+     - 3 to 9, 6
+     - 4 to 7, 6 (code 5 fails)
+     - 2, '0' as '1', column 14
+     - 2.21, 0.86, 0.74
+   * - ss 1
+     - 4 to 11, 8
+     - 6 to 9, 8
+     - 0
+     - 2.71, 0.74, 1.12
+   * - ss 2
+     - 4 to 10, 7
+     - 5 to 8, 7
+     - 0
+     - 2.37, 0.66, 0.75
+
+Every window narrowed from 6 to 9 codes to 3 or 4, from both ends: near the low edge stored
+'0's read as '1', near the high edge aged '1's read as '0'. The two fs dies of the first
+draw now take one code less, and at fs_cold both misread stored '0's: die 1 in the same two
+columns as at code 8, with 42 wrong bits against 5, and die 2, which read every bit at code 8,
+in column 0. Where the code did not move, the die's figures are those of its run at commit
+c378106 to the digit. On die 70002 code 5 failed with three stored '0's read as '1' between
+the passing codes 4 and 6, so the passing codes are not always contiguous; the logic still
+takes the lowest and highest. At code 5 three dies read one to five aged '1's as '0' in the
+second sweep, four of them in row 15 of fs die 2, which was not looked into further. The
+second draw's ss_cold dies were not run with the shipped search. A sample took 137 to 148
+CPU-minutes in the first run, with two search decks each, and 110 and 134 in the second.
+Three fs_cold dies of four misread stored '0's, so macro_mismatch stays on ``signoff/pending``.

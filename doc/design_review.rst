@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
 cases through it and recomputed its budgets. A second reading of the plan against the
 specification added the cases R-1 to R-4, and a review of the first cut added DR-23 to
 DR-35. DR-36 to DR-41 were found in the extraction of the drawn column and in retuning for it,
-DR-42 to DR-52 in a review of the drawn column's read and refresh energy, and DR-53 in a
-mismatch sweep of the whole macro. The table keeps each failing case, its severity, what the design does about it and
+DR-42 to DR-52 in a review of the drawn column's read and refresh energy, and DR-53 and DR-54
+in mismatch sweeps of the whole macro. The table keeps each failing case, its severity, what the design does about it and
 the test or run that covers it. Row names
 are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
 *pending* is on ``signoff/pending`` with its reason.
@@ -366,7 +366,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - Column trips spread too wide for one shared trim at the cold corners.
      - serious
      - DAC units of 0.42/1, a diode of them, trim at 1.62 V and 27 C. Single columns pass;
-       two macro dies of four misread a '0' at fs_cold.
+       three macro dies of four misread a '0' at fs_cold.
      - macro_mismatch (*pending*), trip_centred, sample_reads
    * - DR-48
      - Charge sharing at the end of a cycle leaves the latch nodes 0.11 to 0.17 V above
@@ -403,4 +403,10 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        at fs_cold, which single-column samples against a nominal reference missed.
      - serious
      - As DR-47, and WCLK leads D's change by 0.3 ns at ss_cold.
+     - macro_mismatch (``make mismatch``)
+   * - DR-54
+     - The sweep trimmed each die on two rows, so it could set a code one higher than the
+       shipped search.
+     - serious
+     - It now reads every row in both sweeps near each edge.
      - macro_mismatch (``make mismatch``)
