@@ -1638,10 +1638,13 @@ balance in sixths moved as the trips of sense_margin do. At code 7:
 The balance is taken from the read of the '1'; the read of the '0' gives 0.5 to 0.8 sixth more
 at codes 5 and 7, because the legs then see a higher latch node.
 
-* From 27 C to 0 C at fs the legs fell by 10 % against the aged '1'. A fresh '1', written just
-  before its read, gave the replica 0.72 and 0.73 of its current at the two temperatures, and
-  the aged '1' 0.961 and 0.997 of the fresh one, so about 4 points of the 10 are the '1'
-  ageing less at 0 C and about 7 lie between the replica and the legs. Of those, the diode fell
+* From 27 C to 0 C at fs the legs fell by 10 % against the aged '1'. A '1' written into row 3
+  just before its read gave the replica 0.72 and 0.73 of its current at the two temperatures,
+  so the replica follows a '1' of the array, and the aged '1' of row 0 read 0.961 and 0.997 of
+  that one. A second probe wrote '1' into all sixteen rows after the priming reads: every
+  storage level held within 1 mV over the 25 us, and row 0, written first, stood 9 mV (27 C)
+  and 5 mV (0 C) under the others. So about 4 points of the 10 come from row 0's write, not
+  from leakage, and about 7 lie between the replica and the legs. Of those, the diode fell
   from 0.936 to 0.883 of twelve replica currents: VBREF does not settle within a read. REND is
   on for about 4 ns, the mirror still gave 13 % (27 C) and 22 % (0 C) more than twelve replica
   currents when EQ fell, and VBREF drops by about 20 mV as REND falls, the level that the next
