@@ -138,8 +138,9 @@ def codes_to_read(quick, passed):
     passed holds each code read so far and whether every bit read back. An end is settled when
     the code beyond it has been read and failed, or lies beyond 0 or 15. Codes not read between
     a passing end and the nearest failing code beyond it are read next; a passing end with no
-    failing code beyond it is stepped one code outward. The passing codes are taken as
-    contiguous, as every window of the two-row search has been, so no code further out is read.
+    failing code beyond it is stepped one code outward. No code further out than a failing code
+    is read, so a passing code beyond it would be missed; inside the ends a failing code does
+    not change the result, because the logic keeps only the lowest and highest passing codes.
     """
     passing = sorted(code for code, ok in passed.items() if ok)
     if not passing:

@@ -1273,7 +1273,7 @@ within 1 %. The bench, ``benches/macro_mismatch.py``, takes three steps on the d
    the code beyond each end has failed or lies outside 0 to 15. A code left out is held for
    its sixteen cycles, so every read comes as long after its write as in the logic's search;
    the logic fills the 25 us with reads of row 0, and the deck holds. The passing codes are
-   taken as contiguous, so no code further out is read. The code applied is the midpoint of
+   taken as contiguous beyond each end, so no code further out is read. The code applied is the midpoint of
    the lowest and highest passing codes, rounded up, as the logic gives it, and a sample in
    which no code passes gives no figure. The quick window is printed beside it.
 2. The pattern: macro_pattern's program at the corner's supply and temperature with the
