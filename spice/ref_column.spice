@@ -1,4 +1,4 @@
-* shared reference column, replica gain cell and reference mirror master
+* shared reference column, replica gain cells and reference mirror master
 .subckt ref_column RWW REN VBREF VDD VSS
 
 * replica bitline write, delayed
@@ -7,11 +7,23 @@ XMWI2 RWB1 RWW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 XMWI3 RWBL RWB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ full rail onto the replica write bitline
 XMWI4 RWBL RWB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-* replica gain cell
+* four replica gain cells
+* four cells pull RPD down from its reset level within a nanosecond at 0 C, so VBREF settles
+* alike at both ends of the temperature range; a single cell started the mirror so late that the
+* legs lost 7 % against the replica from 27 C to 0 C at fs
 XMW RSN RWW RWBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell, so the replica sees the same threshold and turn-off step
 XMS RMID RSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
 XMR RPD REND RMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
-C_RBL RPD VSS 3f $ wire estimate, replica cell beside the mirror
+XMW2 RSN2 RWW RWBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
+XMS2 RMID2 RSN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
+XMR2 RPD REND RMID2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
+XMW3 RSN3 RWW RWBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
+XMS3 RMID3 RSN3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
+XMR3 RPD REND RMID3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
+XMW4 RSN4 RWW RWBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
+XMS4 RMID4 RSN4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
+XMR4 RPD REND RMID4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the cell
+C_RBL RPD VSS 3f $ wire estimate, replica cells beside the mirror
 
 * replica read enable, delayed so the mirror holds until the dac legs are off
 XMRD1 RENB1 REN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
@@ -23,15 +35,17 @@ XMRD6 RENB3 REN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd
 XMRD7 REND RENB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XMRD8 REND RENB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-* pfet mirror, 1:12
+* pfet mirror, 4:10
 * RPD and MO are pulled to VDD between reads, so every read starts the mirror from the same
-* state whatever the gap before it; minimum mirror devices keep RPD small, so the replica
-* pulls it down within a nanosecond at 0 C, and their mismatch sets the mirror gain of every
-* column alike, which the trim removes
+* state whatever the gap before it; minimum mirror devices keep RPD small, and their mismatch
+* sets the mirror gain of every column alike, which the trim removes
 XMRS1 RPD REND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, resets RPD while idle
-XMP1 RPD RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds the replica drain near 0.9 V at tt
+XMP1 RPD RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, an input for each replica cell, holds the replica drains near 0.9 V at tt
+XMPI2 RPD RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched input
+XMPI3 RPD RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched input
+XMPI4 RPD RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched input
 XMRS2 MO REND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, resets MO while idle
-XMP2 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ twelve matched outputs charge VBREF, its 1 pF of leg gates and its 0.2 pF of drawn wire within six reads after power-up
+XMP2 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ten outputs, so a dac unit carries near the 0.15 of one replica cell that twelve gave with the single cell's late mirror
 XMP3 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP4 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP5 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
@@ -41,11 +55,9 @@ XMP8 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMP9 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP10 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMP11 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
-XMP12 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
-XMP13 MO RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched output
 XMOS MO REND VBREF VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output switch on the drain side, lvt because nfet_01v8 left MO at 1.19 V at fs and 0 C, where the 0.15 um outputs lost 13 % of their gain; off, its gate sits 0.7 V under VBREF
 
-* nfet diode on VBREF, 80 units, so a dac unit carries 3/20 of the replica current
+* nfet diode on VBREF, 80 units, so a dac unit carries 1/8 of a replica cell's current
 * every unit repeats the dac's own 0.42/1 device, because the kit scales a device's threshold shift
 * by its width and length, and a diode of wider devices let the legs' share move with process and
 * temperature, which the trim at one temperature can not remove
