@@ -9,7 +9,7 @@ refreshed within its retention time. The retention RAM refreshes every row every
 
 Each column senses its read bitline against a reference bitline with a cross-coupled
 inverter latch, a minimal equalizer and a tail that ramps on before the equalizer opens. The
-reference is a 4-bit current DAC in every column, mirrored from one replica cell that is
+reference is a 4-bit current DAC in every column, mirrored from four replica cells that are
 written '1' at the start of every read. The DAC code on TRIM[3:0] is shared by all columns
 and is found once in production by the trim search below.
 
@@ -22,7 +22,7 @@ Block diagram
                           | PRE_N PD EQ SAE ISO REN QLE WBEN WBSEL WCLK | RWLEN WWLEN A
                           v                                              v
     ref_column --VBREF--> column x16 <----------- RWL[15:0] WWL[15:0] -- row_driver
-    (replica cell, RWW)   16 cells on RBL and WBL, reference bitline RBLR,
+    (replica cells, RWW)  16 cells on RBL and WBL, reference bitline RBLR,
                           precharge, sense amplifier, trim DAC, write driver
     D[15:0] ------------> column k --> Q[k]
     TRIM[3:0] ----------> every column's trim DAC
@@ -264,8 +264,9 @@ Electrical characteristics
 The figures below come from the whole run of both configurations through ``.ci/run`` on a
 clean clone of commit cd042d6, with the column drawn and extracted, except where a row says
 otherwise. Commit c378106 then lengthened the DAC units to 0.42/1 and doubled the reference
-mirror and diode; sense_margin, trip_centred and sample_reads come from ``signoff sim`` of
-sense_margin at every corner at that commit, macro_mismatch from the mismatch sweep's two
+mirror and diode, and commit 9457ad3 gave the reference four replica cells. sense_margin,
+trip_centred and sample_reads come from ``signoff sim`` of sense_margin at every corner at
+commit 9457ad3, macro_mismatch from the mismatch sweep's two
 runs at commit ec8969f, started by hand (the second draw at fs_cold only), and the other rows
 have not been rerun apart from CI since. "Extracted columns" means the sixteen drawn columns as Magic extracts them, with the
 timing block, the row driver and the reference column as schematics. "Extracted column" means
@@ -338,22 +339,22 @@ shorter.
      - retention
    * - sense_margin
      - sigma 1.0 sixth at most
-     - 0.66 at fs_cold, 0.37 at ff_hot
+     - 0.73 at fs_cold, 0.34 at ff_hot
      - every corner, 30 samples
      - one extracted column, nominal reference column
-     - sense_margin (``signoff sim``, c378106)
+     - sense_margin (``signoff sim``, 9457ad3)
    * - trip_centred
      - mean and 3 sigma inside 0 to 6 sixths
-     - 0.46 to 4.39 at fs_cold, 3.44 to 5.67 at ff_hot
+     - 1.11 to 5.51 at fs_cold, 0.79 to 4.48 at ss_cold
      - every corner, 30 samples
      - one extracted column, nominal reference column
-     - sense_margin (``signoff sim``, c378106)
+     - sense_margin (``signoff sim``, 9457ad3)
    * - sample_reads
      - 0 misreads
      - 0 of 60 reads at each corner
      - every corner, 30 samples
      - one extracted column, nominal reference column
-     - sense_margin (``signoff sim``, c378106)
+     - sense_margin (``signoff sim``, 9457ad3)
    * - read_energy
      - 6 pJ at most
      - 13.20 pJ (not met)

@@ -107,21 +107,24 @@ Each of these choices replaced one that failed:
 Reference
 ---------
 
-The replica cell is written through its own write device by RWW, from a replica bitline
-that ref_column drives from RWW through a slow inverter pair. The replica node is therefore
-discharged for the first 0.3 ns of every RWW and then written, and never climbs from one
-read to the next. The replica read current feeds a pfet mirror of gain 12 into a diode of 80
-DAC units on VBREF, so a unit carries 3/20 of the replica current. The mirror had a gain of
-4 and a diode of 36 units, a ninth of the replica current a unit, until the drawn column's
-VBREF wire slowed the charging after power-up and its trim window grew (see Layout), and a
-gain of 6 into 40 units of 0.42/0.5 until the units were lengthened (see Mismatch sweep),
-which doubled the leg gates on VBREF; twelve outputs into twice the diode keep the charging
-current in step with that load. The mirror
-devices are minimum pfets, because their mismatch sets the gain of every column alike and
-the trim removes it, and a small RPD lets the replica pull it down within a nanosecond at
-0 C. Between reads RPD and the mirror output are pulled to VDD and the diode's drain switch
-opens, so every read starts the mirror from the same state whatever the gap before it,
-and VBREF holds on the 50 fF MIM capacitor and 1 pF of leg gates.
+The replica cells are written through their own write devices by RWW, from a replica
+bitline that ref_column drives from RWW through a slow inverter pair. The replica nodes are
+therefore discharged for the first 0.3 ns of every RWW and then written, and never climb
+from one read to the next. Four replica cells, each a copy of the array's cell, feed a pfet
+mirror of four inputs and ten outputs into a diode of 80 DAC units on VBREF, so a unit
+carries 1/8 of a replica cell's current. The mirror had a gain of 4 and a diode of 36 units,
+a ninth of the replica current a unit, until the drawn column's VBREF wire slowed the
+charging after power-up and its trim window grew (see Layout), and a gain of 6 into 40 units
+of 0.42/0.5 until the units were lengthened (see Mismatch sweep), which doubled the leg gates
+on VBREF. Twelve outputs from a single replica cell then kept the charging current in step
+with that load, until that cell was found to start the mirror too late at 0 C (see Mismatch
+sweep, A late mirror). The mirror devices are minimum pfets, because their mismatch sets the
+gain of every column alike and the trim removes it, and a small RPD lets the four replica
+cells pull it to within 10 % of its level in 0.43 ns at fs_cold, against 1.67 ns for one
+cell (nominal column_top, 1.62 V, code 7). Between reads RPD and the mirror output are pulled
+to VDD and the diode's drain switch opens, so every read starts the mirror from the same
+state whatever the gap before it, and VBREF holds on the 50 fF MIM capacitor and 1 pF of leg
+gates.
 
 The diode is 80 devices of 0.42/1, each the DAC's own unit. The kit scales a device's
 threshold shift, at a process corner as under mismatch, by the device's width and length, so
@@ -970,11 +973,12 @@ read_energy measured on the schematic (14.8, 12.90, 13.53, 11.46 and 12.60 pJ) w
 on those figures, not model runs, and none reaches 7 uW. The drawn column's 17.24 pJ gives
 11.2 uW by the same sum, against the model's 11.49 uW from column_top's 17.68 pJ.
 
-The model fault ``replica_write_length_typo`` types the replica's write device 5 um long
-instead of 0.5 um. The replica is then written to 0.48 V at tt and a DAC unit carries
-1.04 uA, the model's window runs from code 10 to 15 at tt, where the search raises its edge
-flag, and no code passes at ss_cold, where it raises its fail flag, so model_trim fails at
-both (``signoff sim`` at tt and at ss_cold in a patched copy of commit d707a65).
+The model fault ``replica_write_length_typo`` types the replica cells' write devices 5 um
+long instead of 0.5 um, the line copied into all four cells. The replicas are then written to
+0.55 V at tt, the model's window runs from code 9 to 15, where the search raises its edge
+flag, and at ss_cold, with the replicas at 0.36 V, no code passes and it raises its fail
+flag, so model_trim fails at both (``signoff sim`` at tt and at ss_cold in a patched copy of
+commit 9457ad3).
 
 The stock OpenROAD flow routes it on sky130hd with no violation (``signoff sim`` of
 logic_flow, 2.5 minutes on one core). With the slow and fast cell libraries as its corners
@@ -1662,7 +1666,8 @@ at codes 5 and 7, because the legs then see a higher latch node.
   3.77 to 5.48 as drawn, while fs moved as before (2.95 to 2.68). Its off leakage over 25 us,
   which the switch's length is for, was not looked at.
 
-No circuit was changed for these findings.
+The diode's lag in the first finding came from a mirror that started late (A late mirror,
+below). The drain switch at ff_hot has not been changed.
 
 The sweep at commit c378106 (``signoff run`` of the sweep and ``signoff sim`` of its second
 draw with ``--seed 7``, three samples at a time each, records in ``doc/records/``): the
@@ -1750,3 +1755,100 @@ second sweep, four of them in row 15 of fs die 2, which was not looked into furt
 second draw's ss_cold dies were not run with the shipped search. A sample took 137 to 148
 CPU-minutes in the first run, with two search decks each, and 110 and 134 in the second.
 Three fs_cold dies of four misread stored '0's, so macro_mismatch stays on ``signoff/pending``.
+
+A late mirror. The probe decks below, not kept in the project, ran macro_mismatch's coarse
+trip deck alone at code 7 on dies 1 and 2 of the sweep's draw, at fs, 1.62 V and 27 C and at
+fs_cold, through ``signoff sim`` of a scratch copy of commit e851a44 whose changes reached
+only the probe's netlist. The coarse rungs lie 0.25 sixth apart up to 2 sixths and 0.5 to
+1 sixth above, so a trip holds to about a quarter of a sixth at the foot and half a sixth
+near the top. A group of devices was taken out of the mismatch draw with mult=1e12, as in the
+column groups above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Probe netlist
+     - Die 1 mean trip, 27 C to 0 C
+     - Die 2 mean trip, 27 C to 0 C
+   * - as drawn
+     - 2.50 to 1.62
+     - 2.42 to 2.12
+   * - reference column without mismatch
+     - 3.11 to 2.61
+     - 3.03 to 2.47
+   * - timing block and row driver without mismatch
+     - 2.48 to 2.10
+     - 2.52 to 2.01
+   * - RPD and the mirror output not reset between reads
+     - 3.48 to 3.14
+     - 3.44 to 3.29
+   * - half-size dummy switches on VBREF, driven by the complement of REND
+     - 2.47 to 1.86
+     - 2.46 to 2.18
+
+Die 1 lost 0.88 sixth from 27 C to 0 C and die 2 0.30, against about 0.3 on a nominal die.
+The reference column's mismatch lowered die 1's trips by 0.61 sixth at 27 C and by 0.99 at
+0 C, and the timing block's by 0.02 and 0.48, so both moved the cold trips further than the
+trim at 27 C can see. Without mismatch on the replica cell, its write inverters and the REND
+delay stages alone, die 1's cold mean rose from 1.62 to 2.54. Each column
+driven from VBREF through an ideal buffer of its own, with the reference column loaded by
+0.8 pF in their place, left the sixteen columns' sigma at 0.88 and 0.68 against 0.90 and
+0.74, so coupling between the columns through VBREF does not widen the spread.
+
+One replica cell gave 3.0 uA at fs_cold and 3.4 uA at 27 C, and took 1.67 ns and 1.20 ns to
+pull RPD from its reset level at VDD to within 10 % of its level, out of the 3.2 ns from
+REND's rise to EQ's fall (nominal column_top probe at code 7). The mirror thus delivered its
+current late, later at 0 C, and VBREF had not settled when EQ fell. A die whose replica cell
+gives less current, or whose REND or EQ delays leave less time, then lags further, which fits
+the cold shift that the replica's and the timing block's mismatch gave die 1. Without the
+reset of RPD the mirror started at once after short gaps, but after a 25 us gap RPD had risen
+close to VDD again and the diode carried 19 % less current when EQ fell, far over
+vbref_gaps' 1 %. The dummy switches cut VBREF's drop at REND's fall from 11 mV to 5 mV and
+did not move its level when EQ fell.
+
+The reference column now has four replica cells, each the array's cell, into four mirror
+inputs, and ten outputs, so that a DAC unit keeps near its share of one replica cell's
+current at the trim condition. RPD settles to within 10 % in 0.43 ns at fs_cold and 0.45 ns
+at 27 C, and when EQ falls the diode carries 12.0 replica-cell currents at 27 C and 12.1 at
+0 C, against 11.3 and 10.6 before (nominal column_top probe, fs, 1.62 V, code 7). On that
+probe the first read after a 25 us gap gave a diode current within 1 % of the read before it.
+sense_checks at fs_cold gives vbref_gaps 0.28 %, priming 0.05 % and replica_erase 0.17 %, and
+at ss_cold 0.20 %, 0.04 % and 0.12 % (``signoff sim`` at commit 9457ad3). The same coarse
+probe at that commit, on its own draw (the four cells come before the columns in the order of
+the draws), gives die 1 a mean of 3.25 at 27 C and 3.00 at 0 C, and die 2 2.47 and 2.13.
+
+sense_margin at commit 9457ad3 (``signoff sim`` at each corner, 30 samples on one extracted
+column against a nominal reference column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code (window)
+     - Sigma
+     - Mean and 3 sigma (at commit c378106)
+   * - tt
+     - 6 (2 to 10)
+     - 0.424
+     - 1.81 to 4.35 (2.00 to 4.65)
+   * - ss_cold
+     - 6 (2 to 10)
+     - 0.615
+     - 0.79 to 4.48 (1.04 to 4.42)
+   * - fs_cold
+     - 7 (3 to 10)
+     - 0.733
+     - 1.11 to 5.51 (0.46 to 4.39)
+   * - sf_hot
+     - 7 (2 to 11)
+     - 0.393
+     - 2.46 to 4.82 (2.08 to 4.48)
+   * - ff_hot
+     - 6 (2 to 10)
+     - 0.337
+     - 2.65 to 4.67 (3.44 to 5.67)
+
+No sample misreads. The mean trip moved from 2.43 to 3.31 sixths at fs_cold and from 4.56 to
+3.66 at ff_hot, so the centre that the trim sets at 27 C now holds at both ends of the
+temperature range. The sigma rose at the cold corners, from 0.656 to 0.733 at fs_cold and
+from 0.564 to 0.615 at ss_cold.

@@ -186,8 +186,8 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
    * - R-4
      - One read after power-up cannot charge VBREF at the slowest corner.
      - serious
-     - The reference mirror is 1:12 and the hold capacitor small, so six reads charge
-       VBREF, its leg gates and its drawn wire. Every bench starts from power-up with VBREF at 0 V and makes exactly six
+     - Four replica cells drive a mirror of ten outputs and the hold capacitor is small, so
+       six reads charge VBREF, its leg gates and its drawn wire. Every bench starts from power-up with VBREF at 0 V and makes exactly six
        priming reads, and sense_checks bounds VBREF at the first read after them.
      - priming (project row, fs_cold)
    * - DR-23
@@ -309,8 +309,9 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        with. On the extracted column priming, latch_conducting and refresh_restore missed at
        fs_cold, and vbref_gaps and replica_erase at ss_cold.
      - serious
-     - The macro benches simulate the extracted column. The reference mirror is 1:12, the SAE
-       slope pfet 2/0.5 and the PD driver 1.5 times wider (design notes, Layout).
+     - The macro benches simulate the extracted column. The reference mirror charges VBREF with
+       more current, the SAE slope pfet is 2/0.5 and the PD driver 1.5 times wider (design
+       notes, Layout).
      - latch_conducting, priming, vbref_gaps, replica_erase, refresh_restore on the
        extracted column; column_access (signoff/column.toml)
    * - DR-40
@@ -318,7 +319,7 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
        the ss and fs processes, so the upper failing edge of DR-24 lay outside the range
        and the trim search would raise its edge flag on a good die.
      - serious
-     - The reference diode has 80 units, so a DAC unit carries 3/20 of the replica current.
+     - The reference diode has 80 units, so a DAC unit carries 1/8 of a replica cell's current.
      - trim_low and trim_high of sense_margin, macro_pattern and refresh_restore at every
        corner
    * - DR-41

@@ -5,7 +5,7 @@ retention RAM of a low-power microcontroller. Each bit is a 3T gain cell with a 
 device and an lvt storage device. Each column senses its read bitline against a reference
 bitline with a cross-coupled inverter latch, a minimal equalizer and a tail that ramps on
 before the equalizer opens. The reference is a 4-bit binary current DAC in every column,
-mirrored from one replica cell that is erased and written '1' in every read, and trimmed
+mirrored from four replica cells that are erased and written '1' in every read, and trimmed
 once in production at 1.62 V and 27 C. The macro runs from one supply of 1.62 to 1.98 V at
 0 to 70 C, with no boosted levels.
 
@@ -27,7 +27,7 @@ The datasheet is `doc/datasheet.rst`.
                        | PRE_N PD EQ SAE ISO REN QLE WBEN WBSEL WCLK | RWLEN WWLEN AREG[3:0]
                        v                                             v
    ref_column --VBREF--> column x16 <---------- RWL[15:0] WWL[15:0] -- row_driver
-   (replica cell, RWW)   16 gc3t on RBL/WBL, RBLR with dummy,
+   (replica cells, RWW)  16 gc3t on RBL/WBL, RBLR with dummy,
                          precharge x2, sense_amp, trim_dac, write_driver (D register)
  D[15:0] -------------> column k --> Q[k]
  TRIM[3:0] -----------> every column's trim_dac
@@ -42,7 +42,7 @@ The datasheet is `doc/datasheet.rst`.
 | write_driver | spice/write_driver.spice | D register, mux of D and Q, WBL driver resting at 0 V |
 | column | spice/column.spice | the drawn core: 16 cells, both bitlines, precharge, sense_amp, trim_dac, write_driver |
 | column layout | layout/column.tcl | Magic script of the drawn column, 12 by 83.6 um; `doc/plots/column_layout.png` |
-| ref_column | spice/ref_column.spice | replica cell with its own erase-then-write bitline, 1:12 mirror of minimum pfets reset between reads, diode of 80 units on VBREF under a drain switch, MIM hold capacitor |
+| ref_column | spice/ref_column.spice | four replica cells with their own erase-then-write bitline, mirror of minimum pfets with four inputs and ten outputs reset between reads, diode of 80 units on VBREF under a drain switch, MIM hold capacitor |
 | row_driver | spice/row_driver.spice | 2+2 predecode, NAND decode, static wordline drivers |
 | timing | spice/timing.spice | registers for A, WE, RF, the self-timed read, refresh and write sequences, and WCLK, the column register clock gated to write cycles |
 | bogbean_latch | spice/bogbean_latch.spice | top level |
@@ -135,10 +135,11 @@ any row must precede the first valid read or refresh.
 Every figure of `signoff/bogbean.toml` comes from a whole `signoff run` of both
 configurations through `.ci/run` on a clean clone of commit cd042d6, simulated by the bench
 named beside it, except sense_margin, trip_centred and sample_reads, which come from `signoff
-sim` of sense_margin at every corner at commit c378106, and macro_mismatch, which comes from the
+sim` of sense_margin at every corner at commit 9457ad3, and macro_mismatch, which comes from the
 sweep's two runs at commit ec8969f, started by hand (the second draw at fs_cold only). Commit
-c378106 lengthened the DAC units to 0.42/1 and doubled the reference mirror and diode; the
-other rows have not been rerun apart from CI since. macro_pattern, read_access, read_energy and data_setup_hold simulate sixteen
+c378106 lengthened the DAC units to 0.42/1 and doubled the reference mirror and diode, and
+commit 9457ad3 gave the reference four replica cells; the other rows have not been rerun apart
+from CI since. macro_pattern, read_access, read_energy and data_setup_hold simulate sixteen
 extracted columns, and the other benches one extracted column with the gate load and drawn
 wire of fifteen more. sense_margin's one column is read against a nominal reference column,
 driven by control waveforms recorded from that column with the real timing block, so its
@@ -157,7 +158,7 @@ rows from the model with the parameters that its bench took at the same corner.
 | read_access | 10 ns at most | 8.78 ns (8.55 for a '1') | ss_cold | read_access | met |
 | retention | 50 us at least | 436 us at 1.62 V, 673 us at 1.98 V, one column with the gate load of fifteen | ff_hot | retention | met |
 | retention_stretch | 200 us at least | 436 us at 1.62 V, 673 us at 1.98 V, as above | ff_hot | retention | met (stretch) |
-| sense_margin | sigma 1.0 sixth at most | one column: 0.44 at tt, 0.56 at ss_cold, 0.66 at fs_cold, 0.40 at sf_hot, 0.37 at ff_hot | 30 samples a corner | sense_margin | met |
+| sense_margin | sigma 1.0 sixth at most | one column: 0.42 at tt, 0.62 at ss_cold, 0.73 at fs_cold, 0.39 at sf_hot, 0.34 at ff_hot | 30 samples a corner | sense_margin | met |
 | read_energy | 6 pJ at most | 13.20 pJ (timing 3.67, columns 8.59, reference 0.62, row 0.31) | tt | read_energy | not met |
 | retention_power | 7 uW at most | 11.50 uW (refreshes 11.33, leakage 0.17) | tt | model | not met |
 | retention_power_stretch | 3 uW at most | 11.50 uW | tt | model | not met (stretch) |
@@ -168,7 +169,7 @@ rows from the model with the parameters that its bench took at the same corner.
 | logic_reset | 0 unknown outputs | 0 of 1216 samples | Icarus, no corners | logic_reset | met |
 | flow_routed | 0 route violations | 0 | OpenROAD flow, sky130hd | logic_flow | met |
 | flow_setup, flow_hold | slack 0 ns or more, 5 % derate | setup 3.95 ns at the slow corner, hold 0.28 ns at the fast corner | ss 100 C 1.60 V and ff -40 C 1.95 V cells | logic_flow | met |
-| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | one column: 2.00 to 4.65 at tt, 1.04 to 4.42 at ss_cold, 0.46 to 4.39 at fs_cold, 2.08 to 4.48 at sf_hot, 3.44 to 5.67 at ff_hot | 30 samples a corner | sense_margin | met |
+| trip_centred | mean and 3 sigma of trip_sixths inside 0 to 6 | one column: 1.81 to 4.35 at tt, 0.79 to 4.48 at ss_cold, 1.11 to 5.51 at fs_cold, 2.46 to 4.82 at sf_hot, 2.65 to 4.67 at ff_hot | 30 samples a corner | sense_margin | met |
 | sample_reads | 0 misreads | one column: 0 of 60 reads at each corner | 30 samples a corner | sense_margin | met |
 | refresh_energy | 5.5 pJ at most | 17.50 pJ | tt | read_energy | not met |
 | latch_conducting (DR-3, DR-26) | 0.2 uA at least | 0.625 uA at fs_cold, 0.409 uA at ss_cold | fs_cold, ss_cold | sense_checks | met |
@@ -203,10 +204,10 @@ The planted layout fault `cross_coupling_via_missing` leaves out one via of the 
 cross-coupling and is caught by LVS of the column. The planted logic fault
 `search_halves_not_swapped` writes the same halves in both sweeps and is caught by
 logic_bench, whose weak '1' in row 12 then goes unseen. The planted model fault
-`replica_write_length_typo` types the replica's write device 5 um long, so the replica is
-written to about 0.48 V, a DAC unit carries half its current, and the trim search on the
-model raises its edge flag (window 10 to 15 at tt) or its fail flag (ss_cold), which
-model_trim catches (`signoff sim` of bench model in a patched copy of commit d707a65). Crossings of the specification's ranges,
+`replica_write_length_typo` types the replica cells' write devices 5 um long, the line copied
+into all four cells, so the replicas are written to 0.55 V at tt and the trim search on the model
+raises its edge flag (window 9 to 15 at tt) or its fail flag (ss_cold, replicas at 0.36 V), which
+model_trim catches (`signoff sim` of bench model in a patched copy of commit 9457ad3). Crossings of the specification's ranges,
 run outside CI, are recorded in `doc/design_notes.rst`.
 
 ## Use
@@ -261,8 +262,9 @@ sweep). `signoff/pending` lists it.
 With mismatch on one group of devices at a time, the latch pfets, the latch nfets and the
 DAC legs each set about a third of a column's trip variance at fs_cold, and the cells the
 rest. The DAC units are now 0.42/1, which halves the legs' share; sense_margin's sigma fell
-from 0.88 to 0.66 sixth at fs_cold and from 0.84 to 0.56 at ss_cold, and every sample reads
-both data at every corner (design notes, Mismatch sweep).
+from 0.88 to 0.66 sixth at fs_cold and from 0.84 to 0.56 at ss_cold at commit c378106, and is
+0.73 and 0.62 with the four replica cells of commit 9457ad3, whose trips move less
+from 27 C to 0 C. Every sample reads both data at every corner (design notes, Mismatch sweep).
 
 The design decisions, the failures met on the way, the crossings and the bench run times
 are in `doc/design_notes.rst`. The findings of the design review and the runs that cover
