@@ -267,7 +267,8 @@ otherwise. Commit c378106 then lengthened the DAC units to 0.42/1 and doubled th
 mirror and diode, and commit 9457ad3 gave the reference four replica cells. sense_margin,
 trip_centred and sample_reads come from ``signoff sim`` of sense_margin at every corner at
 commit 9457ad3, macro_mismatch from the mismatch sweep's two
-runs at commit ec8969f, started by hand (the second draw at fs_cold only), and the other rows
+runs at commit 9457ad3, started by hand (the second draw at fs_cold only) and stopped during
+the fs_cold dies' trip decks, and the other rows
 have not been rerun apart from CI since. "Extracted columns" means the sixteen drawn columns as Magic extracts them, with the
 timing block, the row driver and the reference column as schematics. "Extracted column" means
 one such column with the gate load and drawn wire of fifteen more. The model's rows run the
@@ -306,13 +307,13 @@ shorter.
      - macro_pattern
    * - macro_mismatch
      - 0 bit errors
-     - 0 on both dies at ss_cold; at fs_cold 42, 2 and 2 on three dies of four (not met), a
-       stored '0' read as '1'; the columns' trips have a sigma of 0.63 to 0.89 sixth about each
-       die's mean
+     - 0 on both dies at ss_cold; at fs_cold 0, 2, 2 and 0 on four dies (not met), two stored
+       '0's read as '1' on one die and two aged '1's read as '0' on another; the ss_cold dies'
+       trips have a sigma of 0.50 and 0.64 sixth about each die's mean
      - ss, 1.62 V, 0 C, two dies, and fs, 1.62 V, 0 C, four dies, with mismatch, each trimmed
        on itself by the production search
      - transistors with mismatch, extracted columns
-     - macro_mismatch (the sweep's runs, records of commit ec8969f)
+     - macro_mismatch (the sweep's runs, records of commit 9457ad3)
    * - column_access
      - 10 ns at most
      - 8.78 ns

@@ -1852,3 +1852,56 @@ No sample misreads. The mean trip moved from 2.43 to 3.31 sixths at fs_cold and 
 3.66 at ff_hot, so the centre that the trim sets at 27 C now holds at both ends of the
 temperature range. The sigma rose at the cold corners, from 0.656 to 0.733 at fs_cold and
 from 0.564 to 0.615 at ss_cold.
+
+The sweep at commit 9457ad3 (``signoff run`` of the sweep, four samples at a time, and
+``signoff sim`` of its second draw with ``--seed 7 --corner fs_cold``, two at a time, both
+started by hand and stopped during the fs_cold dies' trip decks to free the machine; records in
+``doc/records/``). The four replica cells come before the columns in the order of the draws,
+so every sample number names another die than before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Two-row window, code
+     - Shipped search, code
+     - Bit errors at the corner
+     - Trips: mean, sigma, lowest
+   * - fs 1
+     - 3 to 9, 6
+     - 4 to 7, 6 (code 5 fails)
+     - 0
+     - not run
+   * - fs 2
+     - 4 to 10, 7
+     - 5 to 8, 7
+     - 2, '0' as '1', column 4
+     - not run
+   * - fs 70001
+     - 3 to 8, 6
+     - 5 to 6, 6
+     - 2, '1' as '0', column 5
+     - not run
+   * - fs 70002
+     - 3 to 8, 6
+     - 6, 6
+     - 0
+     - not run
+   * - ss 1
+     - 3 to 9, 6
+     - 4 to 8, 6
+     - 0
+     - 2.34, 0.64, 1.54
+   * - ss 2
+     - 3 to 10, 7
+     - 4 to 10, 7
+     - 0
+     - 2.29, 0.50, 1.58
+
+Two fs_cold dies of four misread two bits each, one on each side of the window, against three
+of four before, one of them with 42 wrong bits. The die that misreads aged '1's is the one
+whose search passed two codes only. At code 4 the search read aged '1's as '0' on dies 70001
+and 70002, below codes that read every bit, as at code 5 in the sweep before, so the
+passing codes are bounded from below by misread '1's as well as '0's on some dies. That was
+not looked into. A sample took 124 to 146 CPU-minutes without the fs_cold trip decks.
+macro_mismatch stays on ``signoff/pending``.

@@ -400,10 +400,11 @@ are those of ``signoff/bogbean.toml`` and its included limits, and a name marked
      - Not built yet: one source is to set the level.
      - resting_level (*pending*)
    * - DR-53
-     - Whole-macro dies with mismatch, trimmed at 1.8 V, read 138 and 36 stored '0's as '1'
-       at fs_cold, which single-column samples against a nominal reference missed.
+     - Whole-macro dies with mismatch read stored '0's as '1' at fs_cold, which
+       single-column samples against a nominal reference missed.
      - serious
-     - As DR-47, and WCLK leads D's change by 0.3 ns at ss_cold.
+     - As DR-47, with WCLK ahead of D at ss_cold and four replica cells that start the
+       reference mirror in time at 0 C.
      - macro_mismatch (``make mismatch``)
    * - DR-54
      - The sweep trimmed each die on two rows, so it could set a code one higher than the

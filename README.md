@@ -136,7 +136,8 @@ Every figure of `signoff/bogbean.toml` comes from a whole `signoff run` of both
 configurations through `.ci/run` on a clean clone of commit cd042d6, simulated by the bench
 named beside it, except sense_margin, trip_centred and sample_reads, which come from `signoff
 sim` of sense_margin at every corner at commit 9457ad3, and macro_mismatch, which comes from the
-sweep's two runs at commit ec8969f, started by hand (the second draw at fs_cold only). Commit
+sweep's two runs at commit 9457ad3, started by hand (the second draw at fs_cold only) and
+stopped during the fs_cold dies' trip decks. Commit
 c378106 lengthened the DAC units to 0.42/1 and doubled the reference mirror and diode, and
 commit 9457ad3 gave the reference four replica cells; the other rows have not been rerun apart
 from CI since. macro_pattern, read_access, read_energy and data_setup_hold simulate sixteen
@@ -153,7 +154,7 @@ rows from the model with the parameters that its bench took at the same corner.
 |---|---|---|---|---|---|
 | pattern_typical | 0 bit errors | 0 | tt | macro_pattern | met |
 | pattern_corners | 0 bit errors | 0 at every corner | every corner | macro_pattern | met |
-| macro_mismatch | 0 bit errors | 0 on both dies at ss_cold; at fs_cold 42 on die 1, 2 on die 2 and 2 on die 70002 of the second draw, every one a stored '0' read as '1', 0 on die 70001; the sixteen columns' trips: means 1.66 to 2.73 sixths, sigma 0.63 to 0.89 sixth about each die's mean | ss_cold (two dies) and fs_cold (four dies), each trimmed on itself by the shipped search | macro_mismatch (the sweep's runs: records of commit ec8969f) | not met |
+| macro_mismatch | 0 bit errors | 0 on both dies at ss_cold; at fs_cold 0 on die 1, 2 on die 2 (stored '0's read as '1'), 2 on die 70001 of the second draw (aged '1's read as '0') and 0 on die 70002; the ss_cold dies' trips: means 2.29 and 2.34 sixths, sigma 0.50 and 0.64 sixth about each die's mean | ss_cold (two dies) and fs_cold (four dies), each trimmed on itself by the shipped search | macro_mismatch (the sweep's runs: records of commit 9457ad3) | not met |
 | column_access | 10 ns at most | 8.78 ns | ss_cold | column_access (signoff/column.toml) | met |
 | read_access | 10 ns at most | 8.78 ns (8.55 for a '1') | ss_cold | read_access | met |
 | retention | 50 us at least | 436 us at 1.62 V, 673 us at 1.98 V, one column with the gate load of fifteen | ff_hot | retention | met |
@@ -216,7 +217,7 @@ run outside CI, are recorded in `doc/design_notes.rst`.
 |---|---|
 | `make` | draws the column and runs the whole macro's checkerboard and inverse patterns at the typical corner on it (`signoff sim signoff/bogbean.toml macro_pattern --corner tt`), and prints its figures; it took 27.5 CPU-minutes at tt in the CI run of cd042d6, beside seven other simulations |
 | `make test` | what CI runs: the pytest suite, then `signoff run` of `signoff/column.toml` and `signoff/bogbean.toml`, each whole |
-| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (two dies at ss_cold and two at fs_cold, 137 to 148 CPU-minutes each in its last record, two at a time by default, `MISMATCH_JOBS=`), and a second draw of two dies a corner (`signoff sim` with `--seed 7`), which CI does not run; it writes their records, failures included, to `doc/records/macro_mismatch.txt` and `doc/records/macro_mismatch_seed7.txt`, which CI prints, and exits with the first failing status of signoff |
+| `make mismatch` | runs the mismatch sweep of the whole macro, `sweeps/macro_mismatch.toml` (two dies at ss_cold and two at fs_cold, 124 to 146 CPU-minutes each in its last record, without the fs_cold trip decks, two at a time by default, `MISMATCH_JOBS=`), and a second draw of two dies a corner (`signoff sim` with `--seed 7`), which CI does not run; it writes their records, failures included, to `doc/records/macro_mismatch.txt` and `doc/records/macro_mismatch_seed7.txt`, which CI prints, and exits with the first failing status of signoff |
 | `make layout` | draws the column with Magic into `build/gds/column.gds` |
 | `make layout_png` | draws `doc/plots/column_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from the folder of a whole `signoff run` (`build/signoff/bogbean`, or `RUN=folder`, with `LABEL=` naming the run in each caption) |
@@ -245,19 +246,17 @@ and Q held through refreshes that the energy rows need are not built yet. The CI
 and 40 budgeted, with every figure the same as in the run of cd042d6.
 `signoff/pending` lists each of these with its figure, and CI prints it.
 
-The mismatch sweep of the whole macro (`make mismatch`, outside CI) fails at fs_cold on three
-dies of four. Each die is trimmed on itself by the production search at 1.62 V and 27 C, every
-row read in both sweeps at the codes around each edge of a quick two-row window, and runs the
-checkerboard and inverse at ss_cold and fs_cold (records in `doc/records/macro_mismatch.txt`
-and `doc/records/macro_mismatch_seed7.txt`, runs of commit ec8969f; the second draw ran at
-fs_cold only). Both dies at ss_cold read every bit. The search's windows are 3 or 4 codes wide,
-against 6 to 9 on two rows, and gave the two fs dies of the first draw one code less than the
-two-row search did. At fs_cold die 1 then reads 42 stored '0's of two columns as '1', die 2 2
-'0's of one column and die 70002 2 '0's of one column; die 1's lowest column trips at 0.09
-sixth, against its mean of 1.66. The sixteen columns' trips spread about each die's mean by a
-sigma of 0.63 to 0.89 sixth, wider than the one-column samples of sense_margin, and the dies'
-means at fs_cold lie 0.3 to 1.3 sixths under the window's centre (design notes, Mismatch
-sweep). `signoff/pending` lists it.
+The mismatch sweep of the whole macro (`make mismatch`, outside CI) fails at fs_cold on two
+dies of four, by two bits each. Each die is trimmed on itself by the production search at 1.62 V
+and 27 C, every row read in both sweeps at the codes around each edge of a quick two-row window,
+and runs the checkerboard and inverse at ss_cold and fs_cold (records in
+`doc/records/macro_mismatch.txt` and `doc/records/macro_mismatch_seed7.txt`, runs of commit
+9457ad3, stopped during the fs_cold dies' trip decks; the second draw ran at fs_cold only). Both
+dies at ss_cold read every bit. At fs_cold die 2 (code 7) reads two stored '0's of column 4 as
+'1', and die 70001 (code 6), whose search passed codes 5 and 6 alone, reads two aged '1's of
+column 5 as '0'. Before the reference had four replica cells, three fs_cold dies of four misread
+stored '0's, one of them 42 times, because the dies' trips fell by up to 0.9 sixth from the trim's
+27 C to 0 C (design notes, Mismatch sweep). `signoff/pending` lists it.
 
 With mismatch on one group of devices at a time, the latch pfets, the latch nfets and the
 DAC legs each set about a third of a column's trip variance at fs_cold, and the cells the
